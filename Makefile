@@ -1,0 +1,92 @@
+# =============================================================================
+# Makefile  maelin build, benches and checks
+# =============================================================================
+
+CONFIG   := signoff/maelin.toml
+RANGE    ?= A
+LIN      ?= on
+SEEDS    ?= 20
+CORNER   ?= tt
+PYTHON   ?= python3
+
+LOGIC_BUILD := build/logic
+STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim clean
+
+all: netlists logic
+
+# -----------------------------------------------------------------------------
+# Generated netlists
+# -----------------------------------------------------------------------------
+
+netlists: cells/array.spice cells/maelin.spice benches/dc_drive.inc
+
+cells/array.spice cells/maelin.spice &: scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_netlists.py
+
+benches/dc_drive.inc: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py
+
+# -----------------------------------------------------------------------------
+# Logic
+# -----------------------------------------------------------------------------
+
+logic: $(LOGIC_BUILD)/maelin_logic.vvp $(LOGIC_BUILD)/maelin_logic.spice
+
+# Icarus object for d_cosim
+$(LOGIC_BUILD)/maelin_logic.vvp: rtl/maelin_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s maelin_logic -o $@ $<
+
+# gate netlist, SPICE and Verilog
+$(LOGIC_BUILD)/maelin_logic.spice $(LOGIC_BUILD)/maelin_logic_gates.v &: rtl/maelin_logic.sv scripts/synth_logic.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_logic.tcl
+
+logic-sim: rtl/maelin_logic.sv tb/maelin_logic_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -s maelin_logic_tb -o $(LOGIC_BUILD)/maelin_logic_tb.vvp $^
+	vvp -n $(LOGIC_BUILD)/maelin_logic_tb.vvp | tee $(LOGIC_BUILD)/maelin_logic_tb.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/maelin_logic_tb.log
+
+logic-gl-sim: $(LOGIC_BUILD)/maelin_logic_gates.v tb/maelin_logic_tb.sv
+	iverilog -g2012 -gno-specify -s maelin_logic_tb -o $(LOGIC_BUILD)/maelin_logic_gl_tb.vvp \
+	  $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $^ 2> $(LOGIC_BUILD)/maelin_logic_gl_tb.iverilog.log
+	vvp -n $(LOGIC_BUILD)/maelin_logic_gl_tb.vvp | tee $(LOGIC_BUILD)/maelin_logic_gl_tb.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/maelin_logic_gl_tb.log
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+typ: all
+	signoff sim $(CONFIG) typ --corner tt
+	signoff sim $(CONFIG) sine --corner tt
+
+RANGE_SEL := $(if $(filter B,$(RANGE)),0,1)
+
+# one run sweeps with linearization on and then off; LIN picks the plot's title
+inl: all
+	@mkdir -p build
+	signoff sim $(CONFIG) inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
+	$(PYTHON) scripts/plot_inl.py build/signoff/maelin.sim.inl/spec/inl/$(CORNER)_range_sel_$(RANGE_SEL) \
+	  --title "range $(RANGE), $(CORNER), linearization $(LIN) and its counterpart" --out build/inl_$(RANGE)_$(CORNER).png || \
+	  $(PYTHON) scripts/plot_inl.py build/signoff/maelin.sim.inl/spec/inl/$(CORNER) \
+	  --title "range $(RANGE), $(CORNER)" --out build/inl_$(RANGE)_$(CORNER).png
+
+mc: all
+	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test logic-sim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

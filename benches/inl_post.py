@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# =============================================================================
+# inl_post.py  INL figures of the inl and mc benches
+# =============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas import linearity                      # noqa: E402
+from meas.codes import in_code_order            # noqa: E402
+from meas.ngspice import read_wrdata            # noqa: E402
+
+COLUMNS = ["v-sweep", "v(outp)", "v(outn)"]
+
+
+def sweep(path):
+    data = read_wrdata(path, COLUMNS)
+    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
+    linearity.check_sweep(codes, outp, outn)
+    return outp, outn
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    outp, outn = sweep(folder / "inl_on.txt")
+    inl_se = linearity.single_ended_inl(outp, outn)
+    inl_diff = linearity.differential_inl(outp, outn)
+    dnl = max(np.abs(linearity.endpoint_inl(v)[1]).max() for v in (outp, outn))
+    print(f"inl_se_lsb = {inl_se:.4f}")
+    print(f"inl_diff_lsb = {inl_diff:.4f}")
+    print(f"dnl_se_lsb = {dnl:.4f}")
+    print(f"full_scale_ma = {(outp[0] - outp[-1]) / 50 * 1e3:.4f}")
+
+    if "--on-only" in sys.argv:
+        return
+    outp, outn = sweep(folder / "inl_off.txt")
+    inl_off = linearity.single_ended_inl(outp, outn)
+    print(f"inl_se_off_lsb = {inl_off:.4f}")
+    print(f"inl_diff_off_lsb = {linearity.differential_inl(outp, outn):.4f}")
+    print(f"inl_se_ratio = {inl_off / inl_se:.3f}")
+
+
+if __name__ == "__main__":
+    main()

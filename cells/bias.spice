@@ -1,0 +1,93 @@
+*==============================================================================
+* bias.spice  mirror, cascode bias and switch level rails
+*==============================================================================
+.subckt bias IREF RANGE_A LIN_EN VBN VBL VBC VSWL VLH VLL VDDA VSS
+
+*------------------------------------------------------------------------------
+* Mode inverters
+*------------------------------------------------------------------------------
+XIRP  range_b RANGE_A VDDA VDDA sg13_lv_pmos w=1u    l=0.13u
+XIRN  range_b RANGE_A VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XILP  lin_b   LIN_EN  VDDA VDDA sg13_lv_pmos w=1u    l=0.13u
+XILN  lin_b   LIN_EN  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+*------------------------------------------------------------------------------
+* Master mirror and range switch
+*------------------------------------------------------------------------------
+* 13 array units take the 100 uA, 7.7 uA a unit in range A
+XM0   IREF    IREF    VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=13
+* range B doubles the master and halves every array and lin current
+XM0B  nmb     IREF    VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=13
+* wide, under 2 mV drop at 50 uA
+XSR   IREF    range_b nmb  VSS  sg13_lv_nmos w=20u   l=0.13u
+* filters the master's noise into the 300 pF of array gates
+XRF   IREF    VBN     VSS       rppd         w=1u    l=19u   b=0
+
+*------------------------------------------------------------------------------
+* Lin enable
+*------------------------------------------------------------------------------
+XTN   VBN     LIN_EN  VBL  VSS  sg13_lv_nmos w=2u    l=0.13u
+XTP   VBN     lin_b   VBL  VDDA sg13_lv_pmos w=2u    l=0.13u
+XTD   VBL     lin_b   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+*------------------------------------------------------------------------------
+* Replica reference current
+*------------------------------------------------------------------------------
+* four units, doubled in range B, so the replicas keep 31 uA in both ranges
+XNP   VBP     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=4
+XNPB  npb     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=4
+XSP   VBP     range_b npb  VSS  sg13_lv_nmos w=4u    l=0.13u
+* wide, low overdrive, so the rail sources keep their current near the supply
+XPD   VBP     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+
+*------------------------------------------------------------------------------
+* Cascode bias
+*------------------------------------------------------------------------------
+XPC   VBC     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+* four MSB cascode units at the array's density
+XNC   VBC     VBC     nsr  VSS  sg13_lv_nmos w=1.25u l=0.3u  m=4
+* 0.22 V for the source drains: saturation of the 10u/4u unit plus margin
+XRC   nsr     VSS     VSS       rppd         w=1u    l=26u   b=0
+
+*------------------------------------------------------------------------------
+* VSWL: PMOS diode under VDDA
+*------------------------------------------------------------------------------
+* The switch high level is VDDA itself, so the common-source node sits a
+* switch gate-source voltage under the supply and follows the output swing.
+* The off level hangs one PMOS threshold under it, 0.45 to 0.55 V of swing.
+XPSL  VSWL    VSWL    VDDA VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
+* 0.6 mA holds the rail within 110 ohm; its sink sets the level
+XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=78
+
+*------------------------------------------------------------------------------
+* VLH: lin switch replica, source drain held near the array's
+*------------------------------------------------------------------------------
+XPV   vlh_x   VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+XPVS  gv      gv      vlh_x vlh_x sg13_lv_pmos w=4u    l=0.5u
+XNV   gv      vlh_x   csv  VSS  sg13_lv_nmos w=0.2u  l=0.13u m=3
+* 0.12 V: the lin source sits at the edge of triode, where its current
+* and conductance follow the output as the MSB cell's do
+XRV   csv     VSS     VSS       rppd         w=1u    l=16u   b=0
+* 0.62 mA, since the lin currents follow VLH: a weaker rail left a slow
+* tail on every full-scale step
+XPTV  VLH     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=20
+XPFV  VSS     gv      VLH  VLH  sg13_lv_pmos w=4u    l=0.5u  m=20
+
+*------------------------------------------------------------------------------
+* VLL: NMOS follower, since a PMOS one can't reach 0.35 V
+*------------------------------------------------------------------------------
+XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
+XRW   vll_x   VSS     VSS       rppd         w=1u    l=22u   b=0
+XNFW  VDDA    gw      VLL  VSS  sg13_lv_nmos w=2u    l=0.5u  m=20
+XNSW  VLL     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=80
+
+*------------------------------------------------------------------------------
+* Rail decoupling
+*------------------------------------------------------------------------------
+* 70 pF on VSWL; 330 pF on the lin rails, whose level sets the lin currents
+XCL   VSS     VSWL    VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=21
+XCV   VSS     VLH     VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=100
+* PMOS, so the 0.35 V rail still sees an inverted channel
+XCW   VDDA    VLL     VDDA VDDA sg13_lv_pmos w=20u   l=20u   m=100
+.ends bias

@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# test_spectrum.py  Coherent tone choice and SFDR
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from meas.spectrum import coherent_cycles, sfdr_dbc
+
+N     = 4096
+FS    = 400e6
+INDEX = np.arange(N)
+
+
+def tone(cycles, dbc=0.0, full_scale=1.0):
+    amplitude = full_scale * 10 ** (-0.5 / 20) * 10 ** (dbc / 20)
+    return amplitude * np.sin(2 * np.pi * cycles * INDEX / N + 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Tone choice
+# ------------------------------------------------------------------------------
+
+def test_coherent_cycles_targets():
+    assert coherent_cycles(N, FS, FS / 17) == 241
+    assert coherent_cycles(N, FS, FS / 3) == 1365
+    assert coherent_cycles(8192, FS, FS / 17) == 481
+
+
+def test_coherent_cycles_nearest_odd():
+    assert coherent_cycles(N, FS, 242.2 * FS / N) == 243
+    assert coherent_cycles(N, FS, 241.9 * FS / N) == 241
+    assert coherent_cycles(N, FS, 240.6 * FS / N) == 241
+    assert coherent_cycles(N, FS, 240.4 * FS / N) == 241
+
+
+def test_coherent_cycles_length():
+    with pytest.raises(ValueError):
+        coherent_cycles(2048, FS, FS / 17)
+    with pytest.raises(ValueError):
+        coherent_cycles(5000, FS, FS / 17)
+
+
+# ------------------------------------------------------------------------------
+# SFDR
+# ------------------------------------------------------------------------------
+
+def test_third_harmonic():
+    x = tone(241) + tone(3 * 241, -70.0)
+    assert sfdr_dbc(x) == pytest.approx(70.0, abs=0.01)
+
+
+def test_dc_offset_is_not_a_spur():
+    x = 0.5 + tone(241) + tone(3 * 241, -70.0)
+    assert sfdr_dbc(x) == pytest.approx(70.0, abs=0.01)
+
+
+def test_larger_spur_away_from_harmonics():
+    x = tone(241) + tone(3 * 241, -70.0) + tone(1000, -64.0)
+    assert sfdr_dbc(x) == pytest.approx(64.0, abs=0.01)
+
+
+def test_two_spurs_both_orders():
+    first = tone(1365) + tone(500, -68.0) + tone(1500, -72.0)
+    second = tone(1365) + tone(500, -72.0) + tone(1500, -68.0)
+    assert sfdr_dbc(first) == pytest.approx(68.0, abs=0.01)
+    assert sfdr_dbc(second) == pytest.approx(68.0, abs=0.01)
+
+
+def test_record_length():
+    with pytest.raises(ValueError):
+        sfdr_dbc(tone(241)[:4000])
