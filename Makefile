@@ -76,7 +76,7 @@ inl: all
 	  --title "range $(RANGE), $(CORNER)" --out build/inl_$(RANGE)_$(CORNER).png
 
 mc: all
-	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
+	signoff sim benches/long.toml mc --corner tt --samples $(SEEDS)
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -85,8 +85,10 @@ mc: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the bench times print whatever the verdict
 check: all test logic-sim
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(PYTHON) scripts/bench_times.py build/signoff/maelin; exit $$status
 
 clean:
 	rm -rf build

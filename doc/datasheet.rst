@@ -1,0 +1,92 @@
+=====================================================
+maelin 10-bit 400 MS/s current-steering transmit DAC
+=====================================================
+
+1. Description
+==============
+
+maelin is a 10-bit current-steering DAC for the line driver of a wireline
+transmitter in IHP SG13G2, built from the 1.2 V sg13_lv devices. Five MSBs
+drive 31 unary cells and five LSBs drive five binary cells of the same unit.
+A linearization DAC of 31 small cells, each switched opposite to its MSB cell,
+offsets the code dependence of the output conductance. Each output is loaded
+by 50 ohm to the supply and 1 pF, so range A (8 mA) swings it 0.4 V below the
+supply. There is no trim.
+
+2. Pins
+=======
+
+The macro has the following pins. Digital inputs are 1.2 V CMOS.
+
++------------+-----------+-------------------------------------------------------------+
+| Pin        | Direction | Function                                                    |
++============+===========+=============================================================+
+| D[9:0]     | input     | code, offset binary, registered on the rising edge of CLK   |
++------------+-----------+-------------------------------------------------------------+
+| CLK        | input     | 400 MHz conversion clock; the driver latches open on its    |
+|            |           | falling edge                                                |
++------------+-----------+-------------------------------------------------------------+
+| RST_N      | input     | logic reset, active low, clears the code to 0               |
++------------+-----------+-------------------------------------------------------------+
+| RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA                   |
++------------+-----------+-------------------------------------------------------------+
+| LIN_EN     | input     | 1 enables the linearization DAC                             |
++------------+-----------+-------------------------------------------------------------+
+| IREF       | input     | 100 uA reference current, sunk by the bias                  |
++------------+-----------+-------------------------------------------------------------+
+| OUTP, OUTN | output    | current outputs; the current into OUTP rises with the code  |
++------------+-----------+-------------------------------------------------------------+
+| VDDA       | supply    | 1.08 to 1.32 V for bias, drivers and array                  |
++------------+-----------+-------------------------------------------------------------+
+| VDDD       | supply    | 1.08 to 1.32 V for the logic                                |
++------------+-----------+-------------------------------------------------------------+
+| VSS        | ground    | common ground                                               |
++------------+-----------+-------------------------------------------------------------+
+
+3. Circuit
+==========
+
+3.1 Current cells
+-----------------
+
+Every source is a 10u/4u unit of 40 um2, for a unit current spread near 0.9 %.
+An MSB cell holds 32 units, a 32-unit cascode (1.25u/0.3u each) and a switch
+pair of 32 units of 0.4u/0.13u, plus an extra unit that copies the lin cell's
+source and switch. Binary cells use the same units in counts of 1 to 16, so all
+sources see the same drain voltage. The switches are driven to VDDA, so the
+common-source node sits one switch gate-source voltage under the supply and
+follows the output swing.
+
+3.2 Linearization
+-----------------
+
+Each lin cell carries 1.16 LSB from an 11.6u/4u source at the edge of triode,
+through a 0.2u/0.13u switch pair crossed against its MSB cell. The MSB cell's
+extra unit is the same source and switch, so the net MSB step stays 32 LSB. The
+LIN_EN pin grounds VBL, which removes the lin cells and the extra units
+together.
+
+3.3 Bias
+--------
+
+IREF feeds a 13-unit diode master; range B doubles the master, which halves
+every array and lin current. A four-unit replica of the cascode over a kit
+resistor sets VBC so that the source drains sit at 0.22 V. VSWL is a PMOS diode
+under VDDA carrying 0.6 mA. VLH comes from a replica of the lin switch over a
+kit resistor, so the lin source drain sits at 0.12 V, and VLL from an NMOS
+follower at 0.21 V. VSWL has 70 pF of MOS decoupling and the lin rails 330 pF.
+The bias has no feedback amplifier and no self-biased loop.
+
+3.4 Drivers and logic
+---------------------
+
+Each driver is a clocked-inverter latch, transparent while CLK is low, with
+PMOS output stages from VDDA down to VSWL and, for the MSB drivers, a crossed
+lin stage from VLH down to VLL. The logic registers the code, decodes the MSBs
+to a 31-bit thermometer and retimes it with the binary bits, with a latency of
+two cycles.
+
+4. Performance
+==============
+
+PERFORMANCE_TABLE
