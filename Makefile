@@ -66,14 +66,12 @@ typ: all
 
 RANGE_SEL := $(if $(filter B,$(RANGE)),0,1)
 
-# one run sweeps with linearization on and then off; LIN picks the plot's title
+# one run sweeps with linearization on and then off; LIN picks the plotted curve
 inl: all
 	@mkdir -p build
-	signoff sim $(CONFIG) inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
-	$(PYTHON) scripts/plot_inl.py build/signoff/maelin.sim.inl/spec/inl/$(CORNER)_range_sel_$(RANGE_SEL) \
-	  --title "range $(RANGE), $(CORNER), linearization $(LIN) and its counterpart" --out build/inl_$(RANGE)_$(CORNER).png || \
-	  $(PYTHON) scripts/plot_inl.py build/signoff/maelin.sim.inl/spec/inl/$(CORNER) \
-	  --title "range $(RANGE), $(CORNER)" --out build/inl_$(RANGE)_$(CORNER).png
+	signoff sim benches/long.toml inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
+	$(PYTHON) scripts/plot_inl.py $$(ls -d build/signoff/long.sim.inl/spec/inl/$(CORNER)* | head -n 1) \
+	  --lin $(LIN) --title "range $(RANGE), $(CORNER), linearization $(LIN)" --out build/inl_$(RANGE)_$(LIN)_$(CORNER).png
 
 mc: all
 	signoff sim benches/long.toml mc --corner tt --samples $(SEEDS)

@@ -32,8 +32,9 @@ XDRV  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 XDUT  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 ck ra le iref outp outn vdda 0 maelin
 
-* KLU, since the sweep spends its time in about 80 Newton iterations a step
-.option gmin=1e-12 klu
+* KLU, since the sweep spends its time in about 80 Newton iterations a step;
+* rshunt keeps KLU off the singular matrices it met at the IREF node
+.option gmin=1e-12 klu rshunt=1e12
 .control
 * sweep step 1002 applies code 1023 (reflected Gray order of dc_drive.inc)
 op

@@ -15,20 +15,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.codes import ramp_codes        # noqa: E402
+from gen_netlists import wrap             # noqa: E402
 
 CELLS = 31
 BINARY_BITS = 5
-
-
-def wrap(head, words, width=100):
-    lines, line = [], head
-    for word in words.split():
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return lines
 
 
 PERIOD_NS = 2.5

@@ -23,14 +23,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder of the inl bench")
     parser.add_argument("--title", default="")
+    parser.add_argument("--lin", choices=["on", "off", "both"], default="both")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for name, label in (("inl_on.txt", "linearization on"), ("inl_off.txt", "linearization off")):
-        path = Path(args.folder) / name
-        if not path.exists():
+    curves = [("on", "inl_on.txt"), ("off", "inl_off.txt")]
+    for lin, name in curves:
+        if args.lin not in (lin, "both"):
             continue
+        path = Path(args.folder) / name
+        label = f"linearization {lin}"
         data = read_wrdata(path, COLUMNS)
         codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
         axis.plot(codes, endpoint_inl(outp)[0], label=f"OUTP, {label}", linewidth=0.8)

@@ -17,13 +17,32 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 
 ## 1. Results
 
-The table below gives each row of the specification with the figure of the
-last recorded run. Every figure is from the schematic at transistor level; no
-block is drawn yet and the model is not built, so no figure is extracted or
-from the model. The runs are `signoff sim signoff/maelin.toml BENCH --corner
-CORNER`, and CI runs all of them through `signoff run`.
+The table below gives each row of the specification with its figure from
+`signoff run signoff/maelin.toml` on this tree, the run that CI makes. Every
+figure is from the schematic at transistor level. No block is drawn yet and
+the model is not built, so no figure is extracted or from the model.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.64 | 0.69 | 0.84 | `func` | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | TYP | | | `typ` | TYPSTATUS |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | INLTT | INLSS | INLFF | `inl` | INLSTATUS |
+| inl_se_off_lsb: the same, linearization off | printed | OFFTT | OFFSS | OFFFF | `inl` | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | RTT | RSS | RFF | `inl` | not met |
+| inl_diff_lsb: differential INL, no mismatch | printed | DTT | DSS | DFF | `inl` | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | not run | | | `mc` (`make mc`) | not run in CI |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.75 | 1.18 | 0.90 | `settle` | met on the schematic |
+| range_b: range B against half of A | at most 3 % | 1.91 | 2.93 | 5.07 | `fullscale` | not met at ff_hot |
+| power at 400 MS/s | at most 25 mW | 13.33 | | | `sine` | met |
+| logic_bench: failures | 0 | 0 | | | `logic` | met |
+| sfdr_fs17, model_inl_agree | | | | | model | not built |
+| logic_setup, logic_hold, logic_violations | | | | | flow | not built |
+
+The settle bench also prints the VSWL droop during a full-scale step (9.6,
+9.2 and 8.9 mV at tt, ss_cold and ff_hot) and the lowest common-source node
+voltage (0.47, 0.29 and 0.66 V). The sine bench reads 0.51 mW of the 13.33 mW
+in the logic. Full scale in range A is 7.99 mA at tt, 7.36 mA at ss_cold and
+7.75 mA at ff_hot.
 
 Rows that are not met stand in `signoff/pending` with their figures and
 reasons. The linearization DAC works in the first cut, but its gain is below
@@ -42,7 +61,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt), INL and DNL in LSB; `RANGE=B` selects 4 mA, `LIN=off` prints the figures with linearization disabled |
+| `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): one run sweeps with linearization on and then off and prints INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
 | `make test` | short tests of the measurement code |
 | `make logic-sim` | Icarus bench of the logic RTL |
