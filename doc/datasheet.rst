@@ -89,4 +89,33 @@ two cycles.
 4. Performance
 ==============
 
-PERFORMANCE_TABLE
+The table below gives the figures of ``signoff run signoff/maelin.toml`` on
+this design, from the schematic at transistor level, range A, linearization on
+and no mismatch unless a line says otherwise. No figure is from an extracted
+layout or from the model yet.
+
++---------------------------------------------+------------+---------+---------+---------+
+| Parameter                                   | Limit      | tt      | ss_cold | ff_hot  |
++=============================================+============+=========+=========+=========+
+| ramp error, whole DAC with decoder (LSB)    | 1.0 max    | 0.64    | 0.69    | 0.84    |
++---------------------------------------------+------------+---------+---------+---------+
+| 128-code ramp error (LSB)                   | 1.0 max    | 0.23    |         |         |
++---------------------------------------------+------------+---------+---------+---------+
+| single-ended INL (LSB)                      | 0.5 max    | INLTT   | INLSS   | INLFF   |
++---------------------------------------------+------------+---------+---------+---------+
+| differential INL (LSB)                      |            | DTT     | DSS     | DFF     |
++---------------------------------------------+------------+---------+---------+---------+
+| full-scale settling to 1 LSB (ns)           | 2.5 max    | 0.75    | 1.18    | 0.90    |
++---------------------------------------------+------------+---------+---------+---------+
+| full scale, range A (mA)                    |            | 7.99    | 7.36    | 7.75    |
++---------------------------------------------+------------+---------+---------+---------+
+| range B against half of range A (%)         | 3 max      | 1.91    | 2.93    | 5.07    |
++---------------------------------------------+------------+---------+---------+---------+
+| supply power at 400 MS/s, sine (mW)         | 25 max     | 13.33   |         |         |
++---------------------------------------------+------------+---------+---------+---------+
+| of which the logic (mW)                     |            | 0.51    |         |         |
++---------------------------------------------+------------+---------+---------+---------+
+
+The INL with linearization off, the linearization gain, the mismatch INL and
+the model's SFDR are not recorded yet. The first two come from ``make inl``
+and the third from ``make mc``, which run outside CI.

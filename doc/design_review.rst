@@ -13,10 +13,10 @@ or says what is still open.
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
 +=====+===========================================+==========+=============================================+==========================================+
-| R1  | Lin cells of exactly equal conductance    | serious  | Lin cell without cascode, source in triode  | ``inl`` bench at every corner prints     |
-|     | leave the residue of equation (12),       |          | at a replica-set drain voltage (VLH), and a | ``inl_se_ratio``. Open: the ratio is     |
-|     | ratio 3.5 at ss_cold                      |          | copy of its source and switch as the MSB    | below 4 in the first cut, see            |
-|     |                                           |          | cell's extra unit; switch 0.2u/0.13u        | ``doc/linearization.rst``                |
+| R1  | Lin cells of exactly equal conductance    | serious  | Lin cell without cascode, source at the     | ``inl_lin`` bench (``make inl``) prints  |
+|     | leave the residue of equation (12),       |          | edge of triode at a replica-set drain       | ``inl_se_ratio``. Open: array trials put |
+|     | ratio 3.5 at ss_cold                      |          | voltage (VLH), and a copy of its source and | the ratio below 4 in the first cut, see  |
+|     |                                           |          | switch as the MSB cell's extra unit         | ``doc/notes/linearization.rst``          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R2  | Binary cells limit the ratio              | serious  | Not done: binary cells use the MSB unit     | ``inl`` bench. Open                      |
 |     |                                           |          | stack, so every source sees the same drain  |                                          |
@@ -47,8 +47,8 @@ or says what is still open.
 | R9  | Matching bounds too loose                 | minor    | 40 um2 unit source (10u/4u), 32 units a     | ``mc`` bench over 20 seeds               |
 |     |                                           |          | separate instance per MSB cell              |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R10 | The ratio row's corner is a prediction    | minor    | ``inl`` prints ``inl_se_off_lsb`` and       | ``inl`` at all three corners; figures in |
-|     |                                           |          | ``inl_se_ratio`` at every corner            | the README                               |
+| R10 | The ratio row's corner is a prediction    | minor    | ``inl_lin`` prints ``inl_se_off_lsb`` and   | ``make inl`` at each corner, outside CI; |
+|     |                                           |          | ``inl_se_ratio`` at every corner            | open, no figure recorded yet             |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | S1  | VSWH has no headroom for its replica and  | serious  | Held: at ss_cold the rail needed 0.99 V     | ``settle`` and ``inl`` at ss_cold; the   |
 |     | follower at 1.08 V, hot                   |          | under a 1.08 V supply. Fixed by driving the | hot, low-supply run is crossed-corners   |

@@ -25,10 +25,10 @@ the model is not built, so no figure is extracted or from the model.
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.64 | 0.69 | 0.84 | `func` | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | TYP | | | `typ` | TYPSTATUS |
+| func_typ: 128-code ramp | at most 1.0 LSB | 0.23 | | | `typ` | met |
 | inl_se: single-ended INL, linearization on | at most 0.5 LSB | INLTT | INLSS | INLFF | `inl` | INLSTATUS |
-| inl_se_off_lsb: the same, linearization off | printed | OFFTT | OFFSS | OFFFF | `inl` | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | RTT | RSS | RFF | `inl` | not met |
+| inl_se_off_lsb: the same, linearization off | printed | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI, pending |
 | inl_diff_lsb: differential INL, no mismatch | printed | DTT | DSS | DFF | `inl` | printed |
 | inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | not run | | | `mc` (`make mc`) | not run in CI |
 | settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.75 | 1.18 | 0.90 | `settle` | met on the schematic |
@@ -45,8 +45,13 @@ in the logic. Full scale in range A is 7.99 mA at tt, 7.36 mA at ss_cold and
 7.75 mA at ff_hot.
 
 Rows that are not met stand in `signoff/pending` with their figures and
-reasons. The linearization DAC works in the first cut, but its gain is below
-the row's factor of 4 (see `doc/notes/linearization.rst`).
+reasons. Two DC sweeps run outside CI, because one 1,024-code sweep of the
+whole DAC takes about 35 minutes of one core: the sweep with linearization on
+and then off (`make inl`), which gives `inl_se_off_lsb` and the ratio, and
+the 20-seed mismatch sweep (`make mc`). Neither has a recorded figure yet.
+Array-level trials of the linearization, with ideal switch levels, are in
+`doc/notes/linearization.rst`: in the first cut its gain is below the row's
+factor of 4.
 
 ## 2. Use
 
