@@ -54,13 +54,13 @@ XRC   nsr     VSS     VSS       rppd         w=1u    l=26u   b=0
 *------------------------------------------------------------------------------
 * The switch high level is VDDA itself, so the common-source node sits a
 * switch gate-source voltage under the supply and follows the output swing.
-* The off level hangs one PMOS threshold under it, 0.45 to 0.55 V of swing.
+* The off level hangs one PMOS threshold under it, 0.45 to 0.6 V of swing.
 XPSL  VSWL    VSWL    VDDA VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
 * 0.6 mA holds the rail within 110 ohm; its sink sets the level
 XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=78
 
 *------------------------------------------------------------------------------
-* VLH: lin switch replica, source drain held near the array's
+* VLH: lin switch replica over a resistor
 *------------------------------------------------------------------------------
 XPV   vlh_x   VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XPVS  gv      gv      vlh_x vlh_x sg13_lv_pmos w=4u    l=0.5u
@@ -74,7 +74,7 @@ XPTV  VLH     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=20
 XPFV  VSS     gv      VLH  VLH  sg13_lv_pmos w=4u    l=0.5u  m=20
 
 *------------------------------------------------------------------------------
-* VLL: NMOS follower, since a PMOS one can't reach 0.35 V
+* VLL: NMOS follower, since a PMOS one can't reach 0.21 V
 *------------------------------------------------------------------------------
 XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
@@ -88,6 +88,6 @@ XNSW  VLL     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=80
 * 70 pF on VSWL; 330 pF on the lin rails, whose level sets the lin currents
 XCL   VSS     VSWL    VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=21
 XCV   VSS     VLH     VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=100
-* PMOS, so the 0.35 V rail still sees an inverted channel
+* PMOS, so the 0.21 V rail still sees an inverted channel
 XCW   VDDA    VLL     VDDA VDDA sg13_lv_pmos w=20u   l=20u   m=100
 .ends bias
