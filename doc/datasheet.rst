@@ -116,6 +116,13 @@ layout or from the model yet.
 | of which the logic (mW)                     |            | 0.51    |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
 
+The figure below shows the single-ended INL of OUTP against code at ff_hot
+from the ``inl`` bench of that run (schematic, linearization on). Above code
+800 the binary steps shrink, which points at the binary cells losing
+headroom at the lowest output; it is not yet analysed.
+
+.. image:: plots/inl_range_a_ff_hot.png
+
 The INL with linearization off, the linearization gain, the mismatch INL and
 the model's SFDR are not recorded yet. The first two come from ``make inl``
 and the third from ``make mc``, which run outside CI.
