@@ -101,15 +101,15 @@ layout or from the model yet.
 +---------------------------------------------+------------+---------+---------+---------+
 | 128-code ramp error (LSB)                   | 1.0 max    | 0.23    |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
-| single-ended INL (LSB)                      | 0.5 max    | INLTT   | INLSS   | INLFF   |
+| single-ended INL (LSB)                      | 0.5 max    | 0.108   | 0.203   | 0.166   |
 +---------------------------------------------+------------+---------+---------+---------+
-| differential INL (LSB)                      |            | DTT     | DSS     | DFF     |
+| differential INL (LSB)                      |            | 0.015   | 0.029   | 0.067   |
 +---------------------------------------------+------------+---------+---------+---------+
 | full-scale settling to 1 LSB (ns)           | 2.5 max    | 0.75    | 1.18    | 0.90    |
 +---------------------------------------------+------------+---------+---------+---------+
-| full scale, range A (mA)                    |            | 7.99    | 7.36    | 7.75    |
+| full scale, range A (mA)                    |            | 7.59    | 7.36    | 7.75    |
 +---------------------------------------------+------------+---------+---------+---------+
-| range B against half of range A (%)         | 3 max      | 1.91    | 2.93    | 5.07    |
+| range B against half of range A (%)         | 3 max      | 3.88    | 2.93    | 5.07    |
 +---------------------------------------------+------------+---------+---------+---------+
 | supply power at 400 MS/s, sine (mW)         | 25 max     | 13.33   |         |         |
 +---------------------------------------------+------------+---------+---------+---------+

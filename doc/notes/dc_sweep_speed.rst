@@ -20,5 +20,5 @@ devices in ``drv`` and 20 in ``drv_msb``, and the DC sweep runs the binary
 bits in reflected Gray order inside each MSB segment, so every step flips one
 driver (``meas.codes.sweep_codes``, ``benches/dc_drive.inc``). A 32-code probe
 went from 78 s to 32 s. The sweep still takes about 80 Newton iterations a
-step, most of it in loading the 1,600 PSP devices, so a 1,024-code sweep takes
-about 15 minutes on one core.
+step, most of it in loading the 1,600 PSP devices, so a 1,024-code sweep took
+22 to 31 minutes of one core in the CI run, on KLU (see the KLU note).

@@ -26,13 +26,13 @@ the model is not built, so no figure is extracted or from the model.
 |---|---|---|---|---|---|---|
 | func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.64 | 0.69 | 0.84 | `func` | met |
 | func_typ: 128-code ramp | at most 1.0 LSB | 0.23 | | | `typ` | met |
-| inl_se: single-ended INL, linearization on | at most 0.5 LSB | INLTT | INLSS | INLFF | `inl` | INLSTATUS |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.108 | 0.203 | 0.166 | `inl` | met |
 | inl_se_off_lsb: the same, linearization off | printed | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI |
 | inl_lin_gain: off over on | at least 4 (ss_cold) | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI, pending |
-| inl_diff_lsb: differential INL, no mismatch | printed | DTT | DSS | DFF | `inl` | printed |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.015 | 0.029 | 0.067 | `inl` | printed |
 | inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | not run | | | `mc` (`make mc`) | not run in CI |
 | settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.75 | 1.18 | 0.90 | `settle` | met on the schematic |
-| range_b: range B against half of A | at most 3 % | 1.91 | 2.93 | 5.07 | `fullscale` | not met at ff_hot |
+| range_b: range B against half of A | at most 3 % | 3.88 | 2.93 | 5.07 | `fullscale` | not met at tt and ff_hot |
 | power at 400 MS/s | at most 25 mW | 13.33 | | | `sine` | met |
 | logic_bench: failures | 0 | 0 | | | `logic` | met |
 | sfdr_fs17, model_inl_agree | | | | | model | not built |
@@ -41,7 +41,7 @@ the model is not built, so no figure is extracted or from the model.
 The settle bench also prints the VSWL droop during a full-scale step (9.6,
 9.2 and 8.9 mV at tt, ss_cold and ff_hot) and the lowest common-source node
 voltage (0.47, 0.29 and 0.66 V). The sine bench reads 0.51 mW of the 13.33 mW
-in the logic. Full scale in range A is 7.99 mA at tt, 7.36 mA at ss_cold and
+in the logic. Full scale in range A is 7.59 mA at tt, 7.36 mA at ss_cold and
 7.75 mA at ff_hot.
 
 Rows that are not met stand in `signoff/pending` with their figures and
