@@ -14,14 +14,33 @@ XILN  lin_b   LIN_EN  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
 *------------------------------------------------------------------------------
 * Master mirror and range switch
 *------------------------------------------------------------------------------
-* 13 array units take the 100 uA, 7.7 uA a unit in range A
-XM0   IREF    IREF    VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=13
-* range B doubles the master and halves every array and lin current
-XM0B  nmb     IREF    VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=13
-* wide, under 2 mV drop at 50 uA
-XSR   IREF    range_b nmb  VSS  sg13_lv_nmos w=20u   l=0.13u
+* 12 units of source and cascode at the array's current density, so the
+* source's drain sits where the array sources' drains sit
+XM0   nm      vbm     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=12
+XMC0  IREF    VBC     nm   VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
+* range B doubles the master and halves every array and lin current, and
+* the copy's cascode keeps the master's cascode density equal to the array's
+XM0B  nmb     vbm     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=12
+XMC0B xb      VBC     nmb  VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
+* transmission gate, since IREF reaches 0.8 V at ss_cold
+XSR   IREF    range_b xb   VSS  sg13_lv_nmos w=10u   l=0.13u
+XSRP  IREF    RANGE_A xb   VDDA sg13_lv_pmos w=10u   l=0.13u
+
+* gate level shift
+* VBN lies below the array drains in range B (0.20 V against 0.27 V at
+* ff_hot), so the gate can't sit on the cascode's drain. XMD drops IREF
+* by one threshold to the gate, and the sinks below carry its 5.4 uA.
+XMD   IREF    IREF    vbm  VSS  sg13_lv_nmos w=5u    l=0.3u
+* 0.73 unit, which puts 1023 units at 8 mA. Its drain sits at VBN rather
+* than at the array's drain, so it is kept small.
+XMS   vbm     vbm     VSS  VSS  sg13_lv_nmos w=7.3u  l=4u
+* 11 % wider than XMS, because in range B its drain sits about 0.1 V lower
+* against the array's. This keeps the shift current equal in both ranges.
+XMSB  nsb     vbm     VSS  VSS  sg13_lv_nmos w=8.1u  l=4u
+XSS   vbm     range_b nsb  VSS  sg13_lv_nmos w=2u    l=0.13u
+
 * filters the master's noise into the 300 pF of array gates
-XRF   IREF    VBN     VSS       rppd         w=1u    l=19u   b=0
+XRF   vbm     VBN     VSS       rppd         w=1u    l=19u   b=0
 
 *------------------------------------------------------------------------------
 * Lin enable
@@ -33,9 +52,10 @@ XTD   VBL     lin_b   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 *------------------------------------------------------------------------------
 * Replica reference current
 *------------------------------------------------------------------------------
-* four units, doubled in range B, so the replicas keep 31 uA in both ranges
-XNP   VBP     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=4
-XNPB  npb     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=4
+* 33 uA, doubled in range B, so the replicas keep it in both ranges. The
+* 9.6u width, short of a unit, holds the rail levels at 7.82 uA a unit.
+XNP   VBP     VBN     VSS  VSS  sg13_lv_nmos w=9.6u  l=4u    m=4
+XNPB  npb     VBN     VSS  VSS  sg13_lv_nmos w=9.6u  l=4u    m=4
 XSP   VBP     range_b npb  VSS  sg13_lv_nmos w=4u    l=0.13u
 * wide, low overdrive, so the rail sources keep their current near the supply
 XPD   VBP     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
@@ -57,7 +77,7 @@ XRC   nsr     VSS     VSS       rppd         w=1u    l=26u   b=0
 * The off level hangs one PMOS threshold under it, 0.45 to 0.6 V of swing.
 XPSL  VSWL    VSWL    VDDA VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
 * 0.6 mA holds the rail within 110 ohm; its sink sets the level
-XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=78
+XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=74
 
 *------------------------------------------------------------------------------
 * VLH: lin switch replica over a resistor
@@ -80,7 +100,7 @@ XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
 XRW   vll_x   VSS     VSS       rppd         w=1u    l=22u   b=0
 XNFW  VDDA    gw      VLL  VSS  sg13_lv_nmos w=2u    l=0.5u  m=20
-XNSW  VLL     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=80
+XNSW  VLL     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=76
 
 *------------------------------------------------------------------------------
 * Rail decoupling
