@@ -22,14 +22,17 @@ XMC0  IREF    VBC     nm   VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
 * the copy's cascode keeps the master's cascode density equal to the array's
 XM0B  nmb     vbm     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=12
 XMC0B xb      VBC     nmb  VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
-* transmission gate, since IREF reaches 0.8 V at ss_cold
+* transmission gate, since IREF reaches 0.8 V at ss_cold. Its drop lands on
+* the cascode's drain, so it doesn't move the ratio.
 XSR   IREF    range_b xb   VSS  sg13_lv_nmos w=10u   l=0.13u
 XSRP  IREF    RANGE_A xb   VDDA sg13_lv_pmos w=10u   l=0.13u
 
 * gate level shift
 * VBN lies below the array drains in range B (0.20 V against 0.27 V at
 * ff_hot), so the gate can't sit on the cascode's drain. XMD drops IREF
-* by one threshold to the gate, and the sinks below carry its 5.4 uA.
+* by one threshold to the gate, and the sinks below carry its 5.4 uA. Its
+* width leaves the cascode 0.18 V at ff_hot in range B and holds IREF under
+* 0.8 V at ss_cold. IREF is inside this loop, so its pin must stay light.
 XMD   IREF    IREF    vbm  VSS  sg13_lv_nmos w=5u    l=0.3u
 * 0.73 unit, which puts 1023 units at 8 mA. Its drain sits at VBN rather
 * than at the array's drain, so it is kept small.
