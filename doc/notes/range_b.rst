@@ -96,7 +96,9 @@ over the corners.
 
 The ``settle`` bench at tt on the schematic reads 0.76 ns, against 0.75 ns in
 the earlier CI run of the same bench, with the VSWL droop at 9.7 mV and the lowest common-source node at
-0.46 V.
+0.46 V. The ``inl`` bench at tt on the schematic reads 0.119 LSB of
+single-ended INL, against 0.108 LSB in that CI run, with the full scale 5.7 %
+higher. It was not run at ss_cold or ff_hot.
 
 Note that IREF is now inside the master's loop. The bench drives it from an
 ideal source, and an AC run of the ``fullscale`` deck with 1 pF added at IREF
