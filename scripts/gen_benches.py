@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# gen_benches.py  writes the static code drive of the DC benches
+# gen_benches.py  code drive of the DC benches and the ramp and sine decks
 # =============================================================================
 """Write benches/dc_drive.inc and the code-driven transient decks.
 
@@ -25,6 +25,7 @@ PERIOD_NS = 2.5
 RESET_CYCLES = 2
 SETTLE_CYCLES = 3
 EDGE_PS = 50
+TRAN_OPTIONS = "method=gear reltol=1e-3 klu"
 
 
 def bit_sources(codes, start_cycle, bits=10):
@@ -75,8 +76,10 @@ def code_deck(name, title, codes, logic, stop_ns):
     lines += wrap(f"XLOGIC ck rst {d_ports}", tb_ports + f" vdig 0 {logic['cell']}")
     lines += ["", "* device under test"]
     lines += wrap("XDUT", tb_ports + " ck ra le iref outp outn vdda 0 maelin")
-    lines += ["", ".option method=gear reltol=1e-4", ".control",
-              "set wr_singlescale", "set wr_vecnames", f"tran 50p {stop_ns:.1f}n"]
+    lines += ["", f".option {TRAN_OPTIONS}", ".control",
+              "set wr_singlescale", "set wr_vecnames"]
+    lines += logic.get("control", [])
+    lines += ["save " + " ".join(logic["save"]), f"tran 50p {stop_ns:.1f}n"]
     lines += logic["measure"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -85,8 +88,12 @@ def code_deck(name, title, codes, logic, stop_ns):
 def ramp_deck(name, title):
     codes = ramp_codes(name)
     stop = (RESET_CYCLES + len(codes) + SETTLE_CYCLES + 0.6) * PERIOD_NS
+    vectors = "v(outp) v(outn) v(xdut.clk_latch)"
+    # ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE
+    # device is present. Restore 7, because the array, not d_cosim, sets the step.
     logic = {"include": [".include benches/logic_cosim.inc"], "cell": "logic_cosim",
-             "measure": ["wrdata ramp.txt v(outp) v(outn) v(xdut.clk_latch)"]}
+             "control": ["set xtrtol=7"], "save": vectors.split(),
+             "measure": [f"wrdata ramp.txt {vectors}"]}
     return code_deck(name, title, codes, logic, stop)
 
 
@@ -103,6 +110,7 @@ def sine_deck():
     start = (RESET_CYCLES + SETTLE_CYCLES) * PERIOD_NS
     end = start + len(codes) * PERIOD_NS
     logic = {"include": [".include build/logic/maelin_logic.spice"], "cell": "maelin_logic_gates",
+             "save": ["v(outp)", "v(outn)", "v(vdda)", "v(vdig)", "i(VA)", "i(VD)"],
              "measure": [f"meas tran ia avg i(VA) from={start:.2f}n to={end:.2f}n",
                          f"meas tran id avg i(VD) from={start:.2f}n to={end:.2f}n",
                          "let analog = -ia*mean(v(vdda))*1e3", "let logic = -id*mean(v(vdig))*1e3",
