@@ -75,8 +75,20 @@ ss_cold    0.6881           0.1010
 ff_hot     0.8380           0.1414
 =========  ===============  ===================
 
-The bias in this tree does not carry the capacitor yet, so ``func`` still
-reads the figures of the middle column.
+The capacitor also moves the full-scale settling time of the ``settle``
+bench, as the table below gives (``signoff sim``, schematic). The tt figure
+without it is from a run on this tree, the other two from the last CI run.
+
+=========  ===============  ============
+Corner     Bias as in tree  33 pF on VBC
+=========  ===============  ============
+tt         0.749 ns         0.806 ns
+ss_cold    1.18 ns          0.822 ns
+ff_hot     0.90 ns          0.831 ns
+=========  ===============  ============
+
+The bias in this tree does not carry the capacitor yet, so ``func`` and
+``settle`` still read the figures without it.
 
 Run time
 ========
