@@ -1,0 +1,630 @@
+# =============================================================================
+# array.py  common-centroid current cell array, drawn with klayout.db
+# =============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# -----------------------------------------------------------------------------
+# Layers and rules, in nm
+# -----------------------------------------------------------------------------
+
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+BOUNDARY = (189, 0)
+
+LINE = 300        # M2 to M4 tracks and M3 gate lines
+PITCH = 800       # track pitch in the margin
+CUT = 190         # via side
+RAIL = 500        # M1 source and drain rails
+LEVEL = 1000      # rail pitch below and above a row
+GAP = 1500        # between devices in a row
+ROW_GAP = 800
+TAP_L = 1000      # substrate tie strip height
+SPARE = 5000      # row width beyond the widest source row
+
+GLOBAL = ["VSS", "VBN", "VBL", "VBC", "VLH", "OUTP", "OUTN"]
+CHANNEL = [("VSS", 1000), ("VBN", 500), ("VBL", 500), ("VBC", 500), ("VLH", 500), ("OUTP", 2000), ("OUTN", 2000)]
+CHANNEL_GAP = 600
+OUTPUT_BUS = 4000  # M4 joins of OUTP and OUTN at the right edge
+
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+
+def spice_lines(path):
+    lines = []
+    for raw in open(path):
+        raw = raw.split("$")[0].rstrip()
+        if not raw or raw.startswith("*"):
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def number(text, params):
+    text = text.strip("{}' ")
+    if text in params:
+        return float(params[text])
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    if not match:
+        raise SystemExit(f"array.py: can't read the value {text!r}")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+class Subckt:
+    def __init__(self, name, ports, defaults, body):
+        self.name, self.ports, self.defaults, self.body = name, ports, defaults, body
+
+
+def read_subckts(paths):
+    found = {}
+    for path in paths:
+        current = None
+        for line in spice_lines(path):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+                current = Subckt(words[1], ports, defaults, [])
+                found[words[1]] = current
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None:
+                current.body.append(words)
+    return found
+
+
+class Device:
+    def __init__(self, name, drain, gate, source, width, length, fingers):
+        self.name, self.drain, self.gate, self.source = name, drain, gate, source
+        self.width, self.length, self.fingers = width, length, fingers
+
+
+def devices_of(subckt, instance_params, nets, prefix):
+    """The nmos devices of one instance, with nets named as in the array."""
+    params = dict(subckt.defaults)
+    params.update(instance_params)
+    found = []
+    for words in subckt.body:
+        if words[0][0] in "Cc":
+            continue
+        if words[0][0] not in "Xx" or words[5] != "sg13_lv_nmos":
+            raise SystemExit(f"array.py: {subckt.name} holds {words[0]}, which the array script does not draw")
+        values = dict(word.split("=", 1) for word in words[6:])
+        ng = int(number(values.get("ng", "1"), params))
+        m = int(round(number(values.get("m", "1"), params)))
+        width = round(number(values["w"], params) * 1e9 / ng / 10) * 10
+        length = round(number(values["l"], params) * 1e9 / 5) * 5
+        net = {**{port: nets[port] for port in subckt.ports}}
+        name = lambda node: net.get(node, f"{prefix}.{node}")
+        found.append(Device(f"{prefix}.{words[0]}", name(words[1]), name(words[2]), name(words[3]), width, length, m * ng))
+    return found
+
+
+def read_array(cells_folder):
+    subckts = read_subckts([os.path.join(cells_folder, f"{name}.spice") for name in ("array", "cell_msb", "cell_lin", "cell_bin")])
+    top = subckts["array"]
+    groups = {"cell_msb": [], "cell_lin": [], "cell_bin": []}
+    for words in top.body:
+        if words[0][0] in "Cc":
+            continue
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        kind = nodes.pop()
+        if kind not in groups:
+            raise SystemExit(f"array.py: the array holds {words[0]} of {kind}, which the script does not place")
+        nets = dict(zip(subckts[kind].ports, nodes))
+        groups[kind].append((words[0], nets, devices_of(subckts[kind], params, nets, words[0])))
+    index = lambda item: int(re.sub(r"\D", "", item[0]) or 0)
+    for kind in groups:
+        groups[kind].sort(key=index)
+    return top.ports, groups, subckts
+
+
+# -----------------------------------------------------------------------------
+# Placement order
+# -----------------------------------------------------------------------------
+
+def centroid_order(rows, cols, cells):
+    """Point-symmetric pairs, inner and outer pairs alternating; the binary
+    tile takes the median pair and its partner becomes the last cell."""
+    if rows * cols != cells + 1 or (cells + 1) % 2:
+        raise SystemExit(f"array.py: {rows} x {cols} tiles do not hold {cells} cells and the binary tile")
+    middle = ((rows - 1) / 2, (cols - 1) / 2)
+    places = [(r, c) for r in range(rows) for c in range(cols)]
+    pairs, seen = [], set()
+    for place in places:
+        if place in seen:
+            continue
+        mirror = (rows - 1 - place[0], cols - 1 - place[1])
+        seen |= {place, mirror}
+        pairs.append((place, mirror))
+    radius = lambda pair: (pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2
+    pairs.sort(key=lambda pair: (radius(pair), pair))
+    binary_pair = pairs.pop(len(pairs) // 2)
+    order = []
+    while pairs:
+        inner = pairs.pop(0)
+        order += [inner[0], inner[1]]
+        if pairs:
+            outer = pairs.pop()
+            order += [outer[1], outer[0]]
+    order.append(binary_pair[1])
+    return order, binary_pair[0]
+
+
+def gradient_residue(order, rows, cols):
+    """Largest running error, in units of one cell's current, of a unit
+    linear gradient across the array and of a unit quadratic bowl."""
+    middle = ((rows - 1) / 2, (cols - 1) / 2)
+    scale = max(middle) or 1.0
+    worst_linear = worst_quadratic = 0.0
+    for weights in ("x", "y", "q"):
+        values = []
+        for r, c in order:
+            y, x = (r - middle[0]) / scale, (c - middle[1]) / scale
+            values.append({"x": x, "y": y, "q": x * x + y * y}[weights])
+        mean = sum(values) / len(values)
+        running = 0.0
+        for value in values:
+            running += value - mean
+            if weights == "q":
+                worst_quadratic = max(worst_quadratic, abs(running))
+            else:
+                worst_linear = max(worst_linear, abs(running))
+    return worst_linear, worst_quadratic
+
+
+def parse_order(text):
+    return [tuple(int(part) for part in token.split(":")) for token in text.replace(",", " ").split()]
+
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.variants = {}
+        self.geometry = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, cell, spec, x1, y1, x2, y2):
+        cell.shapes(self.layer(spec)).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, cell, level, x, y):
+        half = CUT // 2
+        self.box(cell, VIA[level], x - half, y - half, x + half, y + half)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"array.py: the kit has no PCell {name}")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def nmos(self, width, length, fingers):
+        cell = self.pcell("nmos", {"w": f"{width * fingers / 1000:.4g}u", "l": f"{length / 1000:.4g}u", "ng": fingers})
+        if cell.cell_index() not in self.geometry:
+            strips = sorted((box for box in pya.Region(cell.begin_shapes_rec(self.layer(METAL[1]))).each_merged()),
+                            key=lambda shape: shape.bbox().left)
+            poly = pya.Region(cell.begin_shapes_rec(self.layer(GATPOLY))).bbox()
+            activ = pya.Region(cell.begin_shapes_rec(self.layer(ACTIV))).bbox()
+            if len(strips) != fingers + 1:
+                raise SystemExit(f"array.py: nmos {width}/{length} x {fingers} came out with {len(strips)} contact strips")
+            self.geometry[cell.cell_index()] = ([strip.bbox() for strip in strips], poly, activ)
+        return cell, self.geometry[cell.cell_index()]
+
+
+# -----------------------------------------------------------------------------
+# Tiles
+# -----------------------------------------------------------------------------
+
+class Tile:
+    """One cell of the grid: a margin of M4 slots and M2 trunks on the left,
+    rows of devices, and a channel of M3 lines on top."""
+
+    def __init__(self, canvas, name, slots, trunks, channel):
+        self.canvas, self.cell = canvas, canvas.layout.create_cell(name)
+        self.slots = slots          # net -> slot index
+        self.trunks = trunks        # net -> trunk index
+        self.channel = channel      # nets of the channel lines
+        self.spans = {}             # trunk net -> [low, high]
+        self.slot_points = {}       # slot net -> y of its via
+        self.top = 0
+        self.width = 0
+
+    def slot_x(self, index):
+        return PITCH // 2 + index * PITCH
+
+    def trunk_x(self, net):
+        return self.margin_slots * PITCH + PITCH // 2 + self.trunks[net] * PITCH
+
+    @property
+    def device_x(self):
+        return self.margin_slots * PITCH + self.margin_trunks * PITCH + 1000
+
+    def reach(self, net, y):
+        span = self.spans.setdefault(net, [y, y])
+        span[0], span[1] = min(span[0], y), max(span[1], y)
+
+    def rail_to_trunk(self, net, x_right, y_low, y_high):
+        if net not in self.trunks:
+            raise SystemExit(f"array.py: {net} reaches a rail in {self.cell.name} but has no trunk")
+        x = self.trunk_x(net)
+        self.canvas.box(self.cell, METAL[1], x - LINE // 2, y_low, x_right, y_high)
+        self.canvas.via(self.cell, 1, x, (y_low + y_high) // 2)
+        self.reach(net, (y_low + y_high) // 2)
+
+    def gate_to_margin(self, net, x_right, y_low):
+        y_mid = y_low + LINE // 2
+        if net in self.slots:
+            x = self.slot_x(self.slots[net])
+            self.canvas.via(self.cell, 3, x, y_mid)
+            self.canvas.box(self.cell, METAL[4], x - LINE // 2, y_mid - 450, x + LINE // 2, y_mid + LINE // 2)
+            self.slot_points[net] = y_mid
+        elif net in self.trunks:
+            x = self.trunk_x(net)
+            self.canvas.via(self.cell, 2, x, y_mid)
+            self.reach(net, y_mid)
+        else:
+            raise SystemExit(f"array.py: the gate net {net} in {self.cell.name} has neither slot nor trunk")
+        self.canvas.box(self.cell, METAL[3], x - LINE // 2, y_low, x_right, y_low + LINE)
+
+    def row(self, devices):
+        """Devices side by side; level j below and above the row belongs to device j."""
+        canvas, cell = self.canvas, self.cell
+        placed, x = [], self.device_x
+        for device, fingers in devices:
+            pcell, (strips, poly, activ) = canvas.nmos(device.width, device.length, fingers)
+            placed.append((device, pcell, strips, poly, activ, x))
+            x += activ.width() + GAP
+        right = x - GAP
+        poly_low = min(item[3].bottom for item in placed)
+        strip_high = max(max(strip.top for strip in item[2]) for item in placed)
+        levels = len(placed)
+        y0 = self.top + ROW_GAP + (-poly_low + 300 + 800 + (levels - 1) * LEVEL + RAIL)
+
+        for j, (device, pcell, strips, poly, activ, x) in enumerate(placed):
+            cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(x, y0)))
+            rail_low = y0 + poly_low - 800 - j * LEVEL - RAIL
+            rail_high = y0 + strip_high + 500 + j * LEVEL
+
+            # source and drain strips to their rails
+            sources, drains = strips[0::2], strips[1::2]
+            for strip in sources:
+                canvas.box(cell, METAL[1], x + strip.left, rail_low, x + strip.right, y0 + strip.bottom + 100)
+            for strip in drains:
+                canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - 100, x + strip.right, rail_high + RAIL)
+            self.rail_to_trunk(device.source, x + sources[-1].right, rail_low, rail_low + RAIL)
+            self.rail_to_trunk(device.drain, x + drains[-1].right, rail_high, rail_high + RAIL)
+
+            # gate bar, contact at its left end, down to its M3 line
+            bar = y0 + poly.bottom
+            canvas.box(cell, GATPOLY, x - 480, bar - 300, x + poly.right, bar)
+            canvas.box(cell, CONT, x - 400, bar - 230, x - 240, bar - 70)
+            canvas.box(cell, METAL[1], x - 550, bar - 280, x - 190, bar - 20)
+            canvas.via(cell, 1, x - 370, bar - 150)
+            gate_low = rail_low + 100
+            canvas.box(cell, METAL[2], x - 520, gate_low, x - 220, bar)
+            canvas.via(cell, 2, x - 370, gate_low + LINE // 2)
+            self.gate_to_margin(device.gate, x - 220, gate_low)
+
+        self.top = y0 + strip_high + 500 + (levels - 1) * LEVEL + RAIL
+        self.width = max(self.width, right)
+
+    def tap(self, width):
+        """Substrate tie across the tile, on VSS."""
+        canvas = self.canvas
+        pcell = canvas.pcell("ptap1", {"w": f"{width / 1000:.4g}u", "l": f"{TAP_L / 1000:.4g}u"})
+        y0 = self.top + ROW_GAP
+        self.cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(self.device_x, y0)))
+        self.rail_to_trunk("VSS", self.device_x + 1000, y0 + 300, y0 + TAP_L - 300)
+        self.top = y0 + TAP_L
+
+    def finish(self, width, height):
+        """Channel lines on top and trunks up to them."""
+        canvas, cell = self.canvas, self.cell
+        y = height - channel_height()
+        for net, line in CHANNEL:
+            if net in self.channel:
+                canvas.box(cell, METAL[3], 0, y, width, y + line)
+                if net in self.trunks:
+                    canvas.via(cell, 2, self.trunk_x(net), y + line // 2)
+                    self.reach(net, y + line // 2)
+            y += line + CHANNEL_GAP
+        for net, (low, high) in self.spans.items():
+            x = self.trunk_x(net)
+            canvas.box(cell, METAL[2], x - LINE // 2, low - 200, x + LINE // 2, high + 200)
+
+
+def channel_height():
+    return sum(line + CHANNEL_GAP for _, line in CHANNEL) + CHANNEL_GAP
+
+
+def pack(devices, canvas, limit):
+    """Rows of at most limit nm, splitting a device whose fingers do not fit."""
+    rows, current, used = [], [], 0
+    for device in devices:
+        left = device.fingers
+        while left:
+            fit = left
+            while fit > 1 and canvas.nmos(device.width, device.length, fit)[1][2].width() > limit:
+                fit = (fit + 1) // 2
+            width = canvas.nmos(device.width, device.length, fit)[1][2].width()
+            if current and used + GAP + width > limit:
+                rows.append(current)
+                current, used = [], 0
+            current.append((device, fit))
+            used += width + (GAP if len(current) > 1 else 0)
+            left -= fit
+    if current:
+        rows.append(current)
+    return rows
+
+
+def roles(devices):
+    """Sources (on VSS), switches (to an output) and the cascodes between."""
+    sources = [device for device in devices if device.source == "VSS"]
+    switches = [device for device in devices if device.drain in ("OUTP", "OUTN")]
+    cascodes = [device for device in devices if device not in sources and device not in switches]
+    return sources, cascodes, switches
+
+
+def local_nets(devices, slots):
+    nets = []
+    for device in devices:
+        for net in (device.source, device.drain, device.gate):
+            if net not in GLOBAL and net not in slots and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def draw_body(tile, devices, limit, tap_width):
+    sources, cascodes, switches = roles(devices)
+    tile.tap(tap_width)
+    for row in pack(sources, tile.canvas, limit):
+        tile.row(row)
+    tile.tap(tap_width)
+    for row in pack(cascodes, tile.canvas, limit) + pack(switches, tile.canvas, limit):
+        tile.row(row)
+    tile.tap(tap_width)
+
+
+# -----------------------------------------------------------------------------
+# Array
+# -----------------------------------------------------------------------------
+
+def build(args):
+    ports, groups, subckts = read_array(args.cells_folder)
+    msb, lin, binary = groups["cell_msb"], groups["cell_lin"], groups["cell_bin"]
+    if len(msb) != args.cells or len(lin) != args.cells:
+        raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB and {len(lin)} lin cells, not {args.cells}")
+    rows, cols = args.rows, (args.cells + 1) // args.rows
+    if args.order:
+        order, binary_place = parse_order(args.order), None
+        left = sorted(set((r, c) for r in range(rows) for c in range(cols)) - set(order))
+        if len(order) != args.cells or len(set(order)) != args.cells or len(left) != 1:
+            raise SystemExit("array.py: the order must name every tile but one, once each")
+        binary_place = left[0]
+    else:
+        order, binary_place = centroid_order(rows, cols, args.cells)
+    linear, quadratic = gradient_residue(order, rows, cols)
+
+    canvas = Canvas()
+    layout = canvas.layout
+    slot_roles = ["SWP", "SWN", "LP", "LN"]
+    margin_slots = rows * len(slot_roles) + 2 * len(binary)
+
+    # widest source row sets the row limit
+    unit = max(roles(msb[0][2])[0], key=lambda device: device.fingers)
+    limit = canvas.nmos(unit.width, unit.length, args.fingers)[1][2].width() + SPARE
+
+    # tile kinds
+    kinds = {}
+    for r in range(rows):
+        slots = {f"{role}": r * len(slot_roles) + k for k, role in enumerate(slot_roles)}
+        kinds[("msb", r)] = slots
+    bin_slots = {}
+    for k, (name, nets, _) in enumerate(binary):
+        bin_slots[nets["SWP"]] = rows * len(slot_roles) + 2 * k
+        bin_slots[nets["SWN"]] = rows * len(slot_roles) + 2 * k + 1
+
+    for name, nets, _ in msb + lin:
+        if any(nets.get(port, port) != port for port in GLOBAL):
+            raise SystemExit(f"array.py: {name} joins a shared net under another name")
+    msb_devices = devices_of(subckts["cell_msb"], {}, {port: port for port in subckts["cell_msb"].ports}, "msb") \
+        + devices_of(subckts["cell_lin"], {}, {port: port for port in subckts["cell_lin"].ports}, "lin")
+    bin_devices = [device for _, _, devices in binary for device in devices]
+    dummy_devices = [Device("dummy", "VSS", "VSS", "VSS", unit.width, unit.length, unit.fingers)]
+
+    tiles = {}
+    plan = []
+    for r in range(rows):
+        trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(msb_devices, kinds[("msb", r)]))}
+        plan.append((("msb", r), msb_devices, kinds[("msb", r)], trunks, GLOBAL))
+    bin_trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(bin_devices, bin_slots))}
+    plan.append((("bin",), bin_devices, bin_slots, bin_trunks, GLOBAL))
+    plan.append((("dummy", "inner"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
+    plan.append((("dummy", "outer"), dummy_devices, {}, {"VSS": 0}, ["VSS"]))
+    margin_trunks = max(len(trunks) for *_, trunks, _ in plan)
+
+    for key, devices, slots, trunks, channel in plan:
+        tile = Tile(canvas, "tile_" + "_".join(map(str, key)), slots, trunks, channel)
+        tile.margin_slots, tile.margin_trunks = margin_slots, margin_trunks
+        draw_body(tile, devices, limit, limit - SPARE)
+        tiles[key] = tile
+
+    width = max(tile.width for tile in tiles.values()) + 1000
+    height = max(tile.top for tile in tiles.values()) + ROW_GAP + channel_height()
+    for tile in tiles.values():
+        tile.finish(width, height)
+
+    # grid with its ring of dummies
+    top = layout.create_cell(args.top)
+    grid = {}
+    for r in range(-1, rows + 1):
+        for c in range(-1, cols + 1):
+            if 0 <= r < rows and 0 <= c < cols:
+                continue
+            grid[(r, c)] = tiles[("dummy", "inner" if 0 <= r < rows else "outer")]
+    for index, place in enumerate(order):
+        grid[place] = tiles[("msb", place[0])]
+    grid[binary_place] = tiles[("bin",)]
+    for (r, c), tile in grid.items():
+        top.insert(pya.CellInstArray(tile.cell.cell_index(), pya.Trans((c + 1) * width, (r + 1) * height)))
+
+    # switch gate lines down to the bottom edge
+    bottom = -3000
+    labels = []
+    for index, place in enumerate(order):
+        r, c = place
+        tile = tiles[("msb", r)]
+        nets = {**msb[index][1], **lin[index][1]}
+        for role in slot_roles:
+            x = (c + 1) * width + tile.slot_x(tile.slots[role])
+            y = (r + 1) * height + tile.slot_points[role]
+            canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
+            labels.append((nets[role], 4, x, bottom + LINE))
+    tile = tiles[("bin",)]
+    r, c = binary_place
+    for net, slot in tile.slots.items():
+        x = (c + 1) * width + tile.slot_x(slot)
+        y = (r + 1) * height + tile.slot_points[net]
+        canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
+        labels.append((net, 4, x, bottom + LINE))
+
+    # channel lines joined at the edges: supplies left, outputs right
+    total_w, total_h = (cols + 2) * width, (rows + 2) * height
+    offsets = {}
+    y = height - channel_height()
+    for net, line in CHANNEL:
+        offsets[net] = (y, line)
+        y += line + CHANNEL_GAP
+    left_nets = [net for net in GLOBAL if net not in ("OUTP", "OUTN")]
+    for k, net in enumerate(left_nets):
+        x = -2000 - k * 2000
+        y_line, line = offsets[net]
+        row_range = range(0, rows + 2) if net == "VSS" else range(1, rows + 1)
+        ys = []
+        for row in row_range:
+            y_low = row * height + y_line
+            canvas.box(top, METAL[3], x - 500, y_low, 0, y_low + line)
+            canvas.via(top, 3, x, y_low + line // 2)
+            ys.append(y_low + line // 2)
+        canvas.box(top, METAL[4], x - 500, min(ys) - 500, x + 500, max(ys) + 500)
+        labels.append((net, 4, x, min(ys)))
+    for k, net in enumerate(["OUTP", "OUTN"]):
+        x = total_w + 2000 + k * (OUTPUT_BUS + 2000) + OUTPUT_BUS // 2
+        y_line, line = offsets[net]
+        ys = []
+        for row in range(1, rows + 1):
+            y_low = row * height + y_line
+            canvas.box(top, METAL[3], total_w, y_low, x + OUTPUT_BUS // 2, y_low + line)
+            for dx in range(-OUTPUT_BUS // 2 + 400, OUTPUT_BUS // 2 - 300, 600):
+                for dy in range(400, line - 300, 600):
+                    canvas.via(top, 3, x + dx, y_low + dy)
+            ys.append(y_low)
+        canvas.box(top, METAL[4], x - OUTPUT_BUS // 2, min(ys), x + OUTPUT_BUS // 2, max(ys) + line)
+        labels.append((net, 4, x, min(ys) + line // 2))
+
+    for net, level, x, y in labels:
+        top.shapes(canvas.layer(LABEL[level])).insert(pya.Text(net, pya.Trans(x, y)))
+    missing = set(ports) - {net for net, *_ in labels}
+    if missing:
+        raise SystemExit(f"array.py: ports with no label: {' '.join(sorted(missing))}")
+    top.shapes(canvas.layer(BOUNDARY)).insert(top.bbox())
+
+    box = top.dbbox()
+    print(f"tiles          = {cols} x {rows} with a ring of dummies, {width / 1000:.2f} x {height / 1000:.2f} um each")
+    print(f"array_w_um     = {box.width():.1f}")
+    print(f"array_h_um     = {box.height():.1f}")
+    print(f"area_um2       = {box.width() * box.height():.0f}")
+    print(f"linear_residue = {linear:.3f}")
+    print(f"bowl_residue   = {quadratic:.3f}")
+    print("order          = " + " ".join(f"{r}:{c}" for r, c in order) + f"  binary {binary_place[0]}:{binary_place[1]}")
+    return layout, top
+
+
+def tile_only(args):
+    """One MSB tile with its lin cell, for checks of a single tile."""
+    ports, groups, _ = read_array(args.cells_folder)
+    msb, lin = groups["cell_msb"][0], groups["cell_lin"][0]
+    canvas = Canvas()
+    unit = max(roles(msb[2])[0], key=lambda device: device.fingers)
+    limit = canvas.nmos(unit.width, unit.length, args.fingers)[1][2].width() + SPARE
+    devices = msb[2] + lin[2]
+    slots = {msb[1]["SWP"]: 0, msb[1]["SWN"]: 1, lin[1]["LP"]: 2, lin[1]["LN"]: 3}
+    trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(devices, slots))}
+    tile = Tile(canvas, args.top, slots, trunks, GLOBAL)
+    tile.margin_slots, tile.margin_trunks = len(slots), len(trunks)
+    draw_body(tile, devices, limit, limit - SPARE)
+    width, height = tile.width + 1000, tile.top + ROW_GAP + channel_height()
+    tile.finish(width, height)
+    y = height - channel_height()
+    for net, line in CHANNEL:
+        tile.cell.shapes(canvas.layer(LABEL[3])).insert(pya.Text(net, pya.Trans(width - 1000, y + line // 2)))
+        y += line + CHANNEL_GAP
+    for net, slot in slots.items():
+        tile.cell.shapes(canvas.layer(LABEL[4])).insert(pya.Text(net, pya.Trans(tile.slot_x(slot), tile.slot_points[net] - 200)))
+    print(f"tile_um        = {width / 1000:.2f} x {height / 1000:.2f}")
+    return canvas.layout, tile.cell
+
+
+def render(gds, png, top):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 1000, 800, 0, 0, 0, pya.DBox(), True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the current cell array.")
+    parser.add_argument("--cells", type=int, default=31, help="thermometer cells")
+    parser.add_argument("--rows", type=int, default=4, help="tile rows inside the dummy ring")
+    parser.add_argument("--order", default="", help="tile of each thermometer cell, as row:col, in order")
+    parser.add_argument("--fingers", type=int, default=16, help="source fingers in one row")
+    parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--top", default="array")
+    parser.add_argument("--tile", action="store_true", help="one MSB tile with its lin cell")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--png", default="")
+    args = parser.parse_args()
+    layout, top = tile_only(args) if args.tile else build(args)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0 and not cell.is_library_cell():
+            layout.delete_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    if args.png:
+        render(args.gds, args.png, args.top)
+
+
+if __name__ == "__main__":
+    main()
