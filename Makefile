@@ -90,3 +90,28 @@ check: all test logic-sim
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Array layout
+# -----------------------------------------------------------------------------
+
+.PHONY: layout pex
+
+LAYOUT_BUILD := build/layout
+KLAYOUT_PY   ?= $(PYTHON_EXE)
+ARRAY_CELLS  := cells/array.spice cells/cell_msb.spice cells/cell_lin.spice cells/cell_bin.spice
+
+layout: $(LAYOUT_BUILD)/array.gds $(LAYOUT_BUILD)/array.spice
+
+$(LAYOUT_BUILD)/array.gds: layout/array.py $(ARRAY_CELLS)
+	@mkdir -p $(@D)
+	$(KLAYOUT_PY) layout/array.py --gds $@ | tee $(LAYOUT_BUILD)/array.log
+
+# LVS schematic: the array and its cells without the estimated wire loads
+$(LAYOUT_BUILD)/array.spice: $(ARRAY_CELLS)
+	@mkdir -p $(@D)
+	grep -hvi '^c' $^ > $@
+
+# capacitance only
+pex: layout
+	signoff extract signoff/array.toml array

@@ -394,13 +394,15 @@ def roles(devices):
     return sources, cascodes, switches
 
 
-def local_nets(devices, slots):
-    nets = []
+def trunk_nets(devices, slots):
+    """Shared nets that the devices use, in channel order, then their own nets."""
+    used = {"VSS"} | {net for device in devices for net in (device.source, device.drain, device.gate)}
+    nets = [net for net in GLOBAL if net in used]
     for device in devices:
         for net in (device.source, device.drain, device.gate):
             if net not in GLOBAL and net not in slots and net not in nets:
                 nets.append(net)
-    return nets
+    return {net: index for index, net in enumerate(nets)}
 
 
 def draw_body(tile, devices, limit, tap_width):
@@ -464,9 +466,9 @@ def build(args):
     tiles = {}
     plan = []
     for r in range(rows):
-        trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(msb_devices, kinds[("msb", r)]))}
+        trunks = trunk_nets(msb_devices, kinds[("msb", r)])
         plan.append((("msb", r), msb_devices, kinds[("msb", r)], trunks, GLOBAL))
-    bin_trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(bin_devices, bin_slots))}
+    bin_trunks = trunk_nets(bin_devices, bin_slots)
     plan.append((("bin",), bin_devices, bin_slots, bin_trunks, GLOBAL))
     plan.append((("dummy", "inner"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
     plan.append((("dummy", "outer"), dummy_devices, {}, {"VSS": 0}, ["VSS"]))
@@ -578,7 +580,7 @@ def tile_only(args):
     limit = canvas.nmos(unit.width, unit.length, args.fingers)[1][2].width() + SPARE
     devices = msb[2] + lin[2]
     slots = {msb[1]["SWP"]: 0, msb[1]["SWN"]: 1, lin[1]["LP"]: 2, lin[1]["LN"]: 3}
-    trunks = {net: i for i, net in enumerate(GLOBAL + local_nets(devices, slots))}
+    trunks = trunk_nets(devices, slots)
     tile = Tile(canvas, args.top, slots, trunks, GLOBAL)
     tile.margin_slots, tile.margin_trunks = len(slots), len(trunks)
     draw_body(tile, devices, limit, limit - SPARE)
@@ -594,14 +596,25 @@ def tile_only(args):
     return canvas.layout, tile.cell
 
 
-def render(gds, png, top):
+def render(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(gds, 0)
-    view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+    view.clear_layers()
+    colours = [(ACTIV, 0x2e9e3a), (GATPOLY, 0xd42020), (METAL[1], 0x3050d0), (METAL[2], 0xb0a000),
+               (METAL[3], 0xa030c0), (METAL[4], 0x209090)]
+    for spec, colour in colours:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{spec[0]}/{spec[1]}@1"
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = 1
+        props.transparent = True
+        view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 1000, 800, 0, 0, 0, pya.DBox(), True)
+    view.save_image_with_options(png, 1200, 600, 0, 0, 0, pya.DBox(), False)
 
 
 def main():
@@ -623,7 +636,7 @@ def main():
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     layout.write(args.gds)
     if args.png:
-        render(args.gds, args.png, args.top)
+        render(args.gds, args.png)
 
 
 if __name__ == "__main__":
