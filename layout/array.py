@@ -19,9 +19,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # -----------------------------------------------------------------------------
 
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 BOUNDARY = (189, 0)
 
 LINE = 300        # M2 to M4 tracks and M3 gate lines
@@ -35,8 +35,12 @@ TAP_L = 1000      # substrate tie strip height
 SPARE = 5000      # row width beyond the widest source row
 
 GLOBAL = ["VSS", "VBN", "VBL", "VBC", "VLH", "OUTP", "OUTN"]
-CHANNEL = [("VSS", 1000), ("VBN", 500), ("VBL", 500), ("VBC", 500), ("VLH", 500), ("OUTP", 2000), ("OUTN", 2000)]
-CHANNEL_GAP = 600
+OUTPUTS = ["OUTP", "OUTN"]
+
+# channel lines: net, width, space below; the outputs run on Metal5, clear of each other and of the biases
+CHANNEL = [("VSS", 1000, 600), ("VBN", 500, 600), ("VBL", 500, 600), ("VBC", 500, 600), ("VLH", 500, 600),
+           ("OUTP", 2000, 3000), ("OUTN", 2000, 4000)]
+CHANNEL_TOP = 1000
 OUTPUT_BUS = 4000  # M4 joins of OUTP and OUTN at the right edge
 
 
@@ -143,31 +147,33 @@ def read_array(cells_folder):
 # -----------------------------------------------------------------------------
 
 def centroid_order(rows, cols, cells):
-    """Point-symmetric pairs, inner and outer pairs alternating; the binary
-    tile takes the median pair and its partner becomes the last cell."""
+    """Point-symmetric pairs, each taken when it brings the running bowl error
+    nearest zero. The binary tile takes one place of the pair that leaves the
+    least residue, and the other place holds the last cell."""
     if rows * cols != cells + 1 or (cells + 1) % 2:
         raise SystemExit(f"array.py: {rows} x {cols} tiles do not hold {cells} cells and the binary tile")
     middle = ((rows - 1) / 2, (cols - 1) / 2)
-    places = [(r, c) for r in range(rows) for c in range(cols)]
     pairs, seen = [], set()
-    for place in places:
+    for place in [(r, c) for r in range(rows) for c in range(cols)]:
         if place in seen:
             continue
         mirror = (rows - 1 - place[0], cols - 1 - place[1])
         seen |= {place, mirror}
         pairs.append((place, mirror))
-    radius = lambda pair: (pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2
-    pairs.sort(key=lambda pair: (radius(pair), pair))
-    binary_pair = pairs.pop(len(pairs) // 2)
-    order = []
-    while pairs:
-        inner = pairs.pop(0)
-        order += [inner[0], inner[1]]
-        if pairs:
-            outer = pairs.pop()
-            order += [outer[1], outer[0]]
-    order.append(binary_pair[1])
-    return order, binary_pair[0]
+    bowl = lambda place: (place[0] - middle[0]) ** 2 + (place[1] - middle[1]) ** 2
+
+    def ordered(binary_pair):
+        left = [pair for pair in pairs if pair != binary_pair]
+        mean = (sum(2 * bowl(pair[0]) for pair in left) + bowl(binary_pair[1])) / cells
+        order, running = [], 0.0
+        while left:
+            pair = min(left, key=lambda pair: (abs(running + 2 * (bowl(pair[0]) - mean)), pair))
+            left.remove(pair)
+            running += 2 * (bowl(pair[0]) - mean)
+            order += list(pair) if len(order) % 4 == 0 else [pair[1], pair[0]]
+        return order + [binary_pair[1]], binary_pair[0]
+
+    return min((ordered(pair) for pair in pairs), key=lambda found: sum(gradient_residue(found[0], rows, cols)))
 
 
 def gradient_residue(order, rows, cols):
@@ -254,6 +260,7 @@ class Tile:
         self.channel = channel      # nets of the channel lines
         self.spans = {}             # trunk net -> [low, high]
         self.slot_points = {}       # slot net -> y of its via
+        self.drops = []             # output net, x, y of a drain rail that rises to the channel
         self.top = 0
         self.width = 0
 
@@ -320,7 +327,14 @@ class Tile:
             for strip in drains:
                 canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - 100, x + strip.right, rail_high + RAIL)
             self.rail_to_trunk(device.source, x + sources[-1].right, rail_low, rail_low + RAIL)
-            self.rail_to_trunk(device.drain, x + drains[-1].right, rail_high, rail_high + RAIL)
+            if device.drain in OUTPUTS:
+                # output drains rise straight to the channel rather than through the margin
+                x_drop = x + (drains[-1].left + drains[-1].right) // 2
+                canvas.box(cell, METAL[1], min(x + drains[0].left, x_drop - 250), rail_high, x_drop + 250, rail_high + RAIL)
+                canvas.via(cell, 1, x_drop, rail_high + RAIL // 2)
+                self.drops.append((device.drain, x_drop, rail_high))
+            else:
+                self.rail_to_trunk(device.drain, x + drains[-1].right, rail_high, rail_high + RAIL)
 
             # gate bar, contact at its left end, down to its M3 line
             bar = y0 + poly.bottom
@@ -348,21 +362,38 @@ class Tile:
     def finish(self, width, height):
         """Channel lines on top and trunks up to them."""
         canvas, cell = self.canvas, self.cell
-        y = height - channel_height()
-        for net, line in CHANNEL:
+        lines = channel_lines(height)
+        for net, (y, line) in lines.items():
             if net in self.channel:
-                canvas.box(cell, METAL[3], 0, y, width, y + line)
+                canvas.box(cell, METAL[5 if net in OUTPUTS else 3], 0, y, width, y + line)
                 if net in self.trunks:
                     canvas.via(cell, 2, self.trunk_x(net), y + line // 2)
                     self.reach(net, y + line // 2)
-            y += line + CHANNEL_GAP
+        for net, x, y in self.drops:
+            y_line, line = lines[net]
+            y_via = y_line + line // 2
+            canvas.box(cell, METAL[2], x - LINE // 2, y, x + LINE // 2, y_via + 250)
+            for level in (2, 3, 4):
+                canvas.via(cell, level, x, y_via)
+            for level in (3, 4):
+                canvas.box(cell, METAL[level], x - LINE // 2, y_via - 300, x + LINE // 2, y_via + 300)
         for net, (low, high) in self.spans.items():
             x = self.trunk_x(net)
             canvas.box(cell, METAL[2], x - LINE // 2, low - 200, x + LINE // 2, high + 200)
 
 
 def channel_height():
-    return sum(line + CHANNEL_GAP for _, line in CHANNEL) + CHANNEL_GAP
+    return sum(line + space for _, line, space in CHANNEL) + CHANNEL_TOP
+
+
+def channel_lines(height):
+    """net -> (bottom, width) of each channel line in a tile of this height."""
+    lines, y = {}, height - channel_height()
+    for net, line, space in CHANNEL:
+        y += space
+        lines[net] = (y, line)
+        y += line
+    return lines
 
 
 def pack(devices, canvas, limit):
@@ -397,7 +428,7 @@ def roles(devices):
 def trunk_nets(devices, slots):
     """Shared nets that the devices use, in channel order, then their own nets."""
     used = {"VSS"} | {net for device in devices for net in (device.source, device.drain, device.gate)}
-    nets = [net for net in GLOBAL if net in used]
+    nets = [net for net in GLOBAL if net in used and net not in OUTPUTS]
     for device in devices:
         for net in (device.source, device.drain, device.gate):
             if net not in GLOBAL and net not in slots and net not in nets:
@@ -470,7 +501,8 @@ def build(args):
         plan.append((("msb", r), msb_devices, kinds[("msb", r)], trunks, GLOBAL))
     bin_trunks = trunk_nets(bin_devices, bin_slots)
     plan.append((("bin",), bin_devices, bin_slots, bin_trunks, GLOBAL))
-    plan.append((("dummy", "inner"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
+    plan.append((("dummy", "left"), dummy_devices, {}, {"VSS": 0}, [net for net in GLOBAL if net not in OUTPUTS]))
+    plan.append((("dummy", "right"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
     plan.append((("dummy", "outer"), dummy_devices, {}, {"VSS": 0}, ["VSS"]))
     margin_trunks = max(len(trunks) for *_, trunks, _ in plan)
 
@@ -480,10 +512,15 @@ def build(args):
         draw_body(tile, devices, limit, limit - SPARE)
         tiles[key] = tile
 
+    # the dummy rows above and below are only as tall as their own sources
     width = max(tile.width for tile in tiles.values()) + 1000
-    height = max(tile.top for tile in tiles.values()) + ROW_GAP + channel_height()
+    outer = tiles[("dummy", "outer")]
+    height = max(tile.top for tile in tiles.values() if tile is not outer) + ROW_GAP + channel_height()
+    outer_height = outer.top + ROW_GAP + channel_height()
     for tile in tiles.values():
-        tile.finish(width, height)
+        tile.finish(width, outer_height if tile is outer else height)
+    row_y = {r: outer_height + r * height for r in range(rows)}
+    row_y[-1], row_y[rows] = 0, outer_height + rows * height
 
     # grid with its ring of dummies
     top = layout.create_cell(args.top)
@@ -492,12 +529,13 @@ def build(args):
         for c in range(-1, cols + 1):
             if 0 <= r < rows and 0 <= c < cols:
                 continue
-            grid[(r, c)] = tiles[("dummy", "inner" if 0 <= r < rows else "outer")]
+            side = "outer" if not 0 <= r < rows else "left" if c < 0 else "right"
+            grid[(r, c)] = tiles[("dummy", side)]
     for index, place in enumerate(order):
         grid[place] = tiles[("msb", place[0])]
     grid[binary_place] = tiles[("bin",)]
     for (r, c), tile in grid.items():
-        top.insert(pya.CellInstArray(tile.cell.cell_index(), pya.Trans((c + 1) * width, (r + 1) * height)))
+        top.insert(pya.CellInstArray(tile.cell.cell_index(), pya.Trans((c + 1) * width, row_y[r])))
 
     # switch gate lines down to the bottom edge
     bottom = -3000
@@ -508,47 +546,43 @@ def build(args):
         nets = {**msb[index][1], **lin[index][1]}
         for role in slot_roles:
             x = (c + 1) * width + tile.slot_x(tile.slots[role])
-            y = (r + 1) * height + tile.slot_points[role]
+            y = row_y[r] + tile.slot_points[role]
             canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
             labels.append((nets[role], 4, x, bottom + LINE))
     tile = tiles[("bin",)]
     r, c = binary_place
     for net, slot in tile.slots.items():
         x = (c + 1) * width + tile.slot_x(slot)
-        y = (r + 1) * height + tile.slot_points[net]
+        y = row_y[r] + tile.slot_points[net]
         canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
         labels.append((net, 4, x, bottom + LINE))
 
     # channel lines joined at the edges: supplies left, outputs right
-    total_w, total_h = (cols + 2) * width, (rows + 2) * height
-    offsets = {}
-    y = height - channel_height()
-    for net, line in CHANNEL:
-        offsets[net] = (y, line)
-        y += line + CHANNEL_GAP
-    left_nets = [net for net in GLOBAL if net not in ("OUTP", "OUTN")]
+    total_w = (cols + 2) * width
+    offsets, outer_offsets = channel_lines(height), channel_lines(outer_height)
+    left_nets = [net for net in GLOBAL if net not in OUTPUTS]
     for k, net in enumerate(left_nets):
         x = -2000 - k * 2000
-        y_line, line = offsets[net]
-        row_range = range(0, rows + 2) if net == "VSS" else range(1, rows + 1)
+        row_range = range(-1, rows + 1) if net == "VSS" else range(rows)
         ys = []
         for row in row_range:
-            y_low = row * height + y_line
+            y_line, line = (offsets if 0 <= row < rows else outer_offsets)[net]
+            y_low = row_y[row] + y_line
             canvas.box(top, METAL[3], x - 500, y_low, 0, y_low + line)
             canvas.via(top, 3, x, y_low + line // 2)
             ys.append(y_low + line // 2)
         canvas.box(top, METAL[4], x - 500, min(ys) - 500, x + 500, max(ys) + 500)
         labels.append((net, 4, x, min(ys)))
-    for k, net in enumerate(["OUTP", "OUTN"]):
+    for k, net in enumerate(OUTPUTS):
         x = total_w + 2000 + k * (OUTPUT_BUS + 2000) + OUTPUT_BUS // 2
         y_line, line = offsets[net]
         ys = []
-        for row in range(1, rows + 1):
-            y_low = row * height + y_line
-            canvas.box(top, METAL[3], total_w, y_low, x + OUTPUT_BUS // 2, y_low + line)
+        for row in range(rows):
+            y_low = row_y[row] + y_line
+            canvas.box(top, METAL[5], total_w, y_low, x + OUTPUT_BUS // 2, y_low + line)
             for dx in range(-OUTPUT_BUS // 2 + 400, OUTPUT_BUS // 2 - 300, 600):
                 for dy in range(400, line - 300, 600):
-                    canvas.via(top, 3, x + dx, y_low + dy)
+                    canvas.via(top, 4, x + dx, y_low + dy)
             ys.append(y_low)
         canvas.box(top, METAL[4], x - OUTPUT_BUS // 2, min(ys), x + OUTPUT_BUS // 2, max(ys) + line)
         labels.append((net, 4, x, min(ys) + line // 2))
@@ -561,7 +595,8 @@ def build(args):
     top.shapes(canvas.layer(BOUNDARY)).insert(top.bbox())
 
     box = top.dbbox()
-    print(f"tiles          = {cols} x {rows} with a ring of dummies, {width / 1000:.2f} x {height / 1000:.2f} um each")
+    print(f"tiles          = {cols} x {rows} with a ring of dummies, {width / 1000:.2f} x {height / 1000:.2f} um each,"
+          f" dummy rows {outer_height / 1000:.2f} um tall")
     print(f"array_w_um     = {box.width():.1f}")
     print(f"array_h_um     = {box.height():.1f}")
     print(f"area_um2       = {box.width() * box.height():.0f}")
@@ -586,10 +621,8 @@ def tile_only(args):
     draw_body(tile, devices, limit, limit - SPARE)
     width, height = tile.width + 1000, tile.top + ROW_GAP + channel_height()
     tile.finish(width, height)
-    y = height - channel_height()
-    for net, line in CHANNEL:
-        tile.cell.shapes(canvas.layer(LABEL[3])).insert(pya.Text(net, pya.Trans(width - 1000, y + line // 2)))
-        y += line + CHANNEL_GAP
+    for net, (y, line) in channel_lines(height).items():
+        tile.cell.shapes(canvas.layer(LABEL[5 if net in OUTPUTS else 3])).insert(pya.Text(net, pya.Trans(width - 1000, y + line // 2)))
     for net, slot in slots.items():
         tile.cell.shapes(canvas.layer(LABEL[4])).insert(pya.Text(net, pya.Trans(tile.slot_x(slot), tile.slot_points[net] - 200)))
     print(f"tile_um        = {width / 1000:.2f} x {height / 1000:.2f}")
@@ -604,7 +637,7 @@ def render(gds, png):
     view.load_layout(gds, 0)
     view.clear_layers()
     colours = [(ACTIV, 0x2e9e3a), (GATPOLY, 0xd42020), (METAL[1], 0x3050d0), (METAL[2], 0xb0a000),
-               (METAL[3], 0xa030c0), (METAL[4], 0x209090)]
+               (METAL[3], 0xa030c0), (METAL[4], 0x209090), (METAL[5], 0xe07000)]
     for spec, colour in colours:
         props = lay.LayerPropertiesNode()
         props.source = f"{spec[0]}/{spec[1]}@1"
