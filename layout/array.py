@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -18,7 +17,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # Layers and rules, in nm
 # -----------------------------------------------------------------------------
 
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
@@ -116,7 +115,7 @@ def devices_of(subckt, instance_params, nets, prefix):
         m = int(round(number(values.get("m", "1"), params)))
         width = round(number(values["w"], params) * 1e9 / ng / 10) * 10
         length = round(number(values["l"], params) * 1e9 / 5) * 5
-        net = {**{port: nets[port] for port in subckt.ports}}
+        net = {port: nets[port] for port in subckt.ports}
         name = lambda node: net.get(node, f"{prefix}.{node}")
         found.append(Device(f"{prefix}.{words[0]}", name(words[1]), name(words[2]), name(words[3]), width, length, m * ng))
     return found
@@ -458,7 +457,7 @@ def build(args):
         raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB and {len(lin)} lin cells, not {args.cells}")
     rows, cols = args.rows, (args.cells + 1) // args.rows
     if args.order:
-        order, binary_place = parse_order(args.order), None
+        order = parse_order(args.order)
         left = sorted(set((r, c) for r in range(rows) for c in range(cols)) - set(order))
         if len(order) != args.cells or len(set(order)) != args.cells or len(left) != 1:
             raise SystemExit("array.py: the order must name every tile but one, once each")
@@ -479,8 +478,7 @@ def build(args):
     # tile kinds
     kinds = {}
     for r in range(rows):
-        slots = {f"{role}": r * len(slot_roles) + k for k, role in enumerate(slot_roles)}
-        kinds[("msb", r)] = slots
+        kinds[("msb", r)] = {role: r * len(slot_roles) + k for k, role in enumerate(slot_roles)}
     bin_slots = {}
     for k, (name, nets, _) in enumerate(binary):
         bin_slots[nets["SWP"]] = rows * len(slot_roles) + 2 * k
