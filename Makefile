@@ -3,6 +3,7 @@
 # =============================================================================
 
 CONFIG   := signoff/maelin.toml
+CONFIGS  := signoff/array.toml signoff/maelin.toml
 RANGE    ?= A
 LIN      ?= on
 SEEDS    ?= 20
@@ -69,12 +70,12 @@ RANGE_SEL := $(if $(filter B,$(RANGE)),0,1)
 # one run sweeps with linearization on and then off; LIN picks the plotted curve
 inl: all
 	@mkdir -p build
-	signoff sim benches/long.toml inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
-	$(PYTHON) scripts/plot_inl.py $$(ls -d build/signoff/long.sim.inl/spec/inl/$(CORNER)* | head -n 1) \
+	signoff sim $(CONFIG) inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
+	$(PYTHON) scripts/plot_inl.py $$(ls -d build/signoff/maelin.sim.inl/spec/inl/$(CORNER)* | head -n 1) \
 	  --lin $(LIN) --title "range $(RANGE), $(CORNER), linearization $(LIN)" --out build/inl_$(RANGE)_$(LIN)_$(CORNER).png
 
 mc: all
-	signoff sim benches/long.toml mc --corner tt --samples $(SEEDS)
+	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -84,9 +85,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the bench times print whatever the verdict
-check: all test logic-sim
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	$(PYTHON) scripts/bench_times.py build/signoff/maelin; exit $$status
+check: all test logic-sim pex
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	$(PYTHON) scripts/bench_times.py build/signoff/array build/signoff/maelin; exit $$status
 
 clean:
 	rm -rf build
@@ -113,5 +115,9 @@ $(LAYOUT_BUILD)/array.spice: $(ARRAY_CELLS)
 	grep -hvi '^c' $^ > $@
 
 # capacitance only
+# Magic's own netlist, with the merged one switched off, then the same with
+# its parallel unit devices merged, which the array's benches simulate
 pex: layout
-	signoff extract signoff/array.toml array
+	signoff extract signoff/array.toml array -D merged= --to build/magic
+	@mkdir -p build/extracted
+	$(PYTHON) scripts/merge_parallel.py build/magic/array.spice build/extracted/array_merged.spice

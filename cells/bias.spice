@@ -88,9 +88,9 @@ XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=74
 XPV   vlh_x   VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XPVS  gv      gv      vlh_x vlh_x sg13_lv_pmos w=4u    l=0.5u
 XNV   gv      vlh_x   csv  VSS  sg13_lv_nmos w=0.2u  l=0.13u m=3
-* 0.12 V: the lin source sits at the edge of triode, where its current
-* and conductance follow the output as the MSB cell's do
-XRV   csv     VSS     VSS       rppd         w=1u    l=16u   b=0
+* sets the lin source's drain low in triode, where the lin cell's
+* conductance is about 1.3 times the MSB cell's over the swing at ss_cold
+XRV   csv     VSS     VSS       rppd         w=1u    l=3u    b=0
 * 0.62 mA, since the lin currents follow VLH: a weaker rail left a slow
 * tail on every full-scale step
 XPTV  VLH     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=20
@@ -113,4 +113,8 @@ XCL   VSS     VSWL    VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=21
 XCV   VSS     VLH     VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=100
 * PMOS, so the 0.21 V rail still sees an inverted channel
 XCW   VDDA    VLL     VDDA VDDA sg13_lv_pmos w=20u   l=20u   m=100
+* 33 pF on VBC: the cascode drains follow the outputs and pull the cascode
+* gates through their overlap, and the diode branch alone takes tens of ns to
+* pull them back, which bent the 400 MS/s ramp
+XCC   VSS     VBC     VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=10
 .ends bias

@@ -6,10 +6,13 @@
 * sources
 * 32 units of 10u/4u, 40 um2 each, for a unit spread near 0.9 %
 XMS   ns   VBN  VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=32
-* extra unit, a copy of the lin cell's source and switch on VLH, so it
-* carries the lin cell's current; removed with VBL
+* extra unit, a copy of the lin cell's source under a copy of its switch on
+* VLH, so it carries the lin cell's current; removed with VBL
 XMX   nx   VBL  VSS  VSS  sg13_lv_nmos w=11.6u l=4u
-XMY   cs   VLH  nx   VSS  sg13_lv_nmos w=0.2u  l=0.13u
+* wider than the 0.2u lin switch: its drain sits at cs, half a volt under
+* the lin switch's, and the wider copy cancels the threshold shift that
+* brings, so nx equals the lin source's drain at every corner
+XMY   cs   VLH  nx   VSS  sg13_lv_nmos w=0.33u l=0.13u
 
 * cascode
 * binary cells use the same unit, so every source sees the same drain

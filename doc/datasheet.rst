@@ -60,31 +60,49 @@ follows the output swing.
 3.2 Linearization
 -----------------
 
-Each lin cell carries 1.16 LSB from an 11.6u/4u source at the edge of triode,
-through a 0.2u/0.13u switch pair crossed against its MSB cell. The MSB cell's
-extra unit is the same source and switch, so the net MSB step stays 32 LSB. The
-LIN_EN pin grounds VBL, which removes the lin cells and the extra units
-together.
+Each lin cell carries about 1.1 LSB from an 11.6u/4u source low in triode,
+through a 0.2u/0.13u switch pair crossed against its MSB cell. Its conductance
+is 1.3 to 1.4 times the MSB cell's over the swing at ss_cold. The MSB cell's
+extra unit is a copy of the lin source under a 0.33u copy of the lin switch,
+which sets the copy's drain where the lin source's sits, so the two currents
+agree within 0.3 % at tt and ss_cold and 1 % at ff_hot and the net MSB step
+stays 32 LSB. The LIN_EN pin grounds VBL, which removes the lin cells and the
+extra units together.
 
 3.3 Bias
 --------
 
-IREF feeds a 13-unit diode master; range B doubles the master, which halves
-every array and lin current. A four-unit replica of the cascode over a kit
-resistor sets VBC so that the source drains sit at 0.22 V. VSWL is a PMOS diode
-under VDDA carrying 0.6 mA. VLH comes from a replica of the lin switch over a
-kit resistor, so the lin source drain sits at 0.12 V, and VLL from an NMOS
-follower at 0.21 V. VSWL has 70 pF of MOS decoupling and the lin rails 330 pF.
-The bias has no feedback amplifier and no self-biased loop.
+IREF feeds a cascode master of 12 source and 12 cascode units at the array's
+current density. Its gate is shifted one threshold below IREF, so the master's
+source drain sits where the array's do. Range B switches in a copy of the
+master with its own cascode, which halves every array and lin current and
+keeps the cascode density equal to the array's. A four-unit replica of the
+cascode over a kit resistor sets VBC, which carries 33 pF of MOS capacitance.
+VSWL is a PMOS diode under VDDA carrying 0.6 mA. VLH comes from a replica of
+the lin switch over a kit resistor, and VLL from an NMOS follower at 0.21 V.
+VSWL has 70 pF of MOS decoupling and the lin rails 330 pF. The bias has no
+feedback amplifier and no self-biased loop.
 
 3.4 Drivers and logic
 ---------------------
 
-Each driver is a clocked-inverter latch, transparent while CLK is low, with
+Each driver is a transmission-gate latch, transparent while CLK is low, with
 PMOS output stages from VDDA down to VSWL and, for the MSB drivers, a crossed
 lin stage from VLH down to VLL. The logic registers the code, decodes the MSBs
 to a 31-bit thermometer and retimes it with the binary bits, with a latency of
 two cycles.
+
+3.5 Layout
+----------
+
+The array is drawn by a klayout.db script as an 8 by 4 grid of tiles inside a
+ring of dummies. Each MSB tile holds one MSB cell and its lin cell, the binary
+cells share one tile, and the thermometer order cancels linear and quadratic
+gradients to first order. The array measures 1068.5 by 458.0 um and passes
+DRC and LVS. Its extracted netlist is not yet simulated in the benches of the
+whole DAC (section 4).
+
+.. image:: ../layout/array.png
 
 4. Performance
 ==============

@@ -13,25 +13,30 @@ or says what is still open.
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
 +=====+===========================================+==========+=============================================+==========================================+
-| R1  | Lin cells of exactly equal conductance    | serious  | Lin cell without cascode, source at the     | ``inl_lin`` bench (``make inl``) prints  |
-|     | leave the residue of equation (12),       |          | edge of triode at a replica-set drain       | ``inl_se_ratio``. Open: array trials put |
-|     | ratio 3.5 at ss_cold                      |          | voltage (VLH), and a copy of its source and | the ratio below 4 in the first cut, see  |
-|     |                                           |          | switch as the MSB cell's extra unit         | ``doc/notes/linearization.rst``          |
+| R1  | Lin cells of exactly equal conductance    | serious  | Lin cell conductance 1.3 to 1.4 times the   | ``cells`` bench (node solve, every       |
+|     | leave the residue of equation (12), ratio |          | MSB cell's at ss_cold (lin source low in    | corner) and ``inl`` (``inl_se_ratio``,   |
+|     | 3.5 at ss_cold                            |          | triode, XRV 3 um), and the extra unit's     | every corner)                            |
+|     |                                           |          | copy switch widened to 0.33u so the lin and |                                          |
+|     |                                           |          | extra currents agree within 0.3 % (see the  |                                          |
+|     |                                           |          | linearization note)                         |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R2  | Binary cells limit the ratio              | serious  | Not done: binary cells use the MSB unit     | ``inl`` bench. Open                      |
 |     |                                           |          | stack, so every source sees the same drain  |                                          |
 |     |                                           |          | voltage; a longer cascode moved it by 60 mV |                                          |
 |     |                                           |          | and cost 2 % of weight per unit             |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R3  | A DC sweep can't pass clocked registers   | serious  | Driver latch transparent with CLK low; the  | ``inl``, ``mc``, ``fullscale``;          |
-|     |                                           |          | DC benches hold the latch clock low and     | ``check_sweep`` rejects a flat sweep or  |
-|     |                                           |          | drive the 36 inputs through kit buffers     | a DNL at or below -1 LSB                 |
+| R3  | A DC sweep can't pass clocked registers   | serious  | Driver latch transparent with CLK low       | ``inl``, ``mc``, ``fullscale``;          |
+|     |                                           |          | (transmission-gate latch); the DC benches   | ``check_sweep`` rejects a flat sweep or  |
+|     |                                           |          | hold the latch clock low and drive the 36   | a DNL at or below -1 LSB                 |
+|     |                                           |          | inputs through kit buffers                  |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R4  | The power row would miss the logic        | serious  | ``sine`` bench carries the synthesized      | ``sine`` prints ``power_mw`` and         |
 |     |                                           |          | logic on the kit's stdcell SPICE on VDDD    | ``logic_mw``                             |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R5  | ``typ`` would exceed CI's time            | serious  | 20 to 25 ps print steps, logic in d_cosim   | CI prints the run time of the check      |
-|     |                                           |          | for ``func`` and ``typ``, few saved nodes   |                                          |
+| R5  | ``typ`` would exceed CI's time            | serious  | 20 to 50 ps print steps, logic in d_cosim   | CI prints each bench run's time and the  |
+|     |                                           |          | for ``func`` and ``typ``, few saved nodes,  | core-minutes of all runs                 |
+|     |                                           |          | KLU at reltol 1e-3 with the XSPICE trtol    |                                          |
+|     |                                           |          | restored                                    |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R6  | Driver level rails too weak               | serious  | The switch high level is VDDA itself.       | ``settle`` prints ``vswl_droop_mv``      |
 |     |                                           |          | VSWL is a 0.6 mA PMOS diode with 70 pF;     | and ``cs_min_v``                         |
@@ -47,8 +52,9 @@ or says what is still open.
 | R9  | Matching bounds too loose                 | minor    | 40 um2 unit source (10u/4u), 32 units a     | ``mc`` bench over 20 seeds               |
 |     |                                           |          | separate instance per MSB cell              |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R10 | The ratio row's corner is a prediction    | minor    | ``inl_lin`` prints ``inl_se_off_lsb`` and   | ``make inl`` at each corner, outside CI; |
-|     |                                           |          | ``inl_se_ratio`` at every corner            | open, no figure recorded yet             |
+| R10 | The ratio row's corner is a prediction    | minor    | ``inl`` sweeps with linearization on and    | ``inl`` at every corner in CI, figures   |
+|     |                                           |          | off and prints ``inl_se_off_lsb`` and       | in the README                            |
+|     |                                           |          | ``inl_se_ratio`` at every corner            |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | S1  | VSWH has no headroom for its replica and  | serious  | Held: at ss_cold the rail needed 0.99 V     | ``settle`` and ``inl`` at ss_cold; the   |
 |     | follower at 1.08 V, hot                   |          | under a 1.08 V supply. Fixed by driving the | hot, low-supply run is crossed-corners   |
@@ -57,4 +63,44 @@ or says what is still open.
 | S2  | Coarse ramps leave low binary bits at 0   | serious  | Held. Ramps of 33 n (``func``) and          | ``func``, ``typ``; ``tests/test_codes``  |
 |     |                                           |          | round(1023 n/127) (``typ``) toggle every    | checks that every bit toggles            |
 |     |                                           |          | binary bit through the logic                |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+
+2. Review of the first cut
+==========================
+
+The table below holds the findings of the review of the first cut (V1 to V7).
+
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
++=====+===========================================+==========+=============================================+==========================================+
+| V1  | The lin DAC barely linearizes: ratio 1.39 | serious  | Lin cell redesigned from the cells bench:   | ``cells`` (g ratio and predicted INL at  |
+|     | at tt and 1.11 at ss_cold                 |          | the ratio was held by a 2.9 % lin and extra | every corner), ``inl`` with              |
+|     |                                           |          | current difference, fixed with a wider copy | linearization on and off at every corner |
+|     |                                           |          | switch, then the lin conductance raised     |                                          |
+|     |                                           |          | with a lower VLH                            |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V2  | The whole-DAC DC sweep is too slow for CI | serious  | Transmission-gate driver latch and          | Bench times printed by CI; the DC sweep  |
+|     |                                           |          | rshunt=1e9, shown within 0.0002 LSB of the  | note                                     |
+|     |                                           |          | first cut's setting at tt. Open: a sweep    |                                          |
+|     |                                           |          | still takes about 6 minutes of one core     |                                          |
+|     |                                           |          | against the 3-minute budget                 |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V3  | Range B misses 3 %                        | serious  | Cascode master at the array's density in    | ``fullscale`` at every corner            |
+|     |                                           |          | both ranges, with a level-shifted gate      |                                          |
+|     |                                           |          | (range B note)                              |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V4  | The ramp error is ten times the DC INL    | minor    | The cascode drains couple the outputs into  | ``func`` at every corner                 |
+|     |                                           |          | VBC, which the diode branch restores        |                                          |
+|     |                                           |          | slowly; 33 pF of MOS capacitance on VBC     |                                          |
+|     |                                           |          | (ramp error note)                           |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V5  | The mismatch row has no bench in the      | minor    | ``mc`` is back in ``signoff/maelin.toml``,  | ``signoff run``                          |
+|     | configuration                             |          | one sample a run, 20 seeds                  |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V6  | The latch interface race is judged        | minor    | Open: the logic's OpenROAD flow with its    | Pending (``flow``)                       |
+|     | nowhere                                   |          | latch constraints is not built yet          |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| V7  | CI has less than a factor of 2 of time    | serious  | Faster DC sweeps and transient decks,       | Bench times and core-minutes printed by  |
+|     | margin                                    |          | longer time-outs, and unfinished runs       | CI                                       |
+|     |                                           |          | reported as unfinished                      |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+

@@ -2,24 +2,54 @@
 # =============================================================================
 # bench_times.py  run time of each bench run of a signoff run
 # =============================================================================
-"""Print the wall time of every bench run from its deck and log times."""
+"""Print the time of every bench run under one or more signoff output folders.
+
+A run starts when signoff writes its command file and ends with its last log.
+A run counts as finished only if one of its logs holds a figure line; any
+other run is reported as unfinished with the time up to its last log write.
+Each ngspice run uses one thread, so the sum is in core-minutes.
+"""
+import re
 import sys
 from pathlib import Path
 
+FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$", re.M)
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def run_time(folder):
+    starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
+    logs = [folder / name for name in LOGS if (folder / name).exists()]
+    if not starts or not logs:
+        return None, False
+    end = max(path.stat().st_mtime for path in logs)
+    finished = any(FIGURE.search(path.read_text(errors="replace")) for path in logs)
+    return (end - min(starts)) / 60, finished
+
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/maelin") / "spec"
-    runs = sorted(folder.glob("*/*/run.sp"))
-    if not runs:
-        print(f"no bench runs under {folder}")
-        return 1
-    total = 0.0
-    for deck in runs:
-        log = deck.with_name("run.log")
-        seconds = log.stat().st_mtime - deck.stat().st_mtime if log.exists() else float("nan")
-        total += seconds if seconds == seconds else 0.0
-        print(f"{deck.parent.parent.name:10s} {deck.parent.name:16s} {seconds / 60:6.1f} min")
-    print(f"{'all runs':27s} {total / 60:6.1f} min of one core")
+    roots = [Path(arg) for arg in sys.argv[1:]] or [Path("build/signoff/maelin")]
+    total, unfinished, count = 0.0, 0, 0
+    for root in roots:
+        runs = sorted({path.parent for path in (root / "spec").glob("*/*/*.log.cmd")})
+        if not runs:
+            print(f"no bench runs under {root / 'spec'}")
+            return 1
+        print(f"{root}")
+        for folder in runs:
+            minutes, finished = run_time(folder)
+            count += 1
+            name = f"  {folder.parent.name:10s} {folder.name:20s}"
+            if minutes is None:
+                unfinished += 1
+                print(f"{name} unfinished, no log")
+            elif not finished:
+                unfinished += 1
+                print(f"{name} unfinished after {minutes:6.1f} min")
+            else:
+                total += minutes
+                print(f"{name} {minutes:6.1f} min")
+    print(f"{count} runs, {total:.1f} core-minutes in finished runs, {unfinished} unfinished")
     return 0
 
 

@@ -1,47 +1,93 @@
-==================================================
-Note: linearization gain of the first cut
-==================================================
+==========================================
+Note: linearization gain and the lin cell
+==========================================
 
 Design
 ======
 
-Each lin cell is a 11.6u/4u source on VBL with a 0.2u/0.13u switch pair and no
-cascode. VLH comes from a replica of the lin switch over a resistor, so the lin
-source's drain sits at 0.12 V, at the edge of triode. There its current falls
-with the output voltage as the MSB cell's does, at 3.5 % of the current. The
-MSB cell's extra unit is a copy of the lin source and switch, gated by VLH and
-draining into the MSB cell's common-source node, so the extra current tracks
-the lin current over corners and the net MSB step stays 32 units.
+Each lin cell is an 11.6u/4u source on VBL under a 0.2u/0.13u switch pair,
+with no cascode. VLH comes from a replica of the lin switch over a 3 um rppd
+resistor (XRV in ``bias``), which puts the lin source's drain low in triode.
+There the lin cell's conductance is 1.3 to 1.4 times the MSB cell's over the
+whole swing at ss_cold. The MSB cell's extra unit is a copy of the lin source
+under a 0.33u copy of the lin switch, also on VLH, draining into the MSB
+cell's common-source node.
 
-Sweeps
-======
+Cause of the low gain
+=====================
 
-Array-level DC sweeps with ideal switch levels (not kept as benches) gave, at
-ss_cold, 0.174 LSB of single-ended INL with linearization off. The table below
-lists the trials of the first cut. Each is a full 1,024-code sweep of the array
-schematic, so none of them is a figure of the product.
+The ``cells`` bench (block tables of one ``cell_msb``, ``cell_lin`` and
+``cell_bin`` from the bias block's levels, and a node solve of the array)
+reproduced the first cut's whole-DAC figures within 0.003 LSB at all three
+corners. Scaling the lin conductance in the solve never took the ratio above
+4.9 at ss_cold. Forcing the lin current equal to the extra unit's in the same
+tables took it to 12.6, so the limit was the 2.9 % by which the lin current
+exceeded the extra unit's, not the conductance shape.
 
-+----------------------------------------+-----------------+------------------+
-| Lin cell variant                       | INL on (LSB)    | Ratio off to on  |
-+========================================+=================+==================+
-| cascoded lin cell, VLH 0.65 V          | 0.109           | 1.6              |
-+----------------------------------------+-----------------+------------------+
-| no cascode, extra unit trimmed to      | 0.024           | 7.2              |
-| 12.2u, VLH tied to VBC                 |                 |                  |
-+----------------------------------------+-----------------+------------------+
-| no cascode, copied extra unit,         | 0.119           | 1.5              |
-| VLH 0.88 V (drain near 0.05 V)         |                 |                  |
-+----------------------------------------+-----------------+------------------+
-| no cascode, copied extra unit, replica | 0.20            | 1.1              |
-| VLH 0.97 V (drain 0.12 V)              |                 |                  |
-+----------------------------------------+-----------------+------------------+
+The difference comes from the copy switch. The lin switch's drain is an
+output, near 1 V, while the copy's drain is the common-source node, near
+0.5 V, so the copy needs a larger gate-source voltage for the same current
+and leaves its source's drain lower. A lin source low in triode turns that
+shift into a current error, and it grows with the conductance asked of the
+cell.
 
-The trimmed extra unit reached a ratio of 7.2 at ss_cold but lost it at tt and
-ff_hot (0.18 and 0.12 LSB), because the trim only matched the lin and extra
-currents at one corner. The replica-set VLH keeps the two currents equal at
-every corner, but the lin conductance it leaves is too small. The ``inl``
-bench figures of the whole DAC are in the README. Three attempts are recorded
-here, so the ratio row stays printed as unmet with its best figure until a lin
-cell with both properties is found. The next attempt is a lin switch of fixed
-small overdrive from a second replica, so its conductance scales with the
-MSB cell's and its drain follows the output.
+Fix
+===
+
+The copy switch is made wider than the lin switch, so it needs less gate
+voltage at its lower drain voltage and its source's drain equals the lin
+source's. Then the lin source is moved lower in triode with a shorter XRV,
+which raises the lin conductance without disturbing the match. A copy width
+of 0.36u first matched the currents within 0.3 % at tt and ss_cold. With XRV
+at 3 um the match moved, and 0.33u restored it.
+
+Attempts
+========
+
+The table below lists the lin cell variants tried on the ``cells`` bench
+(``signoff sim signoff/maelin.toml cells --corner C``, schematic, node solve
+of the block tables), with the new wide-swing bias from the last two rows on.
+The ratio is the predicted single-ended INL with linearization off over on.
+The mismatch is the lin current against the extra unit's.
+
++-----------------------------------------------+-------------------+------------------+
+| Lin cell variant                              | Ratio tt/ss/ff    | Mismatch tt/ss/ff|
++===============================================+===================+==================+
+| first cut, switch 0.2u on VLH, copy 0.2u,     | 1.39 / 1.09 /     | 1.6 / 2.9 /      |
+| XRV 16 um                                     | 1.14              | 2.1 %            |
++-----------------------------------------------+-------------------+------------------+
+| switch 0.47u on VDDA and VSWL as a scaled MSB | 0.81 / 0.95 /     | 11.5 / 8.1 /     |
+| switch, extra unit under the MSB cascode      | 0.85              | 14.6 %           |
++-----------------------------------------------+-------------------+------------------+
+| switch 0.15u on VDDA and VSWL, copy on VDDA   | 1.10 / 1.05 /     | 2.2 / 2.9 /      |
+|                                               | 0.99              | 2.8 %            |
++-----------------------------------------------+-------------------+------------------+
+| lin source under a VBC-gated device, copy on  | 9.5 / 4.3 / 3.2   | 1.0 / 1.4 /      |
+| VBC (ratios at the best scaling of the solve) | (scaled)          | 1.9 %            |
++-----------------------------------------------+-------------------+------------------+
+| first cut with a 0.36u copy, XRV 16 um        | 1.49 / 1.17 /     | 0.02 / 0.25 /    |
+|                                               | 1.12              | 0.95 %           |
++-----------------------------------------------+-------------------+------------------+
+| 0.36u copy, XRV 3 um                          | 6.6 / 6.3 / 1.56  | 0.9 / 1.7 /      |
+|                                               |                   | 0.4 %            |
++-----------------------------------------------+-------------------+------------------+
+| 0.33u copy, XRV 3 um (kept)                   | 11.4 / 10.9 /     | 0.07 / 0.21 /    |
+|                                               | 1.60              | 1.0 %            |
++-----------------------------------------------+-------------------+------------------+
+
+The variant with a VBC-gated device under the lin switch matched the currents
+well but could not give the conductance. Its extra unit had the same two
+devices in series, whose resistance sits in parallel with the MSB cascode at
+the common-source node, and that bounds the lin conductance near the MSB
+cell's. A single device between source and output keeps the extra unit's
+resistance behind the MSB switch's gain.
+
+Open
+====
+
+At ff_hot the lin cell does not follow the MSB cell's steep rise near the
+lowest output (0.49 of the MSB conductance there against 0.67 at the supply),
+so the ratio stays near 1.6. The MSB switch nears triode there, while the lin
+switch, with its source low, stays far from it. The ratio row is judged at
+ss_cold, where linearization off is worst, and the single-ended INL at ff_hot
+stays far within its limit. The whole-DAC figures are in the README.

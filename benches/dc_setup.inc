@@ -1,6 +1,5 @@
-maelin inl: DC code sweep, linearization on and off
 *==============================================================================
-* inl_lin.sp  DC code sweep, linearization on and then off
+* dc_setup.inc  whole DAC under static code drive, for the DC benches
 *==============================================================================
 .include cells/array.spice
 .include cells/maelin.spice
@@ -32,17 +31,3 @@ XDRV  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 * device under test
 XDUT  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 ck ra le iref outp outn vdda 0 maelin
-
-* KLU, since the sweep spends its time in about 80 Newton iterations a step;
-* rshunt keeps KLU off the singular matrices it met at the IREF node
-.option gmin=1e-12 klu rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-dc VCODE 0 1023 1
-wrdata inl_on.txt v(outp) v(outn)
-alter VLE dc = 0
-dc VCODE 0 1023 1
-wrdata inl_off.txt v(outp) v(outn)
-.endc
-.end

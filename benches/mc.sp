@@ -1,0 +1,18 @@
+maelin mc: DC code sweep with mismatch, linearization on
+*==============================================================================
+* mc.sp  DC code sweep of the whole DAC, one mismatch sample
+*==============================================================================
+.include benches/dc_setup.inc
+
+* KLU with 1 nS on every node: the shunt lets Newton settle the array's
+* switch pairs at most code steps without falling back to gmin stepping, and
+* moves the INL by under 0.001 LSB (the DC sweep note), though it lowers the
+* full scale by 0.26 %, which only fullscale reads
+.option gmin=1e-12 klu rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+dc VCODE 0 1023 1
+wrdata inl_on.txt v(outp) v(outn)
+.endc
+.end

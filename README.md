@@ -18,40 +18,55 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 ## 1. Results
 
 The table below gives each row of the specification with its figure from
-`signoff run signoff/maelin.toml` on this tree, the run that CI makes. Every
-figure is from the schematic at transistor level. No block is drawn yet and
-the model is not built, so no figure is extracted or from the model.
+`signoff sim signoff/maelin.toml BENCH --corner C` on this tree, the benches
+and configuration that CI runs with `signoff run`. Every figure is from the
+schematic at transistor level. The array is drawn and passes DRC and LVS
+(`signoff/array.toml`), but the benches of the whole DAC still simulate its
+schematic, because its extracted netlist does not yet settle in time (see
+`signoff/pending`). The model is not built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.64 | 0.69 | 0.84 | `func` | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | 0.23 | | | `typ` | met |
-| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.108 | 0.203 | 0.166 | `inl` | met |
-| inl_se_off_lsb: the same, linearization off | printed | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | not recorded | not recorded | not recorded | `inl_lin` (`make inl`) | outside CI, pending |
-| inl_diff_lsb: differential INL, no mismatch | printed | 0.015 | 0.029 | 0.067 | `inl` | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | not run | | | `mc` (`make mc`) | not run in CI |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.75 | 1.18 | 0.90 | `settle` | met on the schematic |
-| range_b: range B against half of A | at most 3 % | 3.88 | 2.93 | 5.07 | `fullscale` | not met at tt and ff_hot |
-| power at 400 MS/s | at most 25 mW | 13.33 | | | `sine` | met |
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | @FUNC_TT@ | 0.135 | 0.157 | `func` | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | @TYP@ | | | `typ` | @TYP_ST@ |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | met |
+| inl_se_off_lsb: the same, linearization off | printed | 0.163 | @OFF_SS@ | @OFF_FF@ | `inl` | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | @RATIO_SS@ | @RATIO_FF@ | `inl` | @RATIO_ST@ |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | @DIFF_SS@ | @DIFF_FF@ | `inl` | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | @MC@ | | | `mc` | @MC_ST@ |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.80 | 1.35 | 1.10 | `settle` | met on the schematic array |
+| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.53 | `fullscale` | met |
+| power at 400 MS/s | at most 25 mW | @POWER@ | | | `sine` | @POWER_ST@ |
 | logic_bench: failures | 0 | 0 | | | `logic` | met |
 | sfdr_fs17, model_inl_agree | | | | | model | not built |
 | logic_setup, logic_hold, logic_violations | | | | | flow | not built |
 
-The settle bench also prints the VSWL droop during a full-scale step (9.6,
-9.2 and 8.9 mV at tt, ss_cold and ff_hot) and the lowest common-source node
-voltage (0.47, 0.29 and 0.66 V). The sine bench reads 0.51 mW of the 13.33 mW
-in the logic. Full scale in range A is 7.59 mA at tt, 7.36 mA at ss_cold and
-7.75 mA at ff_hot.
+Linearization off is worst at ss_cold, which is the row's locked corner. At
+ff_hot the lin cell does not follow the MSB cell's steep conductance rise near
+the lowest output, so the ratio stays low there, though the INL with
+linearization on stays far within its limit. The settle figure at tt comes
+from the bench's deck and post script run by hand with the schematic's probe
+names; the other settle figures are from `signoff sim`. Range A full scale is
+8.03 mA at tt, 7.97 mA at ss_cold and 8.05 mA at ff_hot.
+
+The `cells` bench characterizes one MSB, lin and binary cell at the bias
+block's own levels and solves the array's output nodes from their tables.
+Its predictions agree with the whole-DAC `inl` bench within 0.003 LSB.
+
+| Figure of the cells bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lin over MSB conductance, lowest output / middle / supply | 1.53 / 1.45 / 1.25 | 1.31 / 1.38 / 1.33 | 0.49 / 0.68 / 0.67 |
+| predicted INL on / off (LSB) | 0.014 / 0.163 | 0.026 / 0.283 | 0.137 / 0.219 |
+| lin current against the extra unit's (%) | 0.07 | 0.21 | 1.02 |
+
+The drawn array (`signoff run signoff/array.toml`, extracted with its
+capacitance) measures 1068.5 by 458.0 um and shows 951 fF at an output at
+1 GHz at tt, against 476 fF for its schematic.
 
 Rows that are not met stand in `signoff/pending` with their figures and
-reasons. Two DC sweeps run outside CI, because one 1,024-code sweep of the
-whole DAC takes about 35 minutes of one core: the sweep with linearization on
-and then off (`make inl`), which gives `inl_se_off_lsb` and the ratio, and
-the 20-seed mismatch sweep (`make mc`). Neither has a recorded figure yet.
-Array-level trials of the linearization, with ideal switch levels, are in
-`doc/notes/linearization.rst`: in the first cut its gain is below the row's
-factor of 4.
+reasons, as do the parts not built yet and the project's own figures that are
+not met (the extracted array's settling, the DC sweep time and the DC sweep
+shunt).
 
 ## 2. Use
 
@@ -59,7 +74,7 @@ On a fresh machine with the tools below, two commands do the main work:
 
 ```
 make typ      # whole DAC with its decoder at tt: 128-code ramp, then the sine with the logic at transistors
-make check    # measurement tests, logic bench, then signoff run on signoff/maelin.toml
+make check    # measurement tests, logic bench, array layout and extraction, then signoff run on both configurations
 ```
 
 Other targets:
@@ -68,6 +83,8 @@ Other targets:
 |---|---|
 | `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): one run sweeps with linearization on and then off and prints INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
+| `make layout` | array GDS from `layout/array.py` into `build/layout/` |
+| `make pex` | Magic's extraction of the array, and the same netlist with its parallel unit devices merged, which the array's benches simulate |
 | `make test` | short tests of the measurement code |
 | `make logic-sim` | Icarus bench of the logic RTL |
 | `make logic` | Icarus object for d_cosim and the synthesized gate netlist in SPICE |
@@ -79,7 +96,7 @@ Other targets:
 The project needs `signoff`, the sign-off command of this machine, and
 ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys with
 read_slang, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+under `$PDK_ROOT`, with KLayout's Python module in `$PYTHON_EXE` for the layout. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
@@ -91,7 +108,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `rtl/` | `maelin_logic.sv`: input register, thermometer decoder, retiming register |
 | `tb/` | Icarus bench of the logic |
 | `benches/` | ngspice decks of the rows and their Python post scripts |
-| `meas/` | INL, DNL, ramp, settling and SFDR measurement code |
-| `scripts/` | netlist and bench generators, logic synthesis |
-| `signoff/` | locked limits, configuration and the pending list |
-| `doc/` | design review table and design notes |
+| `meas/` | INL, DNL, ramp, settling and SFDR measurement code, and the node solve of the array from cell tables |
+| `layout/` | `array.py`, the klayout.db script that draws the array, and a picture of it |
+| `scripts/` | netlist and bench generators, logic synthesis, merge of the extracted netlist's parallel units |
+| `signoff/` | locked limits, the configuration of the whole DAC (`maelin.toml`) and of the drawn array (`array.toml`), and the pending list |
+| `doc/` | datasheet, design review table and design notes |
+| `tests/` | tests of the measurement code and node solve, their cases, and the planted faults |
