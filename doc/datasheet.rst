@@ -107,40 +107,64 @@ whole DAC (section 4).
 4. Performance
 ==============
 
-The table below gives the figures of ``signoff run signoff/maelin.toml`` on
-this design, from the schematic at transistor level, range A, linearization on
-and no mismatch unless a line says otherwise. No figure is from an extracted
-layout or from the model yet.
+The table below gives the figures of ``signoff sim`` and ``signoff run`` of
+``signoff/maelin.toml`` on this design, from the schematic at transistor
+level, range A, linearization on and no mismatch unless a line says
+otherwise. No figure is from the model yet, and the whole-DAC benches
+simulate the array's schematic (section 3.5).
 
 +---------------------------------------------+------------+---------+---------+---------+
 | Parameter                                   | Limit      | tt      | ss_cold | ff_hot  |
 +=============================================+============+=========+=========+=========+
-| ramp error, whole DAC with decoder (LSB)    | 1.0 max    | 0.64    | 0.69    | 0.84    |
+| ramp error, whole DAC with decoder (LSB)    | 1.0 max    | 0.059   | 0.135   | 0.157   |
 +---------------------------------------------+------------+---------+---------+---------+
-| 128-code ramp error (LSB)                   | 1.0 max    | 0.23    |         |         |
+| 128-code ramp error (LSB)                   | 1.0 max    | 0.031   |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
-| single-ended INL (LSB)                      | 0.5 max    | 0.108   | 0.203   | 0.166   |
+| single-ended INL, linearization on (LSB)    | 0.5 max    | 0.014   | 0.024   | 0.135   |
 +---------------------------------------------+------------+---------+---------+---------+
-| differential INL (LSB)                      |            | 0.015   | 0.029   | 0.067   |
+| single-ended INL, linearization off (LSB)   |            | 0.163   | 0.280   | 0.219   |
 +---------------------------------------------+------------+---------+---------+---------+
-| full-scale settling to 1 LSB (ns)           | 2.5 max    | 0.75    | 1.18    | 0.90    |
+| linearization gain, off over on             | 4 min at   | 11.7    | 11.5    | 1.62    |
+|                                             | ss_cold    |         |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
-| full scale, range A (mA)                    |            | 7.59    | 7.36    | 7.75    |
+| differential INL (LSB)                      |            | 0.004   | 0.003   | 0.075   |
 +---------------------------------------------+------------+---------+---------+---------+
-| range B against half of range A (%)         | 3 max      | 3.88    | 2.93    | 5.07    |
+| differential INL, worst of 20 seeds (LSB)   | 1.0 max    | 0.485   |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
-| supply power at 400 MS/s, sine (mW)         | 25 max     | 13.33   |         |         |
+| full-scale settling to 1 LSB (ns)           | 2.5 max    | 1.31    | 1.35    | 1.10    |
 +---------------------------------------------+------------+---------+---------+---------+
-| of which the logic (mW)                     |            | 0.51    |         |         |
+| full scale, range A (mA)                    |            | 8.03    | 7.97    | 8.05    |
++---------------------------------------------+------------+---------+---------+---------+
+| range B against half of range A (%)         | 3 max      | 0.24    | 0.16    | 0.53    |
++---------------------------------------------+------------+---------+---------+---------+
+| supply power at 400 MS/s, sine (mW)         | 25 max     | 13.88   |         |         |
++---------------------------------------------+------------+---------+---------+---------+
+| of which the logic (mW)                     |            | 0.54    |         |         |
++---------------------------------------------+------------+---------+---------+---------+
+| array output capacitance at 1 GHz,          |            | 951     | 953     | 962     |
+| extracted (fF)                              |            |         |         |         |
 +---------------------------------------------+------------+---------+---------+---------+
 
-The figure below shows the single-ended INL of OUTP against code at ff_hot
-from the ``inl`` bench of that run (schematic, linearization on). Above code
-800 the binary steps shrink, which points at the binary cells losing
-headroom at the lowest output; it is not yet analysed.
+The table below gives the cell characterization of the ``cells`` bench at the
+bias block's own levels, with the node solve's prediction of the whole DAC.
 
-.. image:: plots/inl_range_a_ff_hot.png
++---------------------------------------------+-------------+-------------+-------------+
+| Figure                                      | tt          | ss_cold     | ff_hot      |
++=============================================+=============+=============+=============+
+| MSB cell conductance, lowest output /       | 0.57 / 0.40 | 1.07 / 0.70 | 1.21 / 0.58 |
+| middle / supply (uS)                        | / 0.33      | / 0.52      | / 0.43      |
++---------------------------------------------+-------------+-------------+-------------+
+| lin cell over MSB cell conductance          | 1.53 / 1.45 | 1.31 / 1.38 | 0.49 / 0.68 |
+|                                             | / 1.25      | / 1.33      | / 0.67      |
++---------------------------------------------+-------------+-------------+-------------+
+| predicted INL on / off (LSB)                | 0.014 /     | 0.026 /     | 0.137 /     |
+|                                             | 0.163       | 0.283       | 0.219       |
++---------------------------------------------+-------------+-------------+-------------+
 
-The INL with linearization off, the linearization gain, the mismatch INL and
-the model's SFDR are not recorded yet. The first two come from ``make inl``
-and the third from ``make mc``, which run outside CI.
+The figure below shows the single-ended INL of OUTP against code at tt with
+linearization on and off, from the ``inl`` bench of the CI run of this tree
+(schematic). With linearization on, what is left is a sawtooth of the binary
+cells within each MSB segment. The model's spectra and the INL against code
+at the other corners and in range B are not made yet.
+
+.. image:: plots/inl_range_a_tt.png

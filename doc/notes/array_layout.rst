@@ -130,7 +130,7 @@ uniquely.
 
 The whole DAC's ``settle`` bench with this netlist in place of the schematic
 array read 3.15 ns at tt, 3.87 ns at ss_cold and 2.83 ns at ff_hot against
-0.80, 1.35 and 1.10 ns with the schematic. The differential output
+1.31, 1.35 and 1.10 ns with the schematic and its estimated wire loads. The differential output
 overshoots by 7 LSB half a nanosecond after the edge and still sits 2 LSB off
 2 ns after it. The cause is not found yet, so the benches of the whole DAC
 keep the schematic array.

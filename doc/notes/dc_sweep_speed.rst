@@ -41,12 +41,12 @@ Fix
 
 The driver latch takes its input through a transmission gate and holds it
 with a second one, so no node lies between two series devices, and the DC
-sweeps run with ``rshunt=1e9``. The bench times that CI prints give the
-sweep times. With linearization on and off at tt, on a machine shared with
-other simulations, the sweep took 10 and 12 minutes against about 60 with the
-first-cut driver and shunt. The 3-minute budget of one sweep is not met, and
-the sweep stays near 30 iterations a code step, most of them in gmin stepping
-after the array's failed steps.
+sweeps run with ``rshunt=1e9``. In the clean-clone CI run a sweep with
+linearization on took 5.4 to 14.5 minutes of one core (``mc``), and the
+``inl`` bench's two sweeps took 11 minutes at tt, 48 at ss_cold and 58 at
+ff_hot, where the sweep with linearization off, whose lin nodes are left
+without current, is the slow one. The 3-minute budget of one sweep is not
+met.
 
 The shunt and the new latch were checked against the first cut's setting
 (clocked-inverter latch, ``rshunt=1e12``) on the first cut's cells, each a
@@ -57,3 +57,13 @@ whole 1,024-code sweep with linearization on and then off:
 +=========+===========================+===========================+
 | tt      | 0.10797 / 0.10783         | 0.14959 / 0.14965         |
 +---------+---------------------------+---------------------------+
+| ss_cold | 0.20286 / 0.19814         | 0.22131 / 0.21943         |
++---------+---------------------------+---------------------------+
+| ff_hot  | 0.16629 / 0.16611         | not run with the new      |
+|         |                           | setting                   |
++---------+---------------------------+---------------------------+
+
+At ss_cold the new setting moves the INL with linearization on by 0.0047 LSB, over
+the 0.002 LSB allowed for a change of solver setting, so that corner's
+figures carry this uncertainty. A run with the new latch and the old shunt at
+ss_cold, which would tell the two apart, was not finished.

@@ -17,26 +17,26 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 
 ## 1. Results
 
-The table below gives each row of the specification with its figure from
-`signoff sim signoff/maelin.toml BENCH --corner C` on this tree, the benches
-and configuration that CI runs with `signoff run`. Every figure is from the
-schematic at transistor level. The array is drawn and passes DRC and LVS
-(`signoff/array.toml`), but the benches of the whole DAC still simulate its
-schematic, because its extracted netlist does not yet settle in time (see
-`signoff/pending`). The model is not built, so no figure is from the model.
+The table below gives each row of the specification with its figure from a
+clean-clone run of `.ci/run` on this design, that is `signoff run
+signoff/maelin.toml`. Every figure is from the schematic at transistor level.
+The array is drawn and passes DRC and LVS (`signoff/array.toml`), but the
+benches of the whole DAC still simulate its schematic, because its extracted
+netlist does not yet settle in time (see `signoff/pending`). The model is not
+built, so no figure is from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | @FUNC_TT@ | 0.135 | 0.157 | `func` | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | @TYP@ | | | `typ` | @TYP_ST@ |
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.059 | 0.135 | 0.157 | `func` | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | 0.031 | | | `typ` | met |
 | inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | met |
-| inl_se_off_lsb: the same, linearization off | printed | 0.163 | @OFF_SS@ | @OFF_FF@ | `inl` | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | @RATIO_SS@ | @RATIO_FF@ | `inl` | @RATIO_ST@ |
-| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | @DIFF_SS@ | @DIFF_FF@ | `inl` | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | @MC@ | | | `mc` | @MC_ST@ |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 0.80 | 1.35 | 1.10 | `settle` | met on the schematic array |
+| inl_se_off_lsb: the same, linearization off | printed | 0.163 | 0.280 | 0.219 | `inl` | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | 11.5 | 1.62 | `inl` | met at ss_cold |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.003 | 0.075 | `inl` | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.485 | | | `mc` | met; the stretch row's 0.5 LSB too |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.31 | 1.35 | 1.10 | `settle` | met on the schematic array |
 | range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.53 | `fullscale` | met |
-| power at 400 MS/s | at most 25 mW | @POWER@ | | | `sine` | @POWER_ST@ |
+| power at 400 MS/s | at most 25 mW | 13.88 | | | `sine` | met (logic 0.54 mW) |
 | logic_bench: failures | 0 | 0 | | | `logic` | met |
 | sfdr_fs17, model_inl_agree | | | | | model | not built |
 | logic_setup, logic_hold, logic_violations | | | | | flow | not built |
@@ -44,12 +44,10 @@ schematic, because its extracted netlist does not yet settle in time (see
 Linearization off is worst at ss_cold, which is the row's locked corner. At
 ff_hot the lin cell does not follow the MSB cell's steep conductance rise near
 the lowest output, so the ratio stays low there, though the INL with
-linearization on stays far within its limit. The settle figure at tt comes
-from the bench's deck and post script run by hand with the schematic's probe
-names; the other settle figures are from `signoff sim`. Range A full scale is
+linearization on stays far within its limit. Range A full scale is
 8.03 mA at tt, 7.97 mA at ss_cold and 8.05 mA at ff_hot.
 
-The `cells` bench characterizes one MSB, lin and binary cell at the bias
+The `cells` bench (`signoff sim signoff/maelin.toml cells`) characterizes one MSB, lin and binary cell at the bias
 block's own levels and solves the array's output nodes from their tables.
 Its predictions agree with the whole-DAC `inl` bench within 0.003 LSB.
 
