@@ -114,9 +114,9 @@ $(LAYOUT_BUILD)/array.spice: $(ARRAY_CELLS)
 	@mkdir -p $(@D)
 	grep -hvi '^c' $^ > $@
 
-# capacitance only
-# Magic's own netlist, with the merged one switched off, then the same with
-# its parallel unit devices merged, which the array's benches simulate
+# Magic's own netlist (capacitance only, the merged one switched off), then
+# the same with its parallel unit devices merged, which the array's benches
+# simulate
 pex: layout
 	signoff extract signoff/array.toml array -D merged= --to build/magic
 	@mkdir -p build/extracted

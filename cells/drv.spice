@@ -10,8 +10,8 @@ XMCN  clkb  CLK   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u
 * input transmission gate, open while CLK is low
 * the latch is transparent with CLK low, so the DC benches can step codes
 * through it; a gate rather than a clocked inverter leaves no node between
-* two series devices, and a DC code step then converges in a third of the
-* Newton iterations
+* two series devices, and a driver alone then takes a third of the Newton
+* iterations for a DC code step
 XMTN  n1    clkb  D     VSS   sg13_lv_nmos w=1u   l=0.13u
 XMTP  n1    CLK   D     VDDA  sg13_lv_pmos w=2u   l=0.13u
 
