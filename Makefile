@@ -13,7 +13,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim clean
+.PHONY: all netlists logic typ inl mc crossings test check logic-sim logic-gl-sim clean
 
 all: netlists logic
 
@@ -76,6 +76,10 @@ inl: all
 
 mc: all
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
+
+# short benches at the crossed corners, outside CI; writes the note's table
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -67,3 +67,34 @@ At ss_cold the new setting moves the INL with linearization on by 0.0047 LSB, ov
 the 0.002 LSB allowed for a change of solver setting, so that corner's
 figures carry this uncertainty. A run with the new latch and the old shunt at
 ss_cold, which would tell the two apart, was not finished.
+
+Solver options tried since
+==========================
+
+Three option sets were tried on a 256-code window of the sweep with
+linearization on at tt (codes 0 to 255 in the sweep order, one run each, on
+a machine shared with other simulations). The reference is the setting of
+the ``inl`` and ``mc`` benches.
+
++-----------------------------------------+------------+----------------------------+
+| Options added to the benches' setting   | Iterations | Largest change of an       |
+|                                         |            | output (LSB)               |
++=========================================+============+============================+
+| none (reference)                        | 8,830      |                            |
++-----------------------------------------+------------+----------------------------+
+| ``itl2=400``                            | 21,260     | not compared               |
++-----------------------------------------+------------+----------------------------+
+| ``noopiter``                            | 8,416      | 0                          |
++-----------------------------------------+------------+----------------------------+
+| ``noopiter itl2=25``                    | 7,531      | 0.00012                    |
++-----------------------------------------+------------+----------------------------+
+
+A larger iteration limit for each step makes it worse, so the steps that fail
+do not converge slowly but not at all, and ngspice then starts again from
+its junction guess before it steps gmin. Skipping that restart and giving
+up sooner saves 15 % at best, which leaves about 29 iterations a code, or
+near 6.5 minutes for a sweep at 13 ms an iteration, against 3 minutes. The
+benches keep their setting, because the saving does not reach the budget and
+a change of setting must first be compared over whole sweeps at every corner.
+The budget of 3 minutes a sweep stays unmet after the latch and shunt above
+and these three option sets, and it is listed as pending.
