@@ -13,7 +13,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim clean
+.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim flow latch-window clean
 
 all: netlists logic
 
@@ -45,17 +45,28 @@ $(LOGIC_BUILD)/maelin_logic.spice $(LOGIC_BUILD)/maelin_logic_gates.v &: rtl/mae
 	@mkdir -p $(LOGIC_BUILD)
 	yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_logic.tcl
 
-logic-sim: rtl/maelin_logic.sv tb/maelin_logic_tb.sv
-	@mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -s maelin_logic_tb -o $(LOGIC_BUILD)/maelin_logic_tb.vvp $^
-	vvp -n $(LOGIC_BUILD)/maelin_logic_tb.vvp | tee $(LOGIC_BUILD)/maelin_logic_tb.log
+logic-sim: rtl/maelin_logic.sv tb/maelin_logic_tb.sv model/maelin_model.sv
+	SIGNOFF_DIR=$(LOGIC_BUILD) bash benches/logic_bench.sh
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/maelin_logic_tb.log
 
-logic-gl-sim: $(LOGIC_BUILD)/maelin_logic_gates.v tb/maelin_logic_tb.sv
-	iverilog -g2012 -gno-specify -s maelin_logic_tb -o $(LOGIC_BUILD)/maelin_logic_gl_tb.vvp \
-	  $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $^ 2> $(LOGIC_BUILD)/maelin_logic_gl_tb.iverilog.log
-	vvp -n $(LOGIC_BUILD)/maelin_logic_gl_tb.vvp | tee $(LOGIC_BUILD)/maelin_logic_gl_tb.log
-	grep -qx 'failures = 0' $(LOGIC_BUILD)/maelin_logic_gl_tb.log
+logic-gl-sim: $(LOGIC_BUILD)/maelin_logic_gates.v tb/maelin_logic_tb.sv model/maelin_model.sv
+	SIGNOFF_DIR=$(LOGIC_BUILD)/gates bash benches/logic_bench.sh \
+	  $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $<
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/gates/maelin_logic_tb.log
+
+# stock OpenROAD flow, slow and fast corners
+flow: rtl/maelin_logic.sv flow/config.mk flow/maelin_logic.sdc
+	bash flow/run.sh
+
+# latch clock delay and hold window behind the flow's output constraints
+LATCH_CORNER ?= ff_hot
+LATCH_BUILD  := build/clk_latch
+
+latch-window: all
+	@mkdir -p $(LATCH_BUILD)
+	printf 'include = "$(CONFIG)"\nname = "maelin-latch"\n\n[[bench]]\nname = "clk_latch"\ndeck = "benches/clk_latch.sp"\n' \
+	  > $(LATCH_BUILD)/latch.toml
+	signoff sim $(LATCH_BUILD)/latch.toml clk_latch --corner $(LATCH_CORNER) --out $(LATCH_BUILD)/$(LATCH_CORNER)
 
 # -----------------------------------------------------------------------------
 # Benches

@@ -1,6 +1,6 @@
 // ============================================================================
 // maelin_logic_tb.sv
-// Self-checking testbench for maelin_logic
+// Self-checking testbench of the logic driving the model
 // ============================================================================
 
 `timescale 1ps / 1ps
@@ -11,10 +11,21 @@ module maelin_logic_tb;
   // Settings
   // ==========================================================================
 
-  localparam int PERIOD        = 2500;
-  localparam int RANDOM_CODES  = 4096;
-  localparam int RANDOM_SEED   = 1473;
-  localparam int MAX_MESSAGES  = 20;
+  localparam int  PERIOD        = 2500;
+  localparam int  SAMPLE_EARLY  = 50;
+  localparam int  RANDOM_CODES  = 4096;
+  localparam int  RANDOM_SEED   = 1473;
+  localparam int  MAX_MESSAGES  = 20;
+  localparam real LOAD_OHM      = 50.0;
+  localparam real UNIT_A        = 8.0e-3 / 1023.0;
+
+  localparam logic [39:0] RESET_CODES = {10'd341, 10'd682, 10'd0, 10'd1023};
+
+  // The ideal tables carry exact units and the model settles within the
+  // period, so a correct code reads within float rounding of its value. A
+  // wrong code is at least one code away, and 0.25 code separates the two
+  // with room for a model that settles less far.
+  localparam real CODE_TOLERANCE = 0.25;
 
   // ==========================================================================
   // Design under test
@@ -22,9 +33,11 @@ module maelin_logic_tb;
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b0;
-  logic [9:0]  d     = '1;
+  logic [9:0]  d     = 'x;
   wire  [30:0] t;
   wire  [4:0]  b;
+  real         outp;
+  real         outn;
 
   maelin_logic dut (
     .CLK   (clk),
@@ -34,13 +47,21 @@ module maelin_logic_tb;
     .B     (b)
   );
 
+  maelin_model model (
+    .CLK  (clk),
+    .T    (t),
+    .B    (b),
+    .OUTP (outp),
+    .OUTN (outn)
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
   // ==========================================================================
   // Reference pipeline
   // ==========================================================================
 
-  logic [9:0] stage1, stage2;
+  logic [9:0] stage1, stage2, latched;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -50,6 +71,10 @@ module maelin_logic_tb;
       stage1 <= d;
       stage2 <= stage1;
     end
+
+  // driver latch edge
+  always @(negedge clk)
+    latched <= stage2;
 
   function automatic logic [30:0] thermometer(input logic [4:0] coarse);
     logic [30:0] result = '0;
@@ -62,8 +87,11 @@ module maelin_logic_tb;
   // Checking
   // ==========================================================================
 
-  int checks   = 0;
-  int failures = 0;
+  int checks        = 0;
+  int model_checks  = 0;
+  int model_samples = 0;
+  int edge_checks   = 0;
+  int failures      = 0;
 
   task automatic fail(input string message);
     failures++;
@@ -95,6 +123,47 @@ module maelin_logic_tb;
     d = code;
   endtask
 
+  // Model output
+  // Sampled just before each latch edge, one period after the code was
+  // latched. The model starts once the first latch edge has passed.
+  bit model_on = 1'b0;
+
+  always @(negedge clk)
+    model_on <= 1'b1;
+
+  always @(posedge clk) begin
+    #(PERIOD / 2 - SAMPLE_EARLY);
+    if (model_on) begin
+      real current, code_read;
+      model_samples++;
+      if (outp != outp || outn != outn)
+        fail($sformatf("model output is NaN, OUTP=%f OUTN=%f", outp, outn));
+      else if ((^latched) === 1'bx)
+        fail($sformatf("latched code is unknown, %b", latched));
+      else begin
+        current   = (outn - outp) / LOAD_OHM;
+        code_read = (current / UNIT_A + 1023.0) / 2.0;
+        model_checks++;
+        if (code_read > latched + CODE_TOLERANCE || code_read < latched - CODE_TOLERANCE)
+          fail($sformatf("model reads code %.3f, expected %0d", code_read, latched));
+      end
+    end
+  end
+
+  // Unknowns after reset release
+  // Every clock edge after the first release is watched, for the rest of
+  // the run.
+  bit released = 1'b0;
+
+  always @(posedge clk or negedge clk)
+    if (released) begin
+      edge_checks++;
+      if ((^{t, b}) === 1'bx)
+        fail($sformatf("unknown after reset: T=%b B=%b", t, b));
+      if (outp != outp || outn != outn)
+        fail($sformatf("NaN after reset: OUTP=%f OUTN=%f", outp, outn));
+    end
+
   // ==========================================================================
   // Stimulus
   // ==========================================================================
@@ -103,15 +172,22 @@ module maelin_logic_tb;
   int seed            = RANDOM_SEED;
 
   initial begin
-    // Reset with a full-scale code on D
+    // Reset with D unknown, then with codes
     repeat (4) begin
       @(negedge clk);
-      check("reset");
+      check("reset, D unknown");
       expected_checks++;
+    end
+    for (int n = 0; n < 4; n++) begin
+      @(negedge clk);
+      check("reset, D set");
+      expected_checks++;
+      d = RESET_CODES[10 * n +: 10];
     end
 
     // Release reset away from the rising edge
-    rst_n = 1'b1;
+    rst_n    = 1'b1;
+    released = 1'b1;
 
     // Every code in order
     for (int code = 0; code < 1024; code++)
@@ -142,10 +218,21 @@ module maelin_logic_tb;
       expected_checks++;
     end
 
+    // Count what ran
+    // The model takes one sample a period and the edge watch two, so short
+    // counts show a sampler or a watch that stopped.
     if (checks != expected_checks)
       fail($sformatf("ran %0d checks, expected %0d", checks, expected_checks));
+    if (model_checks != model_samples || model_samples < expected_checks - 2)
+      fail($sformatf("read the model %0d times in %0d samples, expected about %0d",
+                     model_checks, model_samples, expected_checks));
+    if (edge_checks < 2 * (expected_checks - 8))
+      fail($sformatf("watched %0d edges after release, expected about %0d",
+                     edge_checks, 2 * expected_checks));
 
     $display("checks = %0d", checks);
+    $display("model_checks = %0d", model_checks);
+    $display("edge_checks = %0d", edge_checks);
     $display("failures = %0d", failures);
     $finish;
   end
