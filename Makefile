@@ -13,7 +13,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim flow latch-window clean
+.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim logic-flow-sim flow latch-window clean
 
 all: netlists logic
 
@@ -55,8 +55,19 @@ logic-gl-sim: $(LOGIC_BUILD)/maelin_logic_gates.v tb/maelin_logic_tb.sv model/ma
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/gates/maelin_logic_tb.log
 
 # stock OpenROAD flow, slow and fast corners
+FLOW_NETLIST := build/flow/orfs/results/ihp-sg13g2/maelin_logic/base/6_final.v
+
 flow: rtl/maelin_logic.sv flow/config.mk flow/maelin_logic.sdc
 	bash flow/run.sh
+
+$(FLOW_NETLIST): rtl/maelin_logic.sv flow/config.mk flow/maelin_logic.sdc
+	bash flow/run.sh
+
+# routed netlist in the logic bench, cells without delays
+logic-flow-sim: $(FLOW_NETLIST) tb/maelin_logic_tb.sv model/maelin_model.sv
+	SIGNOFF_DIR=$(LOGIC_BUILD)/routed bash benches/logic_bench.sh \
+	  $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v $<
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/routed/maelin_logic_tb.log
 
 # latch clock delay and hold window behind the flow's output constraints
 LATCH_CORNER ?= ff_hot
