@@ -58,7 +58,6 @@ logic-gl-sim: $(LOGIC_BUILD)/maelin_logic_gates.v tb/maelin_logic_tb.sv model/ma
 FLOW_NETLIST := build/flow/orfs/results/ihp-sg13g2/maelin_logic/base/6_final.v
 
 flow: rtl/maelin_logic.sv flow/config.mk flow/maelin_logic.sdc
-	$(PYTHON) -m pytest -q flow
 	bash flow/run.sh
 
 $(FLOW_NETLIST): rtl/maelin_logic.sv flow/config.mk flow/maelin_logic.sdc

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_figures.py  Slack and violations from the flow's reports
+# test_flow_figures.py  Slack and violations from the flow's reports
 # ------------------------------------------------------------------------------
 
 import json
 
 import pytest
 
-from figures import ReportError, figures, main
+from flow.figures import ReportError, figures, main
 
 ROUTE = {
     "detailedroute__route__drc_errors": 0,
