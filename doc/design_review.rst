@@ -42,9 +42,9 @@ or says what is still open.
 |     |                                           |          | VSWL is a 0.6 mA PMOS diode with 70 pF;     | and ``cs_min_v``                         |
 |     |                                           |          | VLH and VLL have 0.62 mA followers, 70 pF   |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| R7  | A fixed common-source node fails hot      | serious  | The common-source node sits one switch      | ``inl`` at ff_hot; the run at ss, 1.08 V |
-|     |                                           |          | gate-source voltage under VDDA, so it       | and 85 C is the crossed-corners work,    |
-|     |                                           |          | follows the supply and the output swing     | not run yet                              |
+| R7  | A fixed common-source node fails hot      | serious  | The common-source node sits one switch      | ``inl`` at ff_hot; ``make crossings`` at |
+|     |                                           |          | gate-source voltage under VDDA, so it       | ss and ff with 1.08 V and 85 C           |
+|     |                                           |          | follows the supply and the output swing     | (crossed corners note)                   |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | R8  | VSWL far below the switch turn-on         | minor    | VSWL hangs one PMOS threshold under VDDA,   | ``settle`` prints ``cs_min_v``           |
 |     |                                           |          | 0.45 to 0.6 V of swing                      |                                          |
@@ -57,8 +57,8 @@ or says what is still open.
 |     |                                           |          | ``inl_se_ratio`` at every corner            |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | S1  | VSWH has no headroom for its replica and  | serious  | Held: at ss_cold the rail needed 0.99 V     | ``settle`` and ``inl`` at ss_cold; the   |
-|     | follower at 1.08 V, hot                   |          | under a 1.08 V supply. Fixed by driving the | hot, low-supply run is crossed-corners   |
-|     |                                           |          | switch high level from VDDA, with no rail   | work, not run yet                        |
+|     | follower at 1.08 V, hot                   |          | under a 1.08 V supply. Fixed by driving the | hot, low-supply runs of ``make           |
+|     |                                           |          | switch high level from VDDA, with no rail   | crossings`` (crossed corners note)       |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | S2  | Coarse ramps leave low binary bits at 0   | serious  | Held. Ramps of 33 n (``func``) and          | ``func``, ``typ``; ``tests/test_codes``  |
 |     |                                           |          | round(1023 n/127) (``typ``) toggle every    | checks that every bit toggles            |
@@ -97,8 +97,10 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 | V5  | The mismatch row has no bench in the      | minor    | ``mc`` is back in ``signoff/maelin.toml``,  | ``signoff run``                          |
 |     | configuration                             |          | one sample a run, 20 seeds                  |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| V6  | The latch interface race is judged        | minor    | Open: the logic's OpenROAD flow with its    | Pending (``flow``)                       |
-|     | nowhere                                   |          | latch constraints is not built yet          |                                          |
+| V6  | The latch interface race is judged        | minor    | The flow's SDC holds T and B until the      | ``flow`` (hold slack, rows logic_hold    |
+|     | nowhere                                   |          | latches close: clkbuf delay and latch hold  | and logic_setup); ``benches/clk_latch``  |
+|     |                                           |          | simulated at ff_hot (0.092 ns) as the       | for the window (logic flow note)         |
+|     |                                           |          | outputs' minimum delay                      |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | V7  | CI has less than a factor of 2 of time    | serious  | Faster DC sweeps and transient decks,       | Bench times and core-minutes printed by  |
 |     | margin                                    |          | longer time-outs, and unfinished runs       | CI                                       |
