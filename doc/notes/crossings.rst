@@ -39,28 +39,30 @@ corners, but two crossings break that assumption:
   (``ss_res_fast``), the row's own corner with only the passives crossed, the
   ratio is 2.95 against the limit of 4.
 
-The cause of the passive miss was found in the cell tables. The lin source's
-drain level is set by a fixed current from the reference through the poly
-resistor XRV, and the MSB sources' drain level by the same kind of current
-through XRC. Neither level follows the devices' overdrive, so with the
-resistors at their fast corner the lin cell's conductance rises by 5 to 8 %
-and the MSB cell's falls by 12 to 21 % over the swing (against ss_cold, same
-bench). The ratio of the two goes from
-1.31 to 1.75 at the lowest output, past the multiple that the node solve
-finds best. The hot crossings show the other half of the same weakness, since
-the lin cell's conductance does not follow the MSB cell's steep rise near the
-lowest output once hot (0.85 and 0.54 of it at ss and ff with 1.08 V and
-85 C).
+The cause of the passive miss was found in the cell tables and in the bias
+block's operating point (a ``.op`` of the bias with one lin cell, same
+corners). The MSB sources' drain level is a fixed current from the
+reference through the poly resistor XRC, and the lin switch's off level VLL
+one through XRW. With the passives at their fast corner the source drains
+drop from 0.224 to 0.188 V, VBC from 0.750 to 0.711 V and VLL from 0.201 to
+0.172 V, while the lin source's drain moves by only 2 mV. The MSB cell's
+conductance falls by 12 to 21 % over the swing and the lin cell's rises by 5
+to 8 %, so their ratio goes from 1.31 to 1.75 at the lowest output, past the
+multiple that the node solve finds best. The hot crossings show a second
+weakness, already seen at ff_hot: once hot, the lin cell's conductance does
+not follow the MSB cell's steep rise near the lowest output (0.85 and 0.54
+of it at ss and ff with 1.08 V and 85 C).
 
 3. Mend
 =======
 
-The mend at the cause is to set both drain levels from MOS replicas instead
-of resistors: a replica of the lin source at the gate VBN for XRV, whose
-triode point then tracks the lin source's own, and a wide-swing level for
-the cascodes for XRC. Both change the bias block's range B behaviour,
-because the replica current is held constant across the ranges while the
-unit current halves, so they need a design pass of their own through the
-``cells`` and ``fullscale`` benches at every corner and crossing. That pass
-was not made. The crossings of the linearization stay listed in
-``signoff/pending``.
+The mend at the cause is a cascode level that follows the devices instead
+of a resistor, for example a cascode gate set by a diode of a fraction of
+the unit's width, as in a wide-swing mirror, which places the source drains
+a fixed part of the overdrive above saturation. A device in triode at VBN
+in place of XRC cannot reach the 0.22 V needed, since its drain stays below
+the overdrive. The change moves the bias block's range B behaviour and the
+MSB cell's conductance at every corner, so it needs a design pass of its own
+through the ``cells`` and ``fullscale`` benches at every corner and crossing.
+That pass was not made, and the crossings of the linearization stay listed
+in ``signoff/pending``.
