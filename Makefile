@@ -13,7 +13,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc test check logic-sim logic-gl-sim clean
+.PHONY: all netlists logic typ inl mc model test check logic-sim logic-gl-sim clean
 
 all: netlists logic
 
@@ -76,6 +76,11 @@ inl: all
 
 mc: all
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
+
+# cell tables, model SFDR of both ranges and the model's INL against a
+# whole-DAC DC sweep, at CORNER
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -1,0 +1,295 @@
+# ------------------------------------------------------------------------------
+# cellchar.py  Cell characterization decks, runs and tables
+# ------------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas import nodesolve
+from meas.ngspice import read_wrdata
+
+SWEEP_LOW  = 0.55      # V
+SWEEP_OVER = 0.02      # V past the supply, so the conductance at the supply is an inner fit
+SWEEP_STEP = 0.005     # V
+HELD_DROP  = 0.48      # V under the supply, lowest voltage of the other output
+HELD_STEP  = 0.02      # V
+IREF_A     = 100e-6
+CAP_STEP   = 0.05      # V between capacitance points
+CAP_FREQ   = 100e6     # Hz
+TIMEOUT_S  = 900
+
+BIN_UNITS  = (1, 2, 4, 8, 16)
+
+# Gate levels as the drivers hold them in DC, (on, off) by cell
+GATES = {
+    "cell_msb": ("vdda", "vswl"),
+    "cell_lin": ("vlh", "vll"),
+    "cell_bin": ("vdda", "vswl"),
+}
+SWITCH_PORTS = {"SWP", "LP"}
+OFF_PORTS    = {"SWN", "LN"}
+RAIL_PORTS   = {"VBN", "VBL", "VBC", "VLH", "VSWL", "VLL"}
+
+ERROR_LINE = re.compile(r"\berror\b|aborted|singular|too small|no convergence|stepping failed|transient op",
+                        re.IGNORECASE)
+
+
+# ------------------------------------------------------------------------------
+# Ports from the simulated netlist
+# ------------------------------------------------------------------------------
+
+def subckt_ports(netlist, name):
+    """Port names of one .subckt in the netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise ValueError(f"{netlist} holds no .subckt {name}")
+
+
+def cell_nets(cell, ports, rails, outputs):
+    nets = []
+    for port in ports:
+        if port == "OUTP":
+            nets.append(outputs[0])
+        elif port == "OUTN":
+            nets.append(outputs[1])
+        elif port in SWITCH_PORTS:
+            nets.append(rails[GATES[cell][0]])
+        elif port in OFF_PORTS:
+            nets.append(rails[GATES[cell][1]])
+        elif port in RAIL_PORTS:
+            nets.append(rails[port.lower()])
+        elif port == "VSS":
+            nets.append("0")
+        else:
+            raise ValueError(f"the bench has no net for port {port} of {cell}")
+    return nets
+
+
+def cell_ports(netlist):
+    ports = {cell: subckt_ports(netlist, cell) for cell in nodesolve.CELLS}
+    for cell, names in ports.items():
+        if not {"OUTP", "OUTN"} <= set(names):
+            raise ValueError(f"{cell} has no OUTP and OUTN ports: {names}")
+    return ports
+
+
+def bias_block(netlist, lin, range_a):
+    """Bias instance lines and its rail nets, LIN_EN and RANGE_A tied as asked."""
+    bias_ports = subckt_ports(netlist, "bias")
+    rails = {name.lower(): f"l{lin}_{name.lower()}" for name in bias_ports}
+    rails["vdda"] = "vdda"
+    fixed = {"IREF": f"l{lin}_iref", "RANGE_A": "ra" if range_a else "0",
+             "LIN_EN": "le_on" if lin == "on" else "0", "VDDA": "vdda", "VSS": "0"}
+    nets = [fixed.get(port, rails[port.lower()]) for port in bias_ports]
+    lines = [f"* bias, LIN_EN {'high' if lin == 'on' else 'low'}, range {'A' if range_a else 'B'}",
+             f"IREF_{lin} vdda l{lin}_iref {IREF_A:g}",
+             f"XBIAS_{lin} {' '.join(nets)} bias", ""]
+    return lines, rails
+
+
+def variants(bin_units):
+    """(cell, units, tag stem) of each simulated cell; the binary unit keeps the plain stem."""
+    found = [("cell_msb", None, "msb"), ("cell_lin", None, "lin")]
+    for units in bin_units:
+        found.append(("cell_bin", units, "bin" if units == 1 else f"bin{units}"))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# I(V) deck
+# ------------------------------------------------------------------------------
+
+def iv_deck(header, netlist, vdd, range_a=True, lin_states=nodesolve.LIN_STATES, bin_units=(1,)):
+    ports = cell_ports(netlist)
+    lines = ["maelin cells: cell I(V) tables for the node solve",
+             f".include {header}", f".include {netlist}", "",
+             "* supply and held output",
+             "VA     vdda   0  {vdd}",
+             "VRA    ra     0  {vddd}",
+             "VLE1   le_on  0  {vddd}",
+             "VMID   mid    0  {vdd-" + f"{nodesolve.MID_DROP}" + "}",
+             "VSWEEP sweep  0  {vdd}", ""]
+
+    currents = []
+    for lin in lin_states:
+        bias_lines, rails = bias_block(netlist, lin, range_a)
+        lines += bias_lines
+
+        # One cell a table; the swept output reads through its own ammeter
+        for cell, units, stem in variants(bin_units):
+            for side in nodesolve.SIDES:
+                tag = f"{stem}_{side}_l{lin}"
+                swept, held = f"{tag}_s", f"{tag}_h"
+                outputs = (swept, held) if side == "on" else (held, swept)
+                extra = f" units={units}" if units else ""
+                nets = cell_nets(cell, ports[cell], rails, outputs)
+                lines += [f"VI_{tag} sweep {swept} 0",
+                          f"VH_{tag} mid   {held} 0",
+                          f"X_{tag} {' '.join(nets)} {cell}{extra}"]
+                currents.append((cell, units, side, lin, f"i(vi_{tag})"))
+        lines.append("")
+
+    # The other output is swept too, because at ff_hot the off switch's leakage
+    # follows the common-source node, which the on side's voltage moves
+    # Each sweep stops half a step past its last point, so rounding can't drop it
+    top = vdd + SWEEP_OVER + SWEEP_STEP / 2
+    held_low = vdd - HELD_DROP
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"dc VSWEEP {SWEEP_LOW} {top:.4f} {SWEEP_STEP} VMID {held_low:.4f} {vdd + HELD_STEP / 2:.4f} {HELD_STEP}",
+              "wrdata cells_sweep.txt v(mid) " + " ".join(vector for *_, vector in currents),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines), currents
+
+
+# ------------------------------------------------------------------------------
+# Capacitance deck
+# ------------------------------------------------------------------------------
+
+def cap_volts(vdd):
+    count = int(np.ceil((vdd + SWEEP_OVER - SWEEP_LOW) / CAP_STEP - 1e-9)) + 1
+    return np.linspace(SWEEP_LOW, vdd + SWEEP_OVER, count)
+
+
+def cap_deck(header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
+    """One copy of each cell and side at every capacitance point, read by one AC point.
+
+    A small-signal AC point is used rather than a transient, because its
+    imaginary part is the capacitance alone at each held drain voltage, while a
+    transient mixes it with the conductance and the switch's own settling.
+    100 MHz lies near the tones and far under the common-source node's pole.
+    """
+    ports = cell_ports(netlist)
+    volts = cap_volts(vdd)
+    lines = ["maelin cells: cell output capacitance against drain voltage",
+             f".include {header}", f".include {netlist}", "",
+             "VA     vdda   0  {vdd}",
+             "VRA    ra     0  {vddd}",
+             "VLE1   le_on  0  {vddd}",
+             "VMID   mid    0  {vdd-" + f"{nodesolve.MID_DROP}" + "}", ""]
+    bias_lines, rails = bias_block(netlist, "on", range_a)
+    lines += bias_lines
+
+    vectors = []
+    for cell, units, stem in variants(bin_units):
+        for side in nodesolve.SIDES:
+            for index, v in enumerate(volts):
+                tag = f"{stem}_{side}_{index}"
+                drive, swept, held = f"{tag}_d", f"{tag}_s", f"{tag}_h"
+                outputs = (swept, held) if side == "on" else (held, swept)
+                extra = f" units={units}" if units else ""
+                nets = cell_nets(cell, ports[cell], rails, outputs)
+                lines += [f"VC_{tag} {drive} 0 dc {v:.4f} ac 1",
+                          f"VI_{tag} {drive} {swept} 0",
+                          f"VH_{tag} mid {held} 0",
+                          f"X_{tag} {' '.join(nets)} {cell}{extra}"]
+                vectors.append((cell, units, side, index, f"c_{tag}"))
+    lines.append("")
+
+    lets = [f"let c_{name[2:]} = imag(i(vi_{name[2:]}))/(2*pi*{CAP_FREQ:g})" for *_, name in vectors]
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
+              *lets,
+              "wrdata cells_cap.txt " + " ".join(name for *_, name in vectors),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines), vectors, volts
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(folder, name, text, output, errors=ERROR_LINE, timeout=TIMEOUT_S):
+    """Run one deck in folder; raise ValueError on any failure, return the output file."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result_file = folder / output
+    result_file.unlink(missing_ok=True)
+    log_file = folder / f"{name}_ngspice.log"
+    try:
+        with open(log_file, "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ValueError(f"ngspice did not finish {name}.sp: {error}") from None
+    found = [line for line in log_file.read_text().splitlines() if errors.search(line)]
+    if result.returncode != 0 or found:
+        raise ValueError(f"ngspice failed (exit {result.returncode}) in {log_file}: "
+                         + ("; ".join(found[:3]) or "no error line"))
+    return result_file
+
+
+def grid(swept, held, vdd):
+    """Axes of the nested sweep, checked against the sweep asked for."""
+    volts = swept[:np.argmax(swept) + 1]
+    count = volts.size
+    others = held[::count]
+    want_volts = int(round((vdd + SWEEP_OVER - SWEEP_LOW) / SWEEP_STEP)) + 1
+    want_others = int(round(HELD_DROP / HELD_STEP)) + 1
+    if (count != want_volts or others.size != want_others or swept.size != count * others.size
+            or abs(volts[0] - SWEEP_LOW) > 1e-6 or abs(others[-1] - vdd) > 1e-6):
+        raise ValueError(f"sweep holds {swept.size} points, {count} outputs from {volts[0]:.4f} V and "
+                         f"{others.size} other outputs up to {others[-1]:.4f} V; expected {want_volts} "
+                         f"from {SWEEP_LOW} V and {want_others} up to {vdd:.4f} V")
+    if (np.max(np.abs(swept.reshape(others.size, count) - volts)) > 1e-9
+            or np.max(np.abs(held.reshape(others.size, count) - others[:, None])) > 1e-9):
+        raise ValueError("the nested sweep is not a regular grid")
+    return volts, others
+
+
+def table_file(cell, units, side, lin):
+    if units in (None, 1):
+        return nodesolve.table_name(cell, side, lin)
+    return f"{cell}{units}_{side}_lin_{lin}.txt"
+
+
+def characterize_iv(folder, header, netlist, vdd, corner, temp, range_a=True,
+                    lin_states=nodesolve.LIN_STATES, bin_units=(1,)):
+    """Write one nodesolve table per cell, side and linearization state into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, currents = iv_deck(header, netlist, vdd, range_a, lin_states, bin_units)
+    sweep = run(folder, "cells", text, "cells_sweep.txt")
+    names = ["v-sweep", "v(mid)"] + [vector for *_, vector in currents]
+    data = read_wrdata(sweep, names)
+    volts, others = grid(data["v-sweep"], data["v(mid)"], vdd)
+    written = {}
+    for cell, units, side, lin, vector in currents:
+        path = folder / table_file(cell, units, side, lin)
+        nodesolve.write_table(path, volts, others, data[vector].reshape(others.size, volts.size),
+                              cell=cell, side=side, linearization=lin,
+                              gate=GATES[cell][0 if side == "on" else 1],
+                              corner=corner, vdd=f"{vdd:g}", temp=temp, units=units or 1,
+                              range="A" if range_a else "B")
+        written[cell, units, side, lin] = path
+    return written
+
+
+def characterize_cap(folder, header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
+    """Output capacitance of each cell and side against its drain voltage, linearization on.
+
+    Returns {(cell, units, side): farads at cap_volts(vdd)} and the voltages.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, vectors, volts = cap_deck(header, netlist, vdd, range_a, bin_units)
+    output = run(folder, "cells_cap", text, "cells_cap.txt")
+    data = read_wrdata(output, ["frequency"] + [name for *_, name in vectors])
+    caps = {}
+    for cell, units, side, index, name in vectors:
+        values = data[name]
+        if values.size != 1 or not np.isfinite(values[0]) or values[0] <= 0:
+            raise ValueError(f"{output}: {name} is {values.tolist()}, expected one positive capacitance")
+        caps.setdefault((cell, units, side), np.zeros(volts.size))[index] = values[0]
+    return caps, volts

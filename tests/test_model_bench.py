@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py  Netlist reading of the model bench
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_farads():
+    assert bench.farads("100f") == pytest.approx(1e-13)
+    assert bench.farads("0.05p") == pytest.approx(5e-14)
+    assert bench.farads("2e-15") == pytest.approx(2e-15)
+    with pytest.raises(ValueError):
+        bench.farads("10x")
+
+
+def test_output_bus_loads(tmp_path):
+    # OUTN raised to the 150 fF of OUTP, its nodes in the other order
+    text = (CASES / "array_loads.spice").read_text().replace("CWN  OUTN VSS 120f", "CWN  VSS OUTN 150f")
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(text)
+    assert bench.wire_capacitance(netlist) == pytest.approx(150e-15)
+
+
+def test_unequal_output_bus_loads():
+    with pytest.raises(ValueError, match="differ"):
+        bench.wire_capacitance(CASES / "array_loads.spice")
