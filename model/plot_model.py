@@ -17,6 +17,7 @@ from meas import model_record, nodesolve, spectrum   # noqa: E402
 FS     = 400e6
 RECORD = 4096
 TONES  = (("fs17", FS / 17, "fs/17"), ("fs3", FS / 3, "fs/3"))
+STAMP  = {"Software": "model/plot_model.py"}
 
 
 def spectra(folder, out, corner):
@@ -44,7 +45,7 @@ def spectra(folder, out, corner):
                         fontsize=10)
         figure.tight_layout()
         path = out / f"model_spectrum_{tone}_{corner}.png"
-        figure.savefig(path, dpi=90)
+        figure.savefig(path, dpi=90, metadata=STAMP)
         plt.close(figure)
         written.append(path)
     return written
@@ -53,7 +54,7 @@ def spectra(folder, out, corner):
 def conductance(folders, out):
     """MSB and lin cell conductance against output voltage, range A, at each corner."""
     figure, axis = plt.subplots(figsize=(7, 4))
-    for folder in folders:
+    for index, folder in enumerate(folders):
         tables = folder / "range_a"
         msb = nodesolve.read_table(tables / nodesolve.table_name("cell_msb", "on", "on"))
         lin = nodesolve.read_table(tables / nodesolve.table_name("cell_lin", "on", "on"))
@@ -62,7 +63,7 @@ def conductance(folders, out):
         mid = vdd - nodesolve.MID_DROP
         for table, style, name in ((msb, "-", "MSB"), (lin, "--", "lin")):
             siemens = [table.conductance(v, mid) * 1e6 for v in volts]
-            axis.plot(vdd - volts, siemens, style, label=f"{name}, {corner}")
+            axis.plot(vdd - volts, siemens, style, color=f"C{index % 10}", label=f"{name}, {corner}")
     axis.set_xlabel("drop under the supply (V)")
     axis.set_ylabel("output conductance (uS)")
     axis.set_title("cell tables of the model bench, range A, linearization on", fontsize=10)
@@ -70,7 +71,7 @@ def conductance(folders, out):
     axis.legend(fontsize=8)
     figure.tight_layout()
     path = out / "model_cell_conductance.png"
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=90, metadata=STAMP)
     plt.close(figure)
     return path
 
