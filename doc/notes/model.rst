@@ -120,7 +120,8 @@ some code steps. A code that fails stops the sweep short, which the count of
 
 The figures below are from the model (SFDR and model INL) and from the
 schematic at transistor level (transistor INL), one run of ``signoff sim
-signoff/maelin.toml model`` at each corner on this branch.
+signoff/maelin.toml model`` at each corner with the bench of commit
+fa279a8.
 
 +----------------------------------------------+---------+---------+---------+
 | Figure                                       | tt      | ss_cold | ff_hot  |
