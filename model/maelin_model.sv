@@ -22,7 +22,7 @@ module maelin_model #(parameter string TABLES = "") (
   localparam int  STEPS        = 64;        // sub-steps of a conversion period
   localparam real FIRST_PERIOD = 2500.0;    // ps, until two latch edges are seen
   localparam int  MSB_CELLS    = 31;
-  localparam int  BIN_CODES    = 32;
+  localparam int  GROUPS       = 32;        // 0 to 31 cells or binary codes at an output
   localparam int  CELL_TABLES  = 14;
   localparam int  MAX_VOLTS    = 256;
   localparam int  MAX_OTHERS   = 32;
@@ -38,7 +38,7 @@ module maelin_model #(parameter string TABLES = "") (
   real volt_first, volt_step, other_first, other_step;
   int  volt_count, other_count;
 
-  // one cell at a time as read, in file order
+  // cell tables in file order
   real cell_amps   [CELL_TABLES][MAX_POINTS];
   real cell_siemens[CELL_TABLES][MAX_POINTS];
   real cell_farads [CELL_TABLES][MAX_VOLTS];
@@ -46,12 +46,12 @@ module maelin_model #(parameter string TABLES = "") (
   // Grouped cells. unary_*[m] holds the 31 MSB and 31 lin cells with m MSB
   // cells steered to the output; binary_*[b] the five binary cells with code b
   // steered to it. The other output sees index 31 - m and 31 - b.
-  real unary_amps    [BIN_CODES][MAX_POINTS];
-  real unary_siemens [BIN_CODES][MAX_POINTS];
-  real unary_farads  [BIN_CODES][MAX_VOLTS];
-  real binary_amps   [BIN_CODES][MAX_POINTS];
-  real binary_siemens[BIN_CODES][MAX_POINTS];
-  real binary_farads [BIN_CODES][MAX_VOLTS];
+  real unary_amps    [GROUPS][MAX_POINTS];
+  real unary_siemens [GROUPS][MAX_POINTS];
+  real unary_farads  [GROUPS][MAX_VOLTS];
+  real binary_amps   [GROUPS][MAX_POINTS];
+  real binary_siemens[GROUPS][MAX_POINTS];
+  real binary_farads [GROUPS][MAX_VOLTS];
 
   function automatic string table_name(input int t);
     string sides[2];
@@ -141,7 +141,7 @@ module maelin_model #(parameter string TABLES = "") (
     real weight_on, weight_off;
 
     count = volt_count * other_count;
-    for (int m = 0; m < BIN_CODES; m++) begin
+    for (int m = 0; m < GROUPS; m++) begin
       for (int p = 0; p < count; p++) begin
         unary_amps[m][p]    = m * cell_amps[0][p] + (MSB_CELLS - m) * cell_amps[1][p]
                             + (MSB_CELLS - m) * cell_amps[2][p] + m * cell_amps[3][p];
@@ -153,7 +153,7 @@ module maelin_model #(parameter string TABLES = "") (
                            + (MSB_CELLS - m) * cell_farads[2][p] + m * cell_farads[3][p];
     end
 
-    for (int b = 0; b < BIN_CODES; b++) begin
+    for (int b = 0; b < GROUPS; b++) begin
       for (int p = 0; p < count; p++) begin
         binary_amps[b][p] = 0.0;
         binary_siemens[b][p] = 0.0;
@@ -219,7 +219,7 @@ module maelin_model #(parameter string TABLES = "") (
     real drive_p, drive_n, charge_p, charge_n, next_p, next_n;
 
     array_at(msb_on, bin_code, OUTP, OUTN, amps_p, siemens_p, farads_p);
-    array_at(MSB_CELLS - msb_on, BIN_CODES - 1 - bin_code, OUTN, OUTP, amps_n, siemens_n, farads_n);
+    array_at(MSB_CELLS - msb_on, GROUPS - 1 - bin_code, OUTN, OUTP, amps_n, siemens_n, farads_n);
     drive_p = (vdd - OUTP) / LOAD_OHM - amps_p;
     drive_n = (vdd - OUTN) / LOAD_OHM - amps_n;
     charge_p = (h > 0.0) ? (LOAD_FARAD + wire_farad + farads_p) / h : 0.0;
