@@ -13,7 +13,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc crossings test check logic-sim logic-gl-sim logic-flow-sim flow latch-window clean
+.PHONY: all netlists logic typ inl mc model crossings test check logic-sim logic-gl-sim logic-flow-sim flow latch-window clean
 
 all: netlists logic
 
@@ -102,6 +102,11 @@ mc: all
 # short benches at the crossed corners, outside CI; writes the note's table
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# cell tables, model SFDR of both ranges and the model's INL against a
+# whole-DAC DC sweep, at CORNER
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # -----------------------------------------------------------------------------
 # Checks
