@@ -109,14 +109,14 @@ $(LAYOUT_BUILD)/array.gds: layout/array.py $(ARRAY_CELLS)
 	@mkdir -p $(@D)
 	$(KLAYOUT_PY) layout/array.py --gds $@ | tee $(LAYOUT_BUILD)/array.log
 
-# LVS schematic: the array and its cells without the estimated wire loads
+# LVS schematic: the array and its cells without the cells' estimated wire loads
 $(LAYOUT_BUILD)/array.spice: $(ARRAY_CELLS)
 	@mkdir -p $(@D)
 	grep -hvi '^c' $^ > $@
 
 # Magic's own netlist (capacitance only, the merged one switched off), then
 # the same with its parallel unit devices merged, which the array's benches
-# simulate
+# and those of the whole DAC simulate
 pex: layout
 	signoff extract signoff/array.toml array -D merged= --to build/magic
 	@mkdir -p build/extracted

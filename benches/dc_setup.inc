@@ -1,7 +1,6 @@
 *==============================================================================
 * dc_setup.inc  whole DAC under static code drive, for the DC benches
 *==============================================================================
-.include cells/array.spice
 .include cells/maelin.spice
 .include benches/dc_drive.inc
 .param range_sel=1

@@ -2,7 +2,6 @@ maelin settle: full-scale steps at 400 MS/s
 *==============================================================================
 * settle.sp  full-scale steps, timed from the latch clock edge
 *==============================================================================
-.include cells/array.spice
 .include cells/maelin.spice
 
 * supplies and reference
@@ -69,10 +68,12 @@ XDUT  t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 + t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 ck ra le iref outp outn vdda 0 maelin
 
 .option method=gear reltol=1e-4
+
+* the array is its flat extraction, in which an inner net reads xu0_cs, not xu0.cs
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p 36n
-wrdata settle.txt v(outp) v(outn) v(xdut.clk_latch) v(xdut.vswl) v(xdut.xarray.xu0.cs) v(xdut.xarray.xu30.cs)
+wrdata settle.txt v(outp) v(outn) v(xdut.clk_latch) v(xdut.vswl) v(xdut.xarray.xu0_cs) v(xdut.xarray.xu30_cs)
 .endc
 .end

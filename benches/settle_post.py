@@ -13,7 +13,7 @@ from meas import waveform                       # noqa: E402
 from meas.ngspice import read_wrdata            # noqa: E402
 
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(xdut.clk_latch)", "v(xdut.vswl)",
-           "v(xdut.xarray.xu0.cs)", "v(xdut.xarray.xu30.cs)"]
+           "v(xdut.xarray.xu0_cs)", "v(xdut.xarray.xu30_cs)"]
 STEP_UP_NS = 5.3
 STEP_DOWN_NS = 20.3
 
@@ -50,7 +50,7 @@ def main():
     window = t > up - 1e-9
     vswl = data["v(xdut.vswl)"]
     droop = np.abs(vswl[window] - vswl[t < up].mean()).max()
-    cs_min = min(data[c][window].min() for c in ("v(xdut.xarray.xu0.cs)", "v(xdut.xarray.xu30.cs)"))
+    cs_min = min(data[c][window].min() for c in ("v(xdut.xarray.xu0_cs)", "v(xdut.xarray.xu30_cs)"))
     print(f"vswl_droop_mv = {droop * 1e3:.3f}")
     print(f"cs_min_v = {cs_min:.4f}")
 

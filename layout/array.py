@@ -24,7 +24,8 @@ LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 BOUNDARY = (189, 0)
 
 LINE = 300        # M2 to M4 tracks and M3 gate lines
-PITCH = 800       # track pitch in the margin
+PITCH = 800       # trunk pitch in the margin
+SLOT_PITCH = 1200 # gate line positions in the margin
 CUT = 190         # via side
 RAIL = 500        # M1 source and drain rails
 LEVEL = 1000      # rail pitch below and above a row
@@ -264,14 +265,14 @@ class Tile:
         self.width = 0
 
     def slot_x(self, index):
-        return PITCH // 2 + index * PITCH
+        return SLOT_PITCH // 2 + index * SLOT_PITCH
 
     def trunk_x(self, net):
-        return self.margin_slots * PITCH + PITCH // 2 + self.trunks[net] * PITCH
+        return self.margin_slots * SLOT_PITCH + PITCH // 2 + self.trunks[net] * PITCH
 
     @property
     def device_x(self):
-        return self.margin_slots * PITCH + self.margin_trunks * PITCH + 1000
+        return self.margin_slots * SLOT_PITCH + self.margin_trunks * PITCH + 1000
 
     def reach(self, net, y):
         span = self.spans.setdefault(net, [y, y])
@@ -468,8 +469,22 @@ def build(args):
 
     canvas = Canvas()
     layout = canvas.layout
-    slot_roles = ["SWP", "SWN", "LP", "LN"]
-    margin_slots = rows * len(slot_roles) + 2 * len(binary)
+
+    # gate line exits
+    # The lower half of the rows leaves through the bottom edge and the upper
+    # half through the top, so a margin carries the lines of two tile rows at
+    # most. Lines that share a margin sit two or more positions apart, and
+    # neighbours move the same way on a full-scale step. Both keep each line
+    # near the 10 fF that the drivers were designed against, which the weak
+    # lin drivers need to settle in time.
+    slot_roles = ["SWP", "LN", "SWN", "LP"]
+    leaves_down = lambda r: r < rows / 2
+    depth = lambda r: r if leaves_down(r) else rows - 1 - r
+    depths = (rows + 1) // 2
+    msb_count, bin_count = depths * len(slot_roles), 2 * len(binary)
+    margin_slots = msb_count + bin_count
+    msb_positions = [round(i * (margin_slots - 1) / (msb_count - 1)) for i in range(msb_count)]
+    bin_positions = [p for p in range(margin_slots) if p not in msb_positions]
 
     # widest source row sets the row limit
     unit = max(roles(msb[0][2])[0], key=lambda device: device.fingers)
@@ -478,11 +493,11 @@ def build(args):
     # tile kinds
     kinds = {}
     for r in range(rows):
-        kinds[("msb", r)] = {role: r * len(slot_roles) + k for k, role in enumerate(slot_roles)}
+        kinds[("msb", r)] = {role: msb_positions[k * depths + depth(r)] for k, role in enumerate(slot_roles)}
     bin_slots = {}
     for k, (name, nets, _) in enumerate(binary):
-        bin_slots[nets["SWP"]] = rows * len(slot_roles) + 2 * k
-        bin_slots[nets["SWN"]] = rows * len(slot_roles) + 2 * k + 1
+        bin_slots[nets["SWP"]] = bin_positions[2 * k]
+        bin_slots[nets["SWN"]] = bin_positions[2 * k + 1]
 
     for name, nets, _ in msb + lin:
         if any(nets.get(port, port) != port for port in GLOBAL):
@@ -535,25 +550,26 @@ def build(args):
     for (r, c), tile in grid.items():
         top.insert(pya.CellInstArray(tile.cell.cell_index(), pya.Trans((c + 1) * width, row_y[r])))
 
-    # switch gate lines down to the bottom edge
-    bottom = -3000
+    # switch gate lines out to the bottom and top edges
+    bottom, ceiling = -3000, top.bbox().top + 3000
     labels = []
-    for index, place in enumerate(order):
-        r, c = place
+
+    def gate_line(net, r, c, tile, slot, point):
+        x = (c + 1) * width + tile.slot_x(slot)
+        y = row_y[r] + point
+        end = bottom if leaves_down(r) else ceiling
+        canvas.box(top, METAL[4], x - LINE // 2, end, x + LINE // 2, y)
+        labels.append((net, 4, x, end + (LINE if leaves_down(r) else -LINE)))
+
+    for index, (r, c) in enumerate(order):
         tile = tiles[("msb", r)]
         nets = {**msb[index][1], **lin[index][1]}
         for role in slot_roles:
-            x = (c + 1) * width + tile.slot_x(tile.slots[role])
-            y = row_y[r] + tile.slot_points[role]
-            canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
-            labels.append((nets[role], 4, x, bottom + LINE))
+            gate_line(nets[role], r, c, tile, tile.slots[role], tile.slot_points[role])
     tile = tiles[("bin",)]
     r, c = binary_place
     for net, slot in tile.slots.items():
-        x = (c + 1) * width + tile.slot_x(slot)
-        y = row_y[r] + tile.slot_points[net]
-        canvas.box(top, METAL[4], x - LINE // 2, bottom, x + LINE // 2, y)
-        labels.append((net, 4, x, bottom + LINE))
+        gate_line(net, r, c, tile, slot, tile.slot_points[net])
 
     # channel lines joined at the edges: supplies left, outputs right
     total_w = (cols + 2) * width

@@ -12,10 +12,6 @@ from pathlib import Path
 
 BINARY_BITS = 5
 
-# estimated wire loads of the undrawn array
-OUTPUT_BUS_F = "100f"
-GATE_LINE_F = "10f"
-
 
 def bus(name, count):
     return " ".join(f"{name}{i}" for i in range(count))
@@ -52,12 +48,6 @@ def array_netlist(cells):
     lines += ["", "* binary cells"]
     for k in range(BINARY_BITS):
         lines.append(f"XB{k:<3d} OUTP OUTN BP{k} BN{k} VBN VBC VSS cell_bin units={2 ** k}")
-    lines += ["", "* estimated wire loads", f"CWP  OUTP VSS {OUTPUT_BUS_F}",
-              f"CWN  OUTN VSS {OUTPUT_BUS_F}"]
-    for name, count in (("SWP", cells), ("SWN", cells), ("LP", cells), ("LN", cells),
-                        ("BP", BINARY_BITS), ("BN", BINARY_BITS)):
-        for i in range(count):
-            lines.append(f"CW{name}{i:<3d} {name}{i} VSS {GATE_LINE_F}")
     lines += ["", ".ends array", ""]
     return "\n".join(lines)
 

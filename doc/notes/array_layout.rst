@@ -24,12 +24,16 @@ are cut to the height of their sources.
 
 Every tile has a margin on its left. Its Metal2 trunks carry the shared
 biases, VSS and the tile's own internal nodes. Its Metal4 tracks carry the
-switch gate lines, which run straight down through the tiles below to the
-bottom edge, where the drivers sit. Each tile row has a channel on top with
-Metal3 lines for VSS, VBN, VBL, VBC and VLH, and two Metal5 lines for OUTP
-and OUTN, each 2 um wide. The switch drains rise straight to the Metal5 lines
-and never enter the margin, to keep the output nodes short. The biases and
-VSS join on Metal4 at the left edge. OUTP and OUTN join on two equal 4 um
+switch gate lines. The lines of the lower two tile rows run straight down
+to the bottom edge and those of the upper two straight up to the top edge,
+so the drivers sit along both edges. A margin then carries the lines of two
+tile rows at most. The lines take positions 1.2 um apart, and lines that
+share a margin are at least two positions apart, ordered SWP, LN, SWN, LP,
+so that neighbours move the same way on a full-scale step. Each tile row has
+a channel on top with Metal3 lines for VSS, VBN, VBL, VBC and VLH, and two
+Metal5 lines for OUTP and OUTN, each 2 um wide. The switch drains rise
+straight to the Metal5 lines and never enter the margin, to keep the output
+nodes short. The biases and VSS join on Metal4 at the left edge. OUTP and OUTN join on two equal 4 um
 Metal4 buses at the right edge.
 
 2. Tile plan
@@ -105,11 +109,11 @@ capacitance from the imaginary part of each output's AC current at 1 GHz.
 +-----------------------------------+-----------+-----------+-----------+
 | Figure                            | tt        | ss_cold   | ff_hot    |
 +===================================+===========+===========+===========+
-| array, 1068.5 x 458.0 um          | 0.489 mm2 |           |           |
+| array, 1076.5 x 461.0 um          | 0.496 mm2 |           |           |
 +-----------------------------------+-----------+-----------+-----------+
-| inner tile, 104.6 x 92.2 um       | 9,641 um2 |           |           |
+| inner tile, 105.4 x 92.2 um       | 9,715 um2 |           |           |
 +-----------------------------------+-----------+-----------+-----------+
-| output capacitance at 1 GHz,      | 951 fF    | 953 fF    | 962 fF    |
+| output capacitance at 1 GHz,      | 954 fF    | 956 fF    | 965 fF    |
 | extracted, larger of OUTP, OUTN   |           |           |           |
 +-----------------------------------+-----------+-----------+-----------+
 | the same on the schematic         | 476 fF    |           |           |
@@ -128,12 +132,11 @@ parameters into one with ``m`` set to their count, 438 devices in all, and
 ``array_cap`` simulates that netlist. netgen matches it to the schematic
 uniquely.
 
-The whole DAC's ``settle`` bench with this netlist in place of the schematic
-array read 3.15 ns at tt, 3.87 ns at ss_cold and 2.83 ns at ff_hot against
-1.31, 1.35 and 1.10 ns with the schematic and its estimated wire loads. The differential output
-overshoots by 7 LSB half a nanosecond after the edge and still sits 2 LSB off
-2 ns after it. The cause is not found yet, so the benches of the whole DAC
-keep the schematic array.
+The benches of the whole DAC simulate this merged netlist too. With gate
+lines that all ran down to the bottom edge at 0.8 um pitch, the lin gate
+lines carried up to 89 fF and the whole DAC settled in 3.15 ns at tt. The
+cause and the figures of the present drawing are given in the note
+Settling on the extracted array, sections 1 and 3.
 
 5. Checks
 =========
