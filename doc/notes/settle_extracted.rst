@@ -101,7 +101,25 @@ The rest of the gap to the schematic comes mostly from the output
 capacitance, 954 fF extracted at tt against 576 fF for the schematic (476 fF)
 with its 100 fF bus estimate.
 
-4. Probes
+4. Other benches
+================
+
+The benches below were run once each with ``signoff sim
+signoff/maelin.toml BENCH --corner tt`` on the extracted array of the split
+exits. The schematic figures are those of the same benches before the
+array was taken from its extraction.
+
++-----------+-------------------+-----------+-------------+
+| Bench     | Figure            | extracted | schematic   |
++===========+===================+===========+=============+
+| fullscale | range_a_outp_ma   | 8.0265    | 8.0265      |
++-----------+-------------------+-----------+-------------+
+| fullscale | range_b_err_pct   | 0.241     | 0.239       |
++-----------+-------------------+-----------+-------------+
+| func      | ramp_err_lsb      | 0.049     |             |
++-----------+-------------------+-----------+-------------+
+
+5. Probes
 =========
 
 The extraction is flat, so an inner net of the array is named as
