@@ -116,7 +116,7 @@ array was taken from its extraction.
 +-----------+-------------------+-----------+-------------+
 | fullscale | range_b_err_pct   | 0.241     | 0.239       |
 +-----------+-------------------+-----------+-------------+
-| func      | ramp_err_lsb      | 0.049     |             |
+| func      | ramp_err_lsb      | 0.049     | not run     |
 +-----------+-------------------+-----------+-------------+
 
 5. Probes
