@@ -73,7 +73,7 @@ logic-flow-sim: $(FLOW_NETLIST) tb/maelin_logic_tb.sv model/maelin_model.sv
 LATCH_CORNER ?= ff_hot
 LATCH_BUILD  := build/clk_latch
 
-latch-window: all
+latch-window: all pex
 	@mkdir -p $(LATCH_BUILD)
 	printf 'include = "$(CONFIG)"\nname = "maelin-latch"\n\n[[bench]]\nname = "clk_latch"\ndeck = "benches/clk_latch.sp"\n' \
 	  > $(LATCH_BUILD)/latch.toml
@@ -83,29 +83,29 @@ latch-window: all
 # Benches
 # -----------------------------------------------------------------------------
 
-typ: all
+typ: all pex
 	signoff sim $(CONFIG) typ --corner tt
 	signoff sim $(CONFIG) sine --corner tt
 
 RANGE_SEL := $(if $(filter B,$(RANGE)),0,1)
 
 # one run sweeps with linearization on and then off; LIN picks the plotted curve
-inl: all
+inl: all pex
 	@mkdir -p build
 	signoff sim $(CONFIG) inl --corner $(CORNER) --at range_sel=$(RANGE_SEL) | tee build/inl_$(RANGE)_$(CORNER).log
 	$(PYTHON) scripts/plot_inl.py $$(ls -d build/signoff/maelin.sim.inl/spec/inl/$(CORNER)* | head -n 1) \
 	  --lin $(LIN) --title "range $(RANGE), $(CORNER), linearization $(LIN)" --out build/inl_$(RANGE)_$(LIN)_$(CORNER).png
 
-mc: all
+mc: all pex
 	signoff sim $(CONFIG) mc --corner tt --samples $(SEEDS)
 
 # short benches at the crossed corners, outside CI; writes the note's table
-crossings: all
+crossings: all pex
 	$(PYTHON) scripts/crossings.py
 
 # cell tables, model SFDR of both ranges and the model's INL against a
 # whole-DAC DC sweep, at CORNER
-model: all
+model: all pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # -----------------------------------------------------------------------------
