@@ -98,73 +98,150 @@ two cycles.
 The array is drawn by a klayout.db script as an 8 by 4 grid of tiles inside a
 ring of dummies. Each MSB tile holds one MSB cell and its lin cell, the binary
 cells share one tile, and the thermometer order cancels linear and quadratic
-gradients to first order. The array measures 1068.5 by 458.0 um and passes
-DRC and LVS. Its extracted netlist is not yet simulated in the benches of the
-whole DAC (section 4).
+gradients to first order. The switch gate lines of the lower two tile rows
+leave through the bottom edge and those of the upper two through the top
+edge, so the drivers are placed along both edges. The array measures 1076.5
+by 461.0 um and passes DRC and LVS. Every bench of the whole DAC simulates
+its extraction (capacitance only), with the parallel units merged.
 
 .. image:: ../layout/array.png
+
+3.6 Current budget
+------------------
+
+The static currents below are from one run of the ``budget`` bench
+(``signoff sim signoff/maelin.toml budget --corner tt``) at mid-scale code,
+with the array extracted. The output current is the sum of both loads, so
+it holds the full scale and the lin cells with the MSB cells' extra units.
+
++-------------------------------------------+-----------+-----------+---------------+
+| Branch                                    | Range A   | Range B   | Range A,      |
+|                                           | (mA)      | (mA)      | lin off (mA)  |
++===========================================+===========+===========+===============+
+| array, through the output loads           | 8.59      | 4.32      | 8.03          |
++-------------------------------------------+-----------+-----------+---------------+
+| bias, reference and level followers       | 2.14      | 1.52      | 2.14          |
++-------------------------------------------+-----------+-----------+---------------+
+| total from VDDA                           | 10.73     | 5.84      | 10.17         |
++-------------------------------------------+-----------+-----------+---------------+
+
+While the ``sine`` bench plays its tone at 400 MS/s, the supply power is
+13.88 mW at tt, of which 0.54 mW is the logic on VDDD. The rest over the
+static 12.9 mW is drawn by the drivers and the clock buffer as they switch.
 
 4. Performance
 ==============
 
-The table below gives the figures of ``signoff sim`` and ``signoff run`` of
-``signoff/maelin.toml`` on this design, from the schematic at transistor
-level, range A, linearization on and no mismatch unless a line says
-otherwise. No figure is from the model yet, and the whole-DAC benches
-simulate the array's schematic (section 3.5).
+4.1 Results
+-----------
 
-+---------------------------------------------+------------+---------+---------+---------+
-| Parameter                                   | Limit      | tt      | ss_cold | ff_hot  |
-+=============================================+============+=========+=========+=========+
-| ramp error, whole DAC with decoder (LSB)    | 1.0 max    | 0.059   | 0.135   | 0.157   |
-+---------------------------------------------+------------+---------+---------+---------+
-| 128-code ramp error (LSB)                   | 1.0 max    | 0.031   |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
-| single-ended INL, linearization on (LSB)    | 0.5 max    | 0.014   | 0.024   | 0.135   |
-+---------------------------------------------+------------+---------+---------+---------+
-| single-ended INL, linearization off (LSB)   |            | 0.163   | 0.280   | 0.219   |
-+---------------------------------------------+------------+---------+---------+---------+
-| linearization gain, off over on             | 4 min at   | 11.7    | 11.5    | 1.62    |
-|                                             | ss_cold    |         |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
-| differential INL (LSB)                      |            | 0.004   | 0.003   | 0.075   |
-+---------------------------------------------+------------+---------+---------+---------+
-| differential INL, worst of 20 seeds (LSB)   | 1.0 max    | 0.485   |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
-| full-scale settling to 1 LSB (ns)           | 2.5 max    | 1.31    | 1.35    | 1.10    |
-+---------------------------------------------+------------+---------+---------+---------+
-| full scale, range A (mA)                    |            | 8.03    | 7.97    | 8.05    |
-+---------------------------------------------+------------+---------+---------+---------+
-| range B against half of range A (%)         | 3 max      | 0.24    | 0.16    | 0.53    |
-+---------------------------------------------+------------+---------+---------+---------+
-| supply power at 400 MS/s, sine (mW)         | 25 max     | 13.88   |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
-| of which the logic (mW)                     |            | 0.54    |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
-| array output capacitance at 1 GHz,          |            | 951     | 953     | 962     |
-| extracted (fF)                              |            |         |         |         |
-+---------------------------------------------+------------+---------+---------+---------+
+The table below gives every row of the specification with its figure from
+CI_RUN. The Source column says where each figure comes from: the
+transistor-level circuit with the array extracted from its layout
+(extracted), the real-number model fed by cell tables of the same corner
+(model), or the logic's own bench and flow (logic). All rows are for range A
+with linearization on and no mismatch, unless the row says otherwise.
 
-The table below gives the cell characterization of the ``cells`` bench at the
-bias block's own levels, with the node solve's prediction of the whole DAC.
+RESULTS_TABLE
 
-+---------------------------------------------+-------------+-------------+-------------+
-| Figure                                      | tt          | ss_cold     | ff_hot      |
-+=============================================+=============+=============+=============+
-| MSB cell conductance, lowest output /       | 0.57 / 0.40 | 1.07 / 0.70 | 1.21 / 0.58 |
-| middle / supply (uS)                        | / 0.33      | / 0.52      | / 0.43      |
-+---------------------------------------------+-------------+-------------+-------------+
-| lin cell over MSB cell conductance          | 1.53 / 1.45 | 1.31 / 1.38 | 0.49 / 0.68 |
-|                                             | / 1.25      | / 1.33      | / 0.67      |
-+---------------------------------------------+-------------+-------------+-------------+
-| predicted INL on / off (LSB)                | 0.014 /     | 0.026 /     | 0.137 /     |
-|                                             | 0.163       | 0.283       | 0.219       |
-+---------------------------------------------+-------------+-------------+-------------+
+Linearization off is worst at ss_cold among the locked corners, which is
+where the linearization gain is judged. At ff_hot the lin cell does not
+follow the MSB cell's steep conductance rise near the lowest output, so the
+gain stays low there, while the INL with linearization on stays far within
+its limit.
 
-The figure below shows the single-ended INL of OUTP against code at tt with
-linearization on and off, from the ``inl`` bench of the CI run of this tree
-(schematic). With linearization on, what is left is a sawtooth of the binary
-cells within each MSB segment. The model's spectra and the INL against code
-at the other corners and in range B are not made yet.
+4.2 Cell characterization
+-------------------------
+
+The ``cells`` bench characterizes one MSB, lin and binary cell at the bias
+block's own levels and solves the array's output nodes from their I(V)
+tables. The table below gives its figures at each corner, from one run of
+``signoff sim signoff/maelin.toml cells`` at each corner on this design.
+
+CELLS_TABLE
+
+The figure below shows the MSB and lin cells' output conductance against the
+drop of the output under the supply at the three corners, from the cell
+tables of the ``model`` bench (range A, linearization on).
+
+.. image:: plots/model_cell_conductance.png
+
+4.3 INL against code
+--------------------
+
+The figures below show the single-ended INL of OUTP against code at tt with
+linearization on and off, in range A (``inl`` bench of the CI run, array
+schematic with estimated wire loads) and in range B (one run of ``signoff
+sim signoff/maelin.toml inl --corner tt --at range_sel=0``, same array).
+What is left with linearization on is a sawtooth of the binary cells within
+each MSB segment. In range B the lin cells carry half their range A current
+while the MSB cells' conductance falls by more, so the INL falls from 0.079
+to 0.052 LSB only, a gain of 1.52. No row judges range B's INL.
 
 .. image:: plots/inl_range_a_tt.png
+
+.. image:: plots/inl_range_b_tt.png
+
+4.4 Spectra of the model
+------------------------
+
+The model (``model/maelin_model.sv``) solves each output node in 64 fixed
+sub-steps of the period from the cells' currents, output conductance and
+capacitance against drain voltage, read from tables that the ``model``
+bench characterizes at the corner, with the 50 ohm load and 1 pF. The
+figures below give its differential output spectra at tt in both ranges,
+for a coherent tone of 4,096 conversions at -0.5 dBFS near fs/17 and near
+fs/3. Near fs/17 the SFDR sits at 80.2 dBc, the floor that a 10-bit tone's
+quantization sets. The model leaves out charge injection, clock
+feedthrough, skew between drivers and the bias rails' response, so its SFDR
+bounds the circuit's from above.
+
+.. image:: plots/model_spectrum_fs17_tt.png
+
+.. image:: plots/model_spectrum_fs3_tt.png
+
+4.5 Logic timing
+----------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow at 400 MHz
+and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners with a 5 % derate. T and B must settle before the falling edge of
+CLK, when the driver latches open, and must hold until the latches close
+after the rising edge. The clock buffer's delay with the latch hold time is
+0.092 ns at ff_hot, where the race is tightest, and it is the outputs'
+minimum delay in the flow's constraints. The 130 by 130 um block holds 169
+cells. The kit's density rules are left to the chip after fill, and the
+flow's deck reports 13 density markers on the block alone.
+
+4.6 Crossed corners
+-------------------
+
+The short benches were run at six crossings of supply, temperature and the
+passives' corner, outside CI (``make crossings``). Every row that holds at
+every corner holds at all six: range_b, settle_fs, func and the single-ended
+INL with linearization on. The linearization gain falls to 1.6 to 3.0 at
+the hot crossings and when the passives are crossed against the devices,
+because the cascode level of the MSB sources is set by a resistor, and
+these crossings are listed as open items.
+
+5. Verification
+===============
+
+Four faults are planted, each a patch that CI applies to a copy, and the
+table below gives the check that must catch each.
+
++----------------------------------------------+------------------------+
+| Fault                                        | Caught by              |
++==============================================+========================+
+| range B copy's cascode left open             | row range_b            |
++----------------------------------------------+------------------------+
+| MSB cells' extra unit drawn ten times wide   | row sfdr_fs17 (model)  |
++----------------------------------------------+------------------------+
+| one MSB cell's lin gate lines swapped in the | LVS of the array       |
+| layout                                       |                        |
++----------------------------------------------+------------------------+
+| binary bits taken one cycle early            | row logic_bench        |
++----------------------------------------------+------------------------+
+
+Rows that are not met, crossings that fail and the project's own figures
+that are not met stand in ``signoff/pending`` with their figures.

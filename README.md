@@ -81,10 +81,14 @@ Other targets:
 |---|---|
 | `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): one run sweeps with linearization on and then off and prints INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
+| `make model CORNER=tt` | cell tables of both ranges, the real-number model's SFDR near fs/17 and fs/3, and its INL against a whole-DAC DC sweep |
+| `make crossings` | the short benches at six crossed corners, outside CI; writes the table of the crossed corners note |
+| `make flow` | the logic through the kit's stock OpenROAD flow: slack at the slow and fast corners, violations |
+| `make latch-window LATCH_CORNER=ff_hot` | clock buffer delay and latch hold window that the flow's constraints take |
 | `make layout` | array GDS from `layout/array.py` into `build/layout/` |
-| `make pex` | Magic's extraction of the array, and the same netlist with its parallel unit devices merged, which the array's benches simulate |
-| `make test` | short tests of the measurement code |
-| `make logic-sim` | Icarus bench of the logic RTL |
+| `make pex` | Magic's extraction of the array, and the same netlist with its parallel unit devices merged, which every bench of the whole DAC simulates |
+| `make test` | short tests of the measurement code, the node solve, the model's tables and records, and the flow's report reader |
+| `make logic-sim` | Icarus bench of the logic around the model, with the reset test |
 | `make logic` | Icarus object for d_cosim and the synthesized gate netlist in SPICE |
 
 `.ci/run` installs what the checks use and runs `make check`.
@@ -93,8 +97,10 @@ Other targets:
 
 The project needs `signoff`, the sign-off command of this machine, and
 ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys with
-read_slang, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit
-under `$PDK_ROOT`, with KLayout's Python module in `$PYTHON_EXE` for the layout. Only a last line of `SIGNOFF PASS` from `signoff run` is
+read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic and
+Netgen, Python 3 with numpy, scipy, matplotlib and pytest, and the IHP
+SG13G2 kit under `$PDK_ROOT`, with KLayout's Python module in `$PYTHON_EXE`
+for the layout. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
@@ -104,11 +110,13 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 |---|---|
 | `cells/` | one block a file: `bias`, `clkbuf`, `drv`, `drv_msb`, `cell_msb`, `cell_lin`, `cell_bin`, and the generated `array` and `maelin` |
 | `rtl/` | `maelin_logic.sv`: input register, thermometer decoder, retiming register |
-| `tb/` | Icarus bench of the logic |
+| `model/` | `maelin_model.sv`, the real-number model of the array and its loads, and its plot script |
+| `tb/` | Icarus bench of the logic around the model, with the reset test |
+| `flow/` | configuration, constraints and script of the logic's OpenROAD flow |
 | `benches/` | ngspice decks of the rows and their Python post scripts |
-| `meas/` | INL, DNL, ramp, settling and SFDR measurement code, and the node solve of the array from cell tables |
+| `meas/` | INL, DNL, ramp, settling and SFDR measurement code, the cell characterization, the node solve of the array from cell tables, and the model's tables and records |
 | `layout/` | `array.py`, the klayout.db script that draws the array, and a picture of it |
 | `scripts/` | netlist and bench generators, logic synthesis, merge of the extracted netlist's parallel units |
-| `signoff/` | locked limits, the configuration of the whole DAC (`maelin.toml`) and of the drawn array (`array.toml`), and the pending list |
+| `signoff/` | locked limits, the configuration of the whole DAC (`maelin.toml`), of the drawn array (`array.toml`) and of the crossed corners (`crossings.toml`, for `make crossings` only), and the pending list |
 | `doc/` | datasheet, design review table and design notes |
 | `tests/` | tests of the measurement code and node solve, their cases, and the planted faults |
