@@ -21,7 +21,6 @@ FS          = 400e6
 RECORD      = 4096
 TONES       = (("fs17", FS / 17), ("fs3", FS / 3))
 RANGES      = ("A", "B")
-ARRAY       = ROOT / "cells" / "array.spice"
 SOURCES     = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "maelin_model.sv",
                ROOT / "rtl" / "maelin_logic.sv"]
 VVP_TIMEOUT = 1200     # s
@@ -58,26 +57,35 @@ def farads(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def wire_capacitance(path=ARRAY):
-    """Capacitance from each output bus to VSS in the array netlist, equal at OUTP and OUTN."""
+def wire_capacitance(path):
+    """Mean wiring capacitance at OUTP and OUTN in the array netlist, to any other net.
+
+    The extracted array couples each output bus to VSS and to the switch
+    lines; the model lumps it all to ground. The buses are drawn equal, so
+    outputs more than 10 % apart stop the bench.
+    """
     found = {"OUTP": 0.0, "OUTN": 0.0}
-    inside = False
+    inside = seen = False
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "array"
+            seen |= inside
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "cC" and len(words) >= 4:
             nodes = {words[1].upper(), words[2].upper()}
             for output in found:
-                if nodes == {output, "VSS"}:
+                if output in nodes and len(nodes) == 2:
                     found[output] += farads(words[3])
-    if found["OUTP"] != found["OUTN"]:
-        raise ValueError(f"{path}: output bus loads differ, {found}")
-    return found["OUTP"]
+    if not seen:
+        raise ValueError(f"{path}: no .subckt array")
+    larger, smaller = max(found.values()), min(found.values())
+    if larger > 0 and (larger - smaller) / larger > 0.1:
+        raise ValueError(f"{path}: output bus loads differ by more than 10 %, {found}")
+    return (found["OUTP"] + found["OUTN"]) / 2
 
 
 # -----------------------------------------------------------------------------
@@ -85,7 +93,7 @@ def wire_capacitance(path=ARRAY):
 # -----------------------------------------------------------------------------
 
 def characterize(folder, header, netlist, vdd, corner, temp):
-    wire = wire_capacitance()
+    wire = wire_capacitance(netlist)
     tables = {}
     for name in RANGES:
         range_a = name == "A"

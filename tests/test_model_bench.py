@@ -31,6 +31,22 @@ def test_output_bus_loads(tmp_path):
     assert bench.wire_capacitance(netlist) == pytest.approx(150e-15)
 
 
+def test_output_coupling_counts(tmp_path):
+    # a coupling capacitor to a switch line adds to OUTP's load
+    text = (CASES / "array_loads.spice").read_text().replace("CWN  OUTN VSS 120f", "CWN  OUTN VSS 170f")
+    text = text.replace("CWS  SWP0 VSS 10f", "CWS  SWP0 VSS 10f\nCWC  OUTP SWP0 20f")
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(text)
+    assert bench.wire_capacitance(netlist) == pytest.approx(170e-15)
+
+
+def test_netlist_without_array(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt bias A B\nC1 A B 1p\n.ends bias\n")
+    with pytest.raises(ValueError, match="no .subckt array"):
+        bench.wire_capacitance(netlist)
+
+
 def test_unequal_output_bus_loads():
     with pytest.raises(ValueError, match="differ"):
         bench.wire_capacitance(CASES / "array_loads.spice")

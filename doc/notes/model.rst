@@ -79,8 +79,9 @@ from one AC point at 100 MHz, with one copy of each cell and side at each
 drain voltage (12 to 17 voltages about 50 mV apart, by corner) and the
 other output held 0.2 V under the supply. Its imaginary part gives the
 capacitance alone, while a transient would mix it with the conductance. The
-model interpolates it onto the current grid. The output bus wire load
-(100 fF at each output) is read from the array netlist.
+model interpolates it onto the current grid. The output buses' wiring
+capacitance is read from the array's extracted netlist, the mean of OUTP
+and OUTN with every coupling lumped to ground (about 600 fF at tt).
 
 The model bench characterizes range A and range B, with linearization on,
 and the binary cells with 1, 2, 4, 8 and 16 units each, so a slip inside a
