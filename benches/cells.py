@@ -2,7 +2,6 @@
 # =============================================================================
 # cells.py  Cell I(V) tables and node solve, range A
 # =============================================================================
-import os
 import sys
 from pathlib import Path
 
@@ -14,12 +13,6 @@ def fail(message):
     print(f"cells: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run the bench through signoff sim")
-    return value
 
 
 # -----------------------------------------------------------------------------
@@ -51,11 +44,10 @@ def measure(tables, vdd):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    corner = environment("SIGNOFF_CORNER")
-    temp = environment("SIGNOFF_TEMP")
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    try:
+        folder, vdd, corner, temp, header, netlist = cellchar.signoff_environment()
+    except ValueError as error:
+        fail(str(error))
 
     # Tables, then figures read back through the strict reader
     try:

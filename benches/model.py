@@ -2,7 +2,6 @@
 # =============================================================================
 # model.py  Model SFDR and INL against the transistors
 # =============================================================================
-import os
 import re
 import subprocess
 import sys
@@ -38,12 +37,6 @@ def fail(message):
     print(f"model: {message}", file=sys.stderr)
     sys.exit(1)
 
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run the bench through signoff sim")
-    return value
 
 
 # -----------------------------------------------------------------------------
@@ -167,11 +160,10 @@ def transistor_sweep(folder, header, netlist):
 # -----------------------------------------------------------------------------
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    corner = environment("SIGNOFF_CORNER")
-    temp = environment("SIGNOFF_TEMP")
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    try:
+        folder, vdd, corner, temp, header, netlist = cellchar.signoff_environment()
+    except ValueError as error:
+        fail(str(error))
 
     figures = []
     try:

@@ -2,6 +2,7 @@
 # cellchar.py  Cell characterization decks, runs and tables
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -40,6 +41,18 @@ ERROR_LINE = re.compile(r"\berror\b|aborted|singular|too small|no convergence|st
 # ------------------------------------------------------------------------------
 # Ports from the simulated netlist
 # ------------------------------------------------------------------------------
+
+def signoff_environment():
+    """Run folder, supply, corner, temperature, header and netlist that signoff sets."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} not set; run the bench through signoff sim")
+    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+            os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"],
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
 
 def subckt_ports(netlist, name):
     """Port names of one .subckt in the netlist, continuation lines joined."""

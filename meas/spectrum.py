@@ -22,17 +22,20 @@ def coherent_cycles(n, fs, f_target):
     return cycles
 
 
-def sfdr_dbc(x):
-    """Tone power over the largest other component, DC to fs/2, rectangular window (dBc)."""
+def _power(x):
+    """Power spectrum of a checked record, DC to fs/2, with bin 0 (the offset) cleared."""
     x = np.asarray(x, dtype=float)
     _check_length(x.size)
     if not np.all(np.isfinite(x)):
         raise ValueError("record holds NaN or inf")
-
     power = np.abs(np.fft.rfft(x)) ** 2
-
-    # Bin 0 is the DC offset, not a spur
     power[0] = 0.0
+    return power
+
+
+def sfdr_dbc(x):
+    """Tone power over the largest other component, DC to fs/2, rectangular window (dBc)."""
+    power = _power(x)
     tone = int(np.argmax(power))
     if power[tone] == 0:
         raise ValueError("record has no tone")
@@ -82,13 +85,7 @@ def tone_offset(x, cycles):
 
 def sfdr_coherent(x, cycles):
     """SFDR of a record that must hold its tone exactly in bin cycles (dBc)."""
-    x = np.asarray(x, dtype=float)
-    _check_length(x.size)
-    if not np.all(np.isfinite(x)):
-        raise ValueError("record holds NaN or inf")
-    power = np.abs(np.fft.rfft(x)) ** 2
-    power[0] = 0.0
-    tone = int(np.argmax(power))
+    tone = int(np.argmax(_power(x)))
     if tone != cycles:
         raise ValueError(f"tone found in bin {tone}, expected {cycles}")
     offset = tone_offset(x, cycles)
