@@ -13,8 +13,9 @@ the crossings as corners to the whole DAC's configuration. The benches are
 ``fullscale`` (bias and ranges), ``cells`` (one cell of each kind at the
 bias block's levels, with the node solve of the array), ``settle`` (drivers,
 clock buffer and array) and ``func`` (the whole DAC with its logic). The
-figures below are from the schematic, with the estimated wire loads, in one
-run of ``make crossings`` on the tree of this note. The INL figures are the
+figures below are from the transistor-level circuit with the array taken
+from its extracted layout, in one run of ``make crossings`` on the tree of
+this note. The INL figures are the
 node solve's predictions from the cell tables, which agreed with the
 whole-DAC ``inl`` bench within 0.003 LSB at the locked corners.
 
