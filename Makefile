@@ -3,7 +3,6 @@
 # =============================================================================
 
 CONFIG   := signoff/maelin.toml
-CONFIGS  := signoff/array.toml signoff/maelin.toml
 RANGE    ?= A
 LIN      ?= on
 SEEDS    ?= 20
@@ -115,10 +114,16 @@ model: all pex
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the bench times print whatever the verdict
+# The drawn array's run goes alongside the whole DAC's, whose model fault
+# alone takes half an hour; each verdict and the bench times print whatever
+# the outcome.
 check: all test logic-sim pex
+	@mkdir -p build
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	signoff run signoff/array.toml > build/check_array.log 2>&1 & array=$$!; \
+	signoff run signoff/maelin.toml || status=$$?; \
+	wait $$array || status=$$?; \
+	cat build/check_array.log; \
 	$(PYTHON) scripts/bench_times.py build/signoff/array build/signoff/maelin; exit $$status
 
 clean:

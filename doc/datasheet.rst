@@ -136,13 +136,56 @@ static 12.9 mW is drawn by the drivers and the clock buffer as they switch.
 -----------
 
 The table below gives every row of the specification with its figure from
-CI_RUN. The Source column says where each figure comes from: the
+a clean-clone run of ``.ci/run`` on this design (commit
+620217f), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
 transistor-level circuit with the array extracted from its layout
 (extracted), the real-number model fed by cell tables of the same corner
 (model), or the logic's own bench and flow (logic). All rows are for range A
 with linearization on and no mismatch, unless the row says otherwise.
 
-RESULTS_TABLE
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| Parameter                                 | Limit            | tt     | ss_cold     | ff_hot      | Source    |
++===========================================+==================+========+=============+=============+===========+
+| ramp error, whole DAC with decoder (LSB)  | 1.0 max          | 0.049  | 0.115       | 0.148       | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| 128-code ramp error (LSB)                 | 1.0 max          | 0.033  |             |             | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| single-ended INL, linearization on (LSB)  | 0.5 max          | 0.014  | 0.024       | 0.135       | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| single-ended INL, linearization off (LSB) |                  | 0.163  | 0.278       | 0.219       | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| linearization gain, off over on           | 4 min at ss_cold | 11.8   | 11.6        | 1.62        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| differential INL (LSB)                    |                  | 0.004  | 0.003       | 0.075       | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| differential INL, worst of 20 seeds (LSB) | 1.0 max          | 0.485  |             |             | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| full-scale settling to 1 LSB (ns)         | 2.5 max          | 1.57   | 1.68        | 1.44        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| full scale, range A (mA)                  |                  | 8.03   | 7.97        | 8.05        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| range B against half of range A (%)       | 3 max            | 0.24   | 0.16        | 0.53        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| supply power at 400 MS/s, sine (mW)       | 25 max           | 13.87  |             |             | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| of which the logic (mW)                   |                  | 0.54   |             |             | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| SFDR near fs/17, worse range (dBc)        | 66 min           | 80.2   | 80.2        | 74.0        | model     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| SFDR near fs/3, worse range (dBc)         | 60 min (stretch) | 78.9   | 77.2        | 72.3        | model     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| model INL against transistors (LSB)       | 0.1 max          | 0.0005 | 0.0021      | 0.0018      | model     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| logic bench failures, reset test included | 0                | 0      |             |             | logic     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| worst setup slack, slow and fast (ns)     | 0 min            | 0.346  |             |             | logic     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| worst hold slack, slow and fast (ns)      | 0 min            | 0.100  |             |             | logic     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| flow violations                           | 0                | 0      |             |             | logic     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| array output capacitance at 1 GHz (fF)    |                  | 954    | 956         | 965         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 
 Linearization off is worst at ss_cold among the locked corners, which is
 where the linearization gain is judged. At ff_hot the lin cell does not
@@ -158,7 +201,27 @@ block's own levels and solves the array's output nodes from their I(V)
 tables. The table below gives its figures at each corner, from one run of
 ``signoff sim signoff/maelin.toml cells`` at each corner on this design.
 
-CELLS_TABLE
++------------------------------------------+-------+---------+--------+
+| Figure                                   | tt    | ss_cold | ff_hot |
++==========================================+=======+=========+========+
+| MSB cell conductance, lowest output (uS) | 0.57  | 1.07    | 1.21   |
++------------------------------------------+-------+---------+--------+
+| MSB cell conductance, middle (uS)        | 0.40  | 0.70    | 0.58   |
++------------------------------------------+-------+---------+--------+
+| MSB cell conductance, supply (uS)        | 0.33  | 0.52    | 0.43   |
++------------------------------------------+-------+---------+--------+
+| lin over MSB conductance, lowest output  | 1.53  | 1.31    | 0.49   |
++------------------------------------------+-------+---------+--------+
+| lin over MSB conductance, middle         | 1.45  | 1.38    | 0.68   |
++------------------------------------------+-------+---------+--------+
+| lin over MSB conductance, supply         | 1.25  | 1.33    | 0.67   |
++------------------------------------------+-------+---------+--------+
+| predicted INL on (LSB)                   | 0.014 | 0.026   | 0.137  |
++------------------------------------------+-------+---------+--------+
+| predicted INL off (LSB)                  | 0.163 | 0.283   | 0.219  |
++------------------------------------------+-------+---------+--------+
+| lin current against the extra unit's (%) | 0.07  | 0.21    | 1.02   |
++------------------------------------------+-------+---------+--------+
 
 The figure below shows the MSB and lin cells' output conductance against the
 drop of the output under the supply at the three corners, from the cell
@@ -170,9 +233,9 @@ tables of the ``model`` bench (range A, linearization on).
 --------------------
 
 The figures below show the single-ended INL of OUTP against code at tt with
-linearization on and off, in range A (``inl`` bench of the CI run, array
-schematic with estimated wire loads) and in range B (one run of ``signoff
-sim signoff/maelin.toml inl --corner tt --at range_sel=0``, same array).
+linearization on and off, in range A (``inl`` bench of the same CI run) and
+in range B (one run of ``signoff sim signoff/maelin.toml inl --corner tt
+--at range_sel=0`` on the same design), both with the array extracted.
 What is left with linearization on is a sawtooth of the binary cells within
 each MSB segment. In range B the lin cells carry half their range A current
 while the MSB cells' conductance falls by more, so the INL falls from 0.079

@@ -98,3 +98,17 @@ benches keep their setting, because the saving does not reach the budget and
 a change of setting must first be compared over whole sweeps at every corner.
 The budget of 3 minutes a sweep stays unmet after the latch and shunt above
 and these three option sets, and it is listed as pending.
+
+Shunt on the final cells
+========================
+
+The comparison was repeated at ss_cold on the final cells with the array
+extracted. The ``inl`` bench of the clean-clone CI run of commit 620217f
+(``rshunt=1e9``) read 0.0240 LSB with linearization on, and the same deck
+with ``rshunt=1e12`` (one run of ``signoff sim`` on a copy of the deck) read
+0.0258 LSB, 0.0018 LSB apart and within the 0.002 LSB allowed. After an
+endpoint line the two sweeps' outputs differ by at most 0.0074 LSB at a
+single code, and the full scale differs by 0.44 %. The sweep with
+linearization off and ``rshunt=1e12`` took over 95 minutes of one core and
+had not finished when this note was written, so the off figure is not
+compared yet.

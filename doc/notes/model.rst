@@ -152,6 +152,12 @@ fa279a8.
 | whole bench (min)                            | 10.2    | 20.5    | 29.1    |
 +----------------------------------------------+---------+---------+---------+
 
+The clean-clone CI run of commit 620217f, whose array is the extracted one
+and whose model takes the output buses' wiring capacitance from it, gave
+sfdr_fs17_dbc of 80.22, 80.22 and 73.98 dBc, sfdr_fs3_dbc of 78.95, 77.25
+and 72.31 dBc and inl_agree_lsb of 0.0005, 0.0021 and 0.0018 LSB at tt,
+ss_cold and ff_hot.
+
 Every row is met at every corner. The whole-DAC DC sweep takes most of each
 run (7.0, 17.5 and 26.2 minutes), so the bench is 1.7 to 4.9 times its
 6-minute budget. The record near fs/17 run by hand on the ideal-cell table

@@ -18,38 +18,50 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 ## 1. Results
 
 The table below gives each row of the specification with its figure from a
-clean-clone run of `.ci/run` on this design, that is `signoff run
-signoff/maelin.toml`. Every figure is from the schematic at transistor level.
-The array is drawn and passes DRC and LVS (`signoff/array.toml`), but the
-benches of the whole DAC still simulate its schematic, because its extracted
-netlist does not yet settle in time (see `signoff/pending`). The model is not
-built, so no figure is from the model.
+clean-clone run of `.ci/run` on this design (commit 620217f), that is
+`signoff run signoff/maelin.toml`. The Source column says where each figure
+comes from: the transistor-level circuit with the array extracted from its
+drawn layout (extracted), the real-number model fed by cell tables of the
+same corner (model), or the logic's own Icarus bench and OpenROAD flow
+(logic). Rows are for range A with linearization on and no mismatch unless
+they say otherwise.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.059 | 0.135 | 0.157 | `func` | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | 0.031 | | | `typ` | met |
-| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | met |
-| inl_se_off_lsb: the same, linearization off | printed | 0.163 | 0.280 | 0.219 | `inl` | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | 11.5 | 1.62 | `inl` | met at ss_cold |
-| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.003 | 0.075 | `inl` | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.485 | | | `mc` | met; the stretch row's 0.5 LSB too |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.31 | 1.35 | 1.10 | `settle` | met on the schematic array |
-| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.53 | `fullscale` | met |
-| power at 400 MS/s | at most 25 mW | 13.88 | | | `sine` | met (logic 0.54 mW) |
-| logic_bench: failures | 0 | 0 | | | `logic` | met |
-| sfdr_fs17, model_inl_agree | | | | | model | not built |
-| logic_setup, logic_hold, logic_violations | | | | | flow | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.049 | 0.115 | 0.148 | `func` | extracted | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | 0.033 | | | `typ` | extracted | met |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | extracted | met |
+| inl_se_off_lsb: the same, linearization off | printed | 0.163 | 0.278 | 0.219 | `inl` | extracted | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.8 | 11.6 | 1.62 | `inl` | extracted | met at ss_cold |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.003 | 0.075 | `inl` | extracted | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.485 | | | `mc` | extracted | met; the stretch row's 0.5 LSB too |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.57 | 1.68 | 1.44 | `settle` | extracted | met |
+| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.53 | `fullscale` | extracted | met |
+| power at 400 MS/s | at most 25 mW | 13.87 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
+| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 80.2 | 80.2 | 74.0 | `model` | model | met |
+| sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 78.9 | 77.2 | 72.3 | `model` | model | met |
+| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0005 | 0.0021 | 0.0018 | `model` | model and extracted | met |
+| logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
+| logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
+| logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
+| logic_violations | 0 | 0 | | | `flow` | logic | met |
 
 Linearization off is worst at ss_cold, which is the row's locked corner. At
 ff_hot the lin cell does not follow the MSB cell's steep conductance rise near
 the lowest output, so the ratio stays low there, though the INL with
-linearization on stays far within its limit. Range A full scale is
-8.03 mA at tt, 7.97 mA at ss_cold and 8.05 mA at ff_hot.
+linearization on stays far within its limit. Range A full scale is 8.03 mA at
+tt, 7.97 mA at ss_cold and 8.05 mA at ff_hot. The model's SFDR near fs/17 sits
+at the 80.2 dBc that a 10-bit tone's quantization allows wherever the cells
+are stiff, and the model leaves out charge injection, clock feedthrough and
+skew between drivers, so it bounds the circuit's SFDR from above. The flow's
+slack is the worse of its slow and fast corners. The flow's KLayout deck also
+reports 13 chip-level density markers on the small logic block, which
+`violations` does not count (logic flow note, section 5).
 
-The `cells` bench (`signoff sim signoff/maelin.toml cells`) characterizes one MSB, lin and binary cell at the bias
-block's own levels and solves the array's output nodes from their tables.
-Its predictions agree with the whole-DAC `inl` bench within 0.003 LSB.
+The `cells` bench (`signoff sim signoff/maelin.toml cells`) characterizes one
+MSB, lin and binary cell at the bias block's own levels and solves the
+array's output nodes from their tables. Its predictions agree with the
+whole-DAC `inl` bench within 0.003 LSB.
 
 | Figure of the cells bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -57,14 +69,20 @@ Its predictions agree with the whole-DAC `inl` bench within 0.003 LSB.
 | predicted INL on / off (LSB) | 0.014 / 0.163 | 0.026 / 0.283 | 0.137 / 0.219 |
 | lin current against the extra unit's (%) | 0.07 | 0.21 | 1.02 |
 
-The drawn array (`signoff run signoff/array.toml`, extracted with its
-capacitance) measures 1068.5 by 458.0 um and shows 951 fF at an output at
-1 GHz at tt, against 476 fF for its schematic.
+The drawn array (`signoff run signoff/array.toml`: DRC, LVS, extraction with
+capacitance only, and its planted fault) measures 1076.5 by 461.0 um and
+shows 954, 956 and 965 fF at an output at 1 GHz at tt, ss_cold and ff_hot,
+against 476 fF for its schematic.
 
-Rows that are not met stand in `signoff/pending` with their figures and
-reasons, as do the parts not built yet and the project's own figures that are
-not met (the extracted array's settling, the DC sweep time and the DC sweep
-shunt).
+`make crossings` runs the short benches at six crossings of supply,
+temperature and the passives' corner outside CI (crossed corners note).
+Every row that holds at every corner holds there too, but the linearization
+gain falls to 1.6 to 3.0 at the hot crossings and with the passives crossed
+against the devices.
+
+Open items stand in `signoff/pending` with their figures and reasons: the
+linearization at the crossed corners, the DC sweep time and the shunt
+comparison, and the density markers of the logic block.
 
 ## 2. Use
 
