@@ -103,12 +103,24 @@ Shunt on the final cells
 ========================
 
 The comparison was repeated at ss_cold on the final cells with the array
-extracted. The ``inl`` bench of the clean-clone CI run of commit 620217f
-(``rshunt=1e9``) read 0.0240 LSB with linearization on, and the same deck
-with ``rshunt=1e12`` (one run of ``signoff sim`` on a copy of the deck) read
-0.0258 LSB, 0.0018 LSB apart and within the 0.002 LSB allowed. After an
-endpoint line the two sweeps' outputs differ by at most 0.0074 LSB at a
-single code, and the full scale differs by 0.44 %. The sweep with
-linearization off and ``rshunt=1e12`` took over 95 minutes of one core and
-had not finished when this note was written, so the off figure is not
-compared yet.
+extracted, whole sweeps with linearization on and then off. The ``inl``
+bench of the clean-clone CI run of commit 620217f used ``rshunt=1e9``, and
+the same deck with ``rshunt=1e12`` was run once with ``signoff sim`` on a
+copy of the deck. The table below gives both.
+
++--------------------------+---------------+---------------+------------+
+| Figure                   | rshunt=1e9    | rshunt=1e12   | Difference |
++==========================+===============+===============+============+
+| INL, linearization on    | 0.0240 LSB    | 0.0258 LSB    | 0.0018 LSB |
++--------------------------+---------------+---------------+------------+
+| INL, linearization off   | 0.2777 LSB    | 0.2827 LSB    | 0.0050 LSB |
++--------------------------+---------------+---------------+------------+
+| inl_se_ratio             | 11.59         | 10.96         |            |
++--------------------------+---------------+---------------+------------+
+
+The sweep with linearization off moves by 0.0050 LSB, over the 0.002 LSB
+allowed for a change of solver setting, so the shunt is not shown harmless
+at ss_cold and stays listed as pending. The ratio row is met either way. The
+sweeps with ``rshunt=1e12`` took about 70 minutes of one core with
+linearization on and about an hour more with it off, on a machine shared with
+a CI run.
