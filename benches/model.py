@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,8 @@ SOURCES     = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "maelin_model.
                ROOT / "rtl" / "maelin_logic.sv"]
 VVP_TIMEOUT = 1200     # s
 DC_TIMEOUT  = 3600     # s
+DC_PIECES   = 4
+SWEEP_STEPS = 1024
 SUFFIX      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 # Newton meets singular matrices on some code steps of the whole-DAC sweep and
@@ -132,8 +135,8 @@ def run_model(folder, vvp, tables, codes, name):
 # Transistor DC sweep
 # -----------------------------------------------------------------------------
 
-def transistor_sweep(folder, header, netlist):
-    deck = "\n".join([
+def sweep_deck(header, netlist, start, stop, output):
+    return "\n".join([
         "maelin model: DC code sweep of the whole DAC, linearization on",
         f".include {header}",
         f".include {netlist}",
@@ -144,13 +147,32 @@ def transistor_sweep(folder, header, netlist):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "dc VCODE 0 1023 1",
-        "wrdata model_dc.txt v(outp) v(outn)",
+        f"dc VCODE {start} {stop} 1",
+        f"wrdata {output} v(outp) v(outn)",
         ".endc",
         ".end", ""])
-    output = cellchar.run(folder, "model_dc", deck, "model_dc.txt", DC_ERRORS, DC_TIMEOUT)
-    data = read_wrdata(output, ["v-sweep", "v(outp)", "v(outn)"])
-    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
+
+
+def transistor_sweep(folder, header, netlist):
+    """Peak single-ended INL of a whole-DAC DC sweep, run in parallel pieces.
+
+    Each piece starts from its own operating point instead of the previous
+    code's, which moves no output by more than the solver's tolerance, and
+    the pieces cut the wall time of the sweep, which the planted model fault
+    reruns at every corner.
+    """
+    size = SWEEP_STEPS // DC_PIECES
+    with ThreadPoolExecutor(DC_PIECES) as pool:
+        runs = [pool.submit(cellchar.run, folder, f"model_dc{piece}",
+                            sweep_deck(header, netlist, piece * size, (piece + 1) * size - 1,
+                                       f"model_dc{piece}.txt"),
+                            f"model_dc{piece}.txt", DC_ERRORS, DC_TIMEOUT)
+                for piece in range(DC_PIECES)]
+        outputs = [run.result() for run in runs]
+    pieces = [read_wrdata(output, ["v-sweep", "v(outp)", "v(outn)"]) for output in outputs]
+    steps, outp, outn = (np.concatenate([piece[name] for piece in pieces])
+                         for name in ("v-sweep", "v(outp)", "v(outn)"))
+    codes, outp, outn = in_code_order(steps, outp, outn)
     linearity.check_sweep(codes, outp, outn)
     return linearity.single_ended_inl(outp, outn)
 

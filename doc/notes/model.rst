@@ -111,7 +111,13 @@ refused. The figure is the worse of ranges A and B.
 For INL it holds each code for four periods in range A and takes the last
 one, which must agree with the one before within 0.001 LSB. The transistor
 side is a whole-DAC DC sweep with the ``inl`` and ``mc`` benches' setup and
-solver settings, run by the same bench. Singular-matrix warnings of that
+solver settings, run by the same bench in four pieces of 256 codes side by
+side, each from its own operating point. With one sweep the bench took up
+to 31 minutes in the clean-clone CI run of commit 620217f and up to 32 under
+the planted model fault, which CI reruns at every corner, so the run came
+within a few minutes of its time limit.
+At tt the pieces gave the same transistor INL as the single sweep (0.0138
+LSB) in 5.2 minutes against 8.9. Singular-matrix warnings of that
 sweep are accepted, because Newton recovers from them by gmin stepping on
 some code steps. A code that fails stops the sweep short, which the count of
 1,024 codes catches.

@@ -80,9 +80,11 @@ Every row that holds at every corner holds there too, but the linearization
 gain falls to 1.6 to 3.0 at the hot crossings and with the passives crossed
 against the devices.
 
-Open items stand in `signoff/pending` with their figures and reasons: the
-linearization at the crossed corners, the DC sweep time and the shunt
-comparison, and the density markers of the logic block.
+Both configurations ended SIGNOFF PASS in that run, with every planted
+fault caught. Open items stand in `signoff/pending` with their figures and
+reasons: the linearization at the crossed corners, the DC sweep time and the
+shunt comparison, the CI run time (115 minutes for `make check` in that run,
+against an aim of 30), and the density markers of the logic block.
 
 ## 2. Use
 
