@@ -116,8 +116,9 @@ side, each from its own operating point. With one sweep the bench took up
 to 31 minutes in the clean-clone CI run of commit 620217f and up to 32 under
 the planted model fault, which CI reruns at every corner, so the run came
 within a few minutes of its time limit.
-At tt the pieces gave the same transistor INL as the single sweep (0.0138
-LSB) in 5.2 minutes against 8.9. Singular-matrix warnings of that
+With the pieces, one run of the bench at each corner gave the same figures
+as that CI run to the digits printed, in 5.2, 11.7 and 9.0 minutes at tt,
+ss_cold and ff_hot against 8.9, 28.6 and 31.0. Singular-matrix warnings of that
 sweep are accepted, because Newton recovers from them by gmin stepping on
 some code steps. A code that fails stops the sweep short, which the count of
 1,024 codes catches.
