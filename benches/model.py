@@ -41,7 +41,6 @@ def fail(message):
     sys.exit(1)
 
 
-
 # -----------------------------------------------------------------------------
 # Wire load of the output buses
 # -----------------------------------------------------------------------------
@@ -157,9 +156,9 @@ def transistor_sweep(folder, header, netlist):
     """Peak single-ended INL of a whole-DAC DC sweep, run in parallel pieces.
 
     Each piece starts from its own operating point instead of the previous
-    code's, which moves no output by more than the solver's tolerance, and
-    the pieces cut the wall time of the sweep, which the planted model fault
-    reruns at every corner.
+    code's. At tt, ss_cold and ff_hot that gave the same peak INL as one
+    sweep to the digits printed, and the pieces cut the wall time of the
+    sweep, which the planted model fault reruns at every corner.
     """
     size = SWEEP_STEPS // DC_PIECES
     with ThreadPoolExecutor(DC_PIECES) as pool:

@@ -35,7 +35,10 @@ def _power(x):
 
 def sfdr_dbc(x):
     """Tone power over the largest other component, DC to fs/2, rectangular window (dBc)."""
-    power = _power(x)
+    return _sfdr_of(_power(x))
+
+
+def _sfdr_of(power):
     tone = int(np.argmax(power))
     if power[tone] == 0:
         raise ValueError("record has no tone")
@@ -85,13 +88,14 @@ def tone_offset(x, cycles):
 
 def sfdr_coherent(x, cycles):
     """SFDR of a record that must hold its tone exactly in bin cycles (dBc)."""
-    tone = int(np.argmax(_power(x)))
+    power = _power(x)
+    tone = int(np.argmax(power))
     if tone != cycles:
         raise ValueError(f"tone found in bin {tone}, expected {cycles}")
     offset = tone_offset(x, cycles)
     if abs(offset) > MAX_OFFSET:
         raise ValueError(f"tone is {offset:.3f} bins off its bin {cycles}: the record is not coherent")
-    return sfdr_dbc(x)
+    return _sfdr_of(power)
 
 
 def worse_range(figures):
