@@ -115,8 +115,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn array's run goes alongside the whole DAC's, whose model fault
-# alone takes half an hour; each verdict and the bench times print whatever
-# the outcome.
+# reruns the model bench at every corner; each verdict and the bench times
+# print whatever the outcome.
 check: all test logic-sim pex
 	@mkdir -p build
 	status=0; \

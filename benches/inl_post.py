@@ -23,8 +23,8 @@ def sweep(path):
     return outp, outn
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(folder, on_only=False):
+    """Print the INL figures of folder/inl_on.txt and, unless on_only, inl_off.txt."""
     outp, outn = sweep(folder / "inl_on.txt")
     inl_se = linearity.single_ended_inl(outp, outn)
     inl_diff = linearity.differential_inl(outp, outn)
@@ -34,13 +34,17 @@ def main():
     print(f"dnl_se_lsb = {dnl:.4f}")
     print(f"full_scale_ma = {(outp[0] - outp[-1]) / 50 * 1e3:.4f}")
 
-    if "--on-only" in sys.argv:
+    if on_only:
         return
     outp, outn = sweep(folder / "inl_off.txt")
     inl_off = linearity.single_ended_inl(outp, outn)
     print(f"inl_se_off_lsb = {inl_off:.4f}")
     print(f"inl_diff_off_lsb = {linearity.differential_inl(outp, outn):.4f}")
     print(f"inl_se_ratio = {inl_off / inl_se:.3f}")
+
+
+def main():
+    figures(Path(os.environ.get("SIGNOFF_DIR", ".")), "--on-only" in sys.argv)
 
 
 if __name__ == "__main__":

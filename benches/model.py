@@ -6,14 +6,13 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import cellchar, linearity, model_record, model_tables, spectrum   # noqa: E402
+from meas import cellchar, dcsweep, linearity, model_record, model_tables, spectrum  # noqa: E402
 from meas.codes import in_code_order                                         # noqa: E402
 from meas.ngspice import read_wrdata                                         # noqa: E402
 
@@ -24,16 +23,8 @@ RANGES      = ("A", "B")
 SOURCES     = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "maelin_model.sv",
                ROOT / "rtl" / "maelin_logic.sv"]
 VVP_TIMEOUT = 1200     # s
-DC_TIMEOUT  = 3600     # s
 DC_PIECES   = 4
-SWEEP_STEPS = 1024
 SUFFIX      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-
-# Newton meets singular matrices on some code steps of the whole-DAC sweep and
-# recovers by gmin stepping, so those warnings are not failures here. A code
-# that fails to converge stops the sweep short, which its row count catches.
-DC_ERRORS   = re.compile(r"\berror\b|aborted|too small|no convergence|stepping failed|transient op",
-                         re.IGNORECASE)
 
 
 def fail(message):
@@ -134,44 +125,17 @@ def run_model(folder, vvp, tables, codes, name):
 # Transistor DC sweep
 # -----------------------------------------------------------------------------
 
-def sweep_deck(header, netlist, start, stop, output):
-    return "\n".join([
-        "maelin model: DC code sweep of the whole DAC, linearization on",
-        f".include {header}",
-        f".include {netlist}",
-        ".include benches/dc_setup.inc",
-        "",
-        "* the inl and mc benches' solver settings, so the three sweeps agree",
-        ".option gmin=1e-12 klu rshunt=1e9",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc VCODE {start} {stop} 1",
-        f"wrdata {output} v(outp) v(outn)",
-        ".endc",
-        ".end", ""])
-
-
 def transistor_sweep(folder, header, netlist):
-    """Peak single-ended INL of a whole-DAC DC sweep, run in parallel pieces.
+    """Peak single-ended INL of a whole-DAC DC sweep, run in pieces (meas/dcsweep.py).
 
     Each piece starts from its own operating point instead of the previous
-    code's. At tt, ss_cold and ff_hot that gave the same peak INL as one
-    sweep to the digits printed, and the pieces cut the wall time of the
+    code's. At tt, ss_cold and ff_hot four pieces gave the same peak INL as
+    one sweep to the digits printed, and the pieces cut the wall time of the
     sweep, which the planted model fault reruns at every corner.
     """
-    size = SWEEP_STEPS // DC_PIECES
-    with ThreadPoolExecutor(DC_PIECES) as pool:
-        runs = [pool.submit(cellchar.run, folder, f"model_dc{piece}",
-                            sweep_deck(header, netlist, piece * size, (piece + 1) * size - 1,
-                                       f"model_dc{piece}.txt"),
-                            f"model_dc{piece}.txt", DC_ERRORS, DC_TIMEOUT)
-                for piece in range(DC_PIECES)]
-        outputs = [run.result() for run in runs]
-    pieces = [read_wrdata(output, ["v-sweep", "v(outp)", "v(outn)"]) for output in outputs]
-    steps, outp, outn = (np.concatenate([piece[name] for piece in pieces])
-                         for name in ("v-sweep", "v(outp)", "v(outn)"))
-    codes, outp, outn = in_code_order(steps, outp, outn)
+    path = dcsweep.sweep(folder, header, netlist, "model_dc", DC_PIECES)
+    data = read_wrdata(path, dcsweep.COLUMNS)
+    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
     linearity.check_sweep(codes, outp, outn)
     return linearity.single_ended_inl(outp, outn)
 
@@ -218,6 +182,7 @@ def main():
 
     figures += [("inl_model_lsb", inl_model), ("inl_transistor_lsb", inl_transistor),
                 ("inl_agree_lsb", abs(inl_model - inl_transistor))]
+    figures.append(("cpu_minutes", cellchar.child_cpu_minutes()))
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 

@@ -83,7 +83,10 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 |     |                                           |          | rshunt=1e9, shown within 0.0002 LSB of the  | note                                     |
 |     |                                           |          | first cut's setting at tt. Open: a sweep    |                                          |
 |     |                                           |          | still takes about 6 minutes of one core     |                                          |
-|     |                                           |          | against the 3-minute budget                 |                                          |
+|     |                                           |          | against the 3-minute budget; half of its    |                                          |
+|     |                                           |          | iterations at tt go to gmin fallbacks at    |                                          |
+|     |                                           |          | the thermometer flips (through the VLL      |                                          |
+|     |                                           |          | follower) and at falls of bits 3 and 4      |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | V3  | Range B misses 3 %                        | serious  | Cascode master at the array's density in    | ``fullscale`` at every corner            |
 |     |                                           |          | both ranges, with a level-shifted gate      |                                          |
@@ -103,6 +106,9 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 |     |                                           |          | outputs' minimum delay                      |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | V7  | CI has less than a factor of 2 of time    | serious  | Faster DC sweeps and transient decks,       | Bench times and core-minutes printed by  |
-|     | margin                                    |          | longer time-outs, and unfinished runs       | CI                                       |
-|     |                                           |          | reported as unfinished                      |                                          |
+|     | margin                                    |          | longer time-outs, unfinished runs           | CI                                       |
+|     |                                           |          | reported as unfinished, the inl bench's     |                                          |
+|     |                                           |          | sweeps side by side in pieces, and core     |                                          |
+|     |                                           |          | time read from the processes of benches     |                                          |
+|     |                                           |          | that run several                            |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+

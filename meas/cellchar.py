@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -41,6 +42,16 @@ ERROR_LINE = re.compile(r"\berror\b|aborted|singular|too small|no convergence|st
 # ------------------------------------------------------------------------------
 # Ports from the simulated netlist
 # ------------------------------------------------------------------------------
+
+def child_cpu_minutes():
+    """User and system time of the child processes that have ended, in minutes.
+
+    A bench that runs several ngspice processes side by side prints this, so
+    that its core time is read from the processes and not from its wall time.
+    """
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
 
 def signoff_environment():
     """Run folder, supply, corner, temperature, header and netlist that signoff sets."""

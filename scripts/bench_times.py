@@ -7,13 +7,17 @@
 A run starts when signoff writes its command file and ends with its last log.
 A run counts as finished only if one of its logs holds a figure line; any
 other run is reported as unfinished with the time up to its last log write.
-Each ngspice run uses one thread, so the sum is in core-minutes.
+Each ngspice process uses one thread. A bench that runs several side by side
+(inl, model) prints its processes' core time as cpu_minutes, which counts in
+place of its wall time; for every other run the wall time is its core time,
+so the sum is in core-minutes.
 """
 import re
 import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$", re.M)
+CPU    = re.compile(r"^\s*cpu_minutes\s*=\s*([0-9.]+)\s*$", re.M)
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -21,10 +25,12 @@ def run_time(folder):
     starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
     logs = [folder / name for name in LOGS if (folder / name).exists()]
     if not starts or not logs:
-        return None, False
+        return None, False, None
     end = max(path.stat().st_mtime for path in logs)
-    finished = any(FIGURE.search(path.read_text(errors="replace")) for path in logs)
-    return (end - min(starts)) / 60, finished
+    texts = [path.read_text(errors="replace") for path in logs]
+    finished = any(FIGURE.search(text) for text in texts)
+    cpu = [float(match.group(1)) for text in texts for match in CPU.finditer(text)]
+    return (end - min(starts)) / 60, finished, (cpu[-1] if cpu else None)
 
 
 def main():
@@ -37,7 +43,7 @@ def main():
             return 1
         print(f"{root}")
         for folder in runs:
-            minutes, finished = run_time(folder)
+            minutes, finished, cpu = run_time(folder)
             count += 1
             name = f"  {folder.parent.name:10s} {folder.name:20s}"
             if minutes is None:
@@ -46,6 +52,9 @@ def main():
             elif not finished:
                 unfinished += 1
                 print(f"{name} unfinished after {minutes:6.1f} min")
+            elif cpu is not None:
+                total += cpu
+                print(f"{name} {minutes:6.1f} min, {cpu:.1f} core-minutes")
             else:
                 total += minutes
                 print(f"{name} {minutes:6.1f} min")

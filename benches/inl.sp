@@ -1,22 +1,0 @@
-maelin inl: DC code sweep, linearization on and then off
-*==============================================================================
-* inl.sp  DC code sweep of the whole DAC, linearization on and off
-*==============================================================================
-.include benches/dc_setup.inc
-
-* KLU with 1 nS on every node: the shunt lets Newton settle the array's
-* switch pairs at more code steps without falling back to gmin stepping. It
-* moves the INL by at most 0.0002 LSB at tt and ff_hot but by 0.0047 LSB at
-* ss_cold (the DC sweep note), and lowers the full scale by 0.26 %, which
-* only fullscale reads
-.option gmin=1e-12 klu rshunt=1e9
-.control
-set wr_singlescale
-set wr_vecnames
-dc VCODE 0 1023 1
-wrdata inl_on.txt v(outp) v(outn)
-alter VLE dc = 0
-dc VCODE 0 1023 1
-wrdata inl_off.txt v(outp) v(outn)
-.endc
-.end

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# dcsweep.py  Whole-DAC DC code sweep in pieces side by side
+# ------------------------------------------------------------------------------
+"""The DC code sweep of the whole DAC that the inl and model benches run.
+
+A sweep of the 1,024 steps of the sweep order (benches/dc_drive.inc) is cut
+into pieces of equal length, each one ngspice run of one thread that starts
+from its own operating point. The runs go side by side, which cuts the wall
+time of a sweep and leaves its core time as it was. The solver setting is
+the one of the mc bench's deck, so all the sweeps agree.
+"""
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from meas import cellchar
+from meas.ngspice import read_wrdata
+
+STEPS   = 1024
+COLUMNS = ["v-sweep", "v(outp)", "v(outn)"]
+TIMEOUT = 3600     # s, one piece
+SETTING = ".option gmin=1e-12 klu rshunt=1e9"
+
+# Newton meets singular matrices on some code steps of the whole-DAC sweep and
+# recovers by gmin stepping, so those warnings are not failures here. A code
+# that fails to converge stops the sweep short, which its row count catches.
+ERRORS  = re.compile(r"\berror\b|aborted|too small|no convergence|stepping failed|transient op",
+                     re.IGNORECASE)
+
+
+def deck(header, netlist, start, stop, output, lin_on=True, range_sel=None):
+    """One piece: sweep steps start to stop, linearization on or off.
+
+    dc_setup.inc sets range_sel=1 for decks run by hand, so a range given
+    here follows it and wins, as the last .param does in ngspice.
+    """
+    lines = [f"maelin DC code sweep, steps {start} to {stop}, linearization {'on' if lin_on else 'off'}",
+             f".include {header}",
+             f".include {netlist}",
+             ".include benches/dc_setup.inc"]
+    if range_sel is not None:
+        lines.append(f".param range_sel={range_sel}")
+    lines += ["",
+              "* KLU with 1 nS on every node (DC sweep note)",
+              SETTING,
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    if not lin_on:
+        lines.append("alter VLE dc = 0")
+    lines += [f"dc VCODE {start} {stop} 1",
+              f"wrdata {output} v(outp) v(outn)",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def bounds(pieces, steps=STEPS):
+    """First and last step of each piece."""
+    if pieces < 1 or steps % pieces:
+        raise ValueError(f"{steps} steps do not split into {pieces} equal pieces")
+    size = steps // pieces
+    return [(piece * size, (piece + 1) * size - 1) for piece in range(pieces)]
+
+
+def merge(outputs, path):
+    """Write the pieces' wrdata files as one, in sweep order, and check each piece."""
+    header, rows, expected = None, [], 0
+    for output in outputs:
+        data = read_wrdata(output, COLUMNS)
+        steps = data["v-sweep"]
+        if steps.size == 0 or abs(steps[0] - expected) > 1e-6:
+            raise ValueError(f"{output}: piece starts at step {steps[0] if steps.size else 'none'}, "
+                             f"not {expected}")
+        expected = steps[-1] + 1
+        lines = Path(output).read_text().splitlines()
+        header = header or lines[0]
+        rows += [line for line in lines[1:] if line.strip()]
+    Path(path).write_text("\n".join([header] + rows) + "\n")
+    return Path(path)
+
+
+def submit(pool, folder, header, netlist, name, pieces, lin_on=True, range_sel=None):
+    """Start the pieces of one sweep in pool; the runs write folder/name_K.txt.
+
+    Each piece is checked for ngspice errors by cellchar.run, and merge
+    checks where each starts; a piece cut short leaves the merged sweep
+    short, which linearity.check_sweep rejects when the figures are read.
+    """
+    return [pool.submit(cellchar.run, folder, f"{name}_{piece}",
+                        deck(header, netlist, start, stop, f"{name}_{piece}.txt", lin_on, range_sel),
+                        f"{name}_{piece}.txt", ERRORS, TIMEOUT)
+            for piece, (start, stop) in enumerate(bounds(pieces))]
+
+
+def sweep(folder, header, netlist, name, pieces, lin_on=True, range_sel=None):
+    """Run one sweep in pieces and write it to folder/name.txt; return that path."""
+    with ThreadPoolExecutor(pieces) as pool:
+        runs = submit(pool, Path(folder), header, netlist, name, pieces, lin_on, range_sel)
+        outputs = [run.result() for run in runs]
+    return merge(outputs, Path(folder) / f"{name}.txt")

@@ -83,8 +83,9 @@ against the devices.
 Both configurations ended SIGNOFF PASS in that run, with every planted
 fault caught. Open items stand in `signoff/pending` with their figures and
 reasons: the linearization at the crossed corners, the DC sweep time and the
-shunt comparison, the CI run time (115 minutes for `make check` in that run,
-against an aim of 30), and the density markers of the logic block.
+shunt comparison, the CI run time (115 minutes for `make check` in that run
+and 65 minutes in a later one of commit b4aec9d, against an aim of 30), and
+the density markers of the logic block.
 
 ## 2. Use
 
@@ -99,7 +100,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): one run sweeps with linearization on and then off and prints INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
+| `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): the sweeps with linearization on and off run side by side, each in four pieces, and print INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
 | `make model CORNER=tt` | cell tables of both ranges, the real-number model's SFDR near fs/17 and fs/3, and its INL against a whole-DAC DC sweep |
 | `make crossings` | the short benches at six crossed corners, outside CI; writes the table of the crossed corners note |
