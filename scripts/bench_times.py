@@ -9,8 +9,9 @@ A run counts as finished only if one of its logs holds a figure line; any
 other run is reported as unfinished with the time up to its last log write.
 Each ngspice process uses one thread. A bench that runs several side by side
 (inl, model) prints its processes' core time as cpu_minutes, which counts in
-place of its wall time; for every other run the wall time is its core time,
-so the sum is in core-minutes.
+place of its wall time; every other run counts its wall time, which is its
+core time only while the machine runs no more processes than it has cores.
+The core time of a whole CI run is printed by .ci/run.
 """
 import re
 import sys
@@ -58,7 +59,8 @@ def main():
             else:
                 total += minutes
                 print(f"{name} {minutes:6.1f} min")
-    print(f"{count} runs, {total:.1f} core-minutes in finished runs, {unfinished} unfinished")
+    print(f"{count} runs, {total:.1f} minutes in finished runs (core time where printed, "
+          f"else wall time), {unfinished} unfinished")
     return 0
 
 

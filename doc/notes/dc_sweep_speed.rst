@@ -155,6 +155,11 @@ printed figure is unchanged. The wall time includes the netlisting of
 | ff_hot  | 0.13519 / 0.13519            | 0.21883 / 0.21883            | 0.00003           | 6.1 / 38.9       |
 +---------+------------------------------+------------------------------+-------------------+------------------+
 
+In the clean-clone CI run of commit 8e01ee4, sharing the machine with the
+other rows, the bench took 6.9, 21.4 and 19.0 minutes at tt, ss_cold and
+ff_hot with the same figures, and the rows' part of ``signoff run`` fell
+from 51 to 47 minutes: it now waits on the cores rather than on this bench.
+
 Where the iterations go
 =======================
 

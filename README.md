@@ -84,7 +84,7 @@ Both configurations ended SIGNOFF PASS in that run, with every planted
 fault caught. Open items stand in `signoff/pending` with their figures and
 reasons: the linearization at the crossed corners, the DC sweep time and the
 shunt comparison, the CI run time (115 minutes for `make check` in that run
-and 65 minutes in a later one of commit b4aec9d, against an aim of 30), and
+and 62 minutes in the latest, of commit 8e01ee4, against an aim of 30), and
 the density markers of the logic block.
 
 ## 2. Use
