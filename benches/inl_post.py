@@ -9,23 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas import linearity                      # noqa: E402
-from meas.codes import in_code_order            # noqa: E402
-from meas.ngspice import read_wrdata            # noqa: E402
-
-COLUMNS = ["v-sweep", "v(outp)", "v(outn)"]
-
-
-def sweep(path):
-    data = read_wrdata(path, COLUMNS)
-    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
-    linearity.check_sweep(codes, outp, outn)
-    return outp, outn
+from meas import dcsweep, linearity             # noqa: E402
 
 
 def figures(folder, on_only=False):
     """Print the INL figures of folder/inl_on.txt and, unless on_only, inl_off.txt."""
-    outp, outn = sweep(folder / "inl_on.txt")
+    outp, outn = dcsweep.read(folder / "inl_on.txt")
     inl_se = linearity.single_ended_inl(outp, outn)
     inl_diff = linearity.differential_inl(outp, outn)
     dnl = max(np.abs(linearity.endpoint_inl(v)[1]).max() for v in (outp, outn))
@@ -36,7 +25,7 @@ def figures(folder, on_only=False):
 
     if on_only:
         return
-    outp, outn = sweep(folder / "inl_off.txt")
+    outp, outn = dcsweep.read(folder / "inl_off.txt")
     inl_off = linearity.single_ended_inl(outp, outn)
     print(f"inl_se_off_lsb = {inl_off:.4f}")
     print(f"inl_diff_off_lsb = {linearity.differential_inl(outp, outn):.4f}")

@@ -13,8 +13,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import cellchar, dcsweep, linearity, model_record, model_tables, spectrum  # noqa: E402
-from meas.codes import in_code_order                                         # noqa: E402
-from meas.ngspice import read_wrdata                                         # noqa: E402
 
 FS          = 400e6
 RECORD      = 4096
@@ -133,10 +131,7 @@ def transistor_sweep(folder, header, netlist):
     one sweep to the digits printed, and the pieces cut the wall time of the
     sweep, which the planted model fault reruns at every corner.
     """
-    path = dcsweep.sweep(folder, header, netlist, "model_dc", DC_PIECES)
-    data = read_wrdata(path, dcsweep.COLUMNS)
-    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
-    linearity.check_sweep(codes, outp, outn)
+    outp, outn = dcsweep.read(dcsweep.sweep(folder, header, netlist, "model_dc", DC_PIECES))
     return linearity.single_ended_inl(outp, outn)
 
 

@@ -13,7 +13,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from meas import cellchar
+from meas import cellchar, linearity
+from meas.codes import in_code_order
 from meas.ngspice import read_wrdata
 
 STEPS   = 1024
@@ -61,6 +62,14 @@ def bounds(pieces, steps=STEPS):
         raise ValueError(f"{steps} steps do not split into {pieces} equal pieces")
     size = steps // pieces
     return [(piece * size, (piece + 1) * size - 1) for piece in range(pieces)]
+
+
+def read(path):
+    """OUTP and OUTN of a whole sweep's wrdata file in code order, checked whole."""
+    data = read_wrdata(path, COLUMNS)
+    codes, outp, outn = in_code_order(data["v-sweep"], data["v(outp)"], data["v(outn)"])
+    linearity.check_sweep(codes, outp, outn)
+    return outp, outn
 
 
 def merge(outputs, path):

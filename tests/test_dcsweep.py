@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from meas import dcsweep
+from meas.codes import sweep_codes
 from meas.ngspice import read_wrdata
 
 
@@ -53,3 +54,20 @@ def test_merge_rejects_a_short_or_swapped_piece(tmp_path):
         dcsweep.merge([first, second], tmp_path / "all.txt")
     with pytest.raises(ValueError, match="not 0"):
         dcsweep.merge([second, first], tmp_path / "all.txt")
+
+
+def test_read_puts_a_whole_sweep_in_code_order(tmp_path):
+    codes = sweep_codes()
+    lines = ["v-sweep v(outp) v(outn)"]
+    lines += [f"{s:.6e} {1.2 - c * 4e-4:.9e} {0.8 + c * 4e-4:.9e}" for s, c in enumerate(codes)]
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    outp, outn = dcsweep.read(path)
+    np.testing.assert_allclose(outp, 1.2 - np.arange(1024) * 4e-4)
+    np.testing.assert_allclose(outn, 0.8 + np.arange(1024) * 4e-4)
+
+
+def test_read_rejects_a_sweep_cut_short(tmp_path):
+    path = write_piece(tmp_path / "short.txt", 0, 250)
+    with pytest.raises(ValueError):
+        dcsweep.read(path)
