@@ -102,10 +102,11 @@ mc: all pex
 crossings: all pex
 	$(PYTHON) scripts/crossings.py
 
-# cell tables, model SFDR of both ranges and the model's INL against a
+# cell tables and model SFDR of both ranges, then the model's INL against a
 # whole-DAC DC sweep, at CORNER
 model: all pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim $(CONFIG) model_inl --corner $(CORNER) --out build/model_inl/$(CORNER)
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -114,9 +115,8 @@ model: all pex
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn array's run goes alongside the whole DAC's, whose model fault
-# reruns the model bench at every corner; each verdict and the bench times
-# print whatever the outcome.
+# The drawn array's run goes alongside the whole DAC's; each verdict and the
+# bench times print whatever the outcome.
 check: all test logic-sim pex
 	@mkdir -p build
 	status=0; \

@@ -1,26 +1,22 @@
 # ------------------------------------------------------------------------------
-# test_model_bench.py  Netlist reading of the model bench
+# test_model_bench.py  Netlist reading of the model benches
 # ------------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT  = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+from meas import model_run
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_farads():
-    assert bench.farads("100f") == pytest.approx(1e-13)
-    assert bench.farads("0.05p") == pytest.approx(5e-14)
-    assert bench.farads("2e-15") == pytest.approx(2e-15)
+    assert model_run.farads("100f") == pytest.approx(1e-13)
+    assert model_run.farads("0.05p") == pytest.approx(5e-14)
+    assert model_run.farads("2e-15") == pytest.approx(2e-15)
     with pytest.raises(ValueError):
-        bench.farads("10x")
+        model_run.farads("10x")
 
 
 def test_output_bus_loads(tmp_path):
@@ -28,7 +24,7 @@ def test_output_bus_loads(tmp_path):
     text = (CASES / "array_loads.spice").read_text().replace("CWN  OUTN VSS 120f", "CWN  VSS OUTN 150f")
     netlist = tmp_path / "array.spice"
     netlist.write_text(text)
-    assert bench.wire_capacitance(netlist) == pytest.approx(150e-15)
+    assert model_run.wire_capacitance(netlist) == pytest.approx(150e-15)
 
 
 def test_output_coupling_counts(tmp_path):
@@ -37,16 +33,16 @@ def test_output_coupling_counts(tmp_path):
     text = text.replace("CWS  SWP0 VSS 10f", "CWS  SWP0 VSS 10f\nCWC  OUTP SWP0 20f")
     netlist = tmp_path / "array.spice"
     netlist.write_text(text)
-    assert bench.wire_capacitance(netlist) == pytest.approx(170e-15)
+    assert model_run.wire_capacitance(netlist) == pytest.approx(170e-15)
 
 
 def test_netlist_without_array(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt bias A B\nC1 A B 1p\n.ends bias\n")
     with pytest.raises(ValueError, match="no .subckt array"):
-        bench.wire_capacitance(netlist)
+        model_run.wire_capacitance(netlist)
 
 
 def test_unequal_output_bus_loads():
     with pytest.raises(ValueError, match="differ"):
-        bench.wire_capacitance(CASES / "array_loads.spice")
+        model_run.wire_capacitance(CASES / "array_loads.spice")
