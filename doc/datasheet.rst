@@ -79,9 +79,14 @@ master with its own cascode, which halves every array and lin current and
 keeps the cascode density equal to the array's. A four-unit replica of the
 cascode over a kit resistor sets VBC, which carries 33 pF of MOS capacitance.
 VSWL is a PMOS diode under VDDA carrying 0.6 mA. VLH comes from a replica of
-the lin switch over a kit resistor, and VLL from an NMOS follower at 0.21 V.
-VSWL has 70 pF of MOS decoupling and the lin rails 330 pF. The bias has no
-feedback amplifier and no self-biased loop.
+the lin switch over a kit resistor. VLL, at 0.21 V, comes from an NMOS
+follower whose drain shares a fixed current with a diode, which a shunt on
+VLL mirrors three times, so the rail sinks the lin gates' charge as well as
+sourcing. VSWL has 70 pF of MOS decoupling and the lin rails 330 pF. The bias
+has two loops: the VLL shunt, whose gain is the mirror's and whose one pole
+is set by the rail's decoupling (DC sweep note), and the master mirror,
+closed through the IREF pin by the level shift, whose loop-gain bench is not
+built yet.
 
 3.4 Drivers and logic
 ---------------------
@@ -120,10 +125,13 @@ it holds the full scale and the lin cells with the MSB cells' extra units.
 +===========================================+===========+===========+===============+
 | array, through the output loads           | 8.59      | 4.32      | 8.03          |
 +-------------------------------------------+-----------+-----------+---------------+
-| bias, reference and level followers       | 2.14      | 1.52      | 2.14          |
+| bias, reference and level followers       | 2.34      | 2.02      | 2.34          |
 +-------------------------------------------+-----------+-----------+---------------+
-| total from VDDA                           | 10.73     | 5.84      | 10.17         |
+| total from VDDA                           | 10.93     | 6.34      | 10.37         |
 +-------------------------------------------+-----------+-----------+---------------+
+
+The VLL follower and its shunt draw 0.79 mA from the replica current in both
+ranges.
 
 While the ``sine`` bench plays its tone at 400 MS/s, the supply power is
 13.88 mW at tt, of which 0.54 mW is the logic on VDDD. The rest over the
