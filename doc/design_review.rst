@@ -79,14 +79,13 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 |     |                                           |          | switch, then the lin conductance raised     |                                          |
 |     |                                           |          | with a lower VLH                            |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| V2  | The whole-DAC DC sweep is too slow for CI | serious  | Transmission-gate driver latch and          | Bench times printed by CI; the DC sweep  |
-|     |                                           |          | rshunt=1e9, shown within 0.0002 LSB of the  | note                                     |
-|     |                                           |          | first cut's setting at tt. Open: a sweep    |                                          |
-|     |                                           |          | still takes about 6 minutes of one core     |                                          |
-|     |                                           |          | against the 3-minute budget; half of its    |                                          |
-|     |                                           |          | iterations at tt go to gmin fallbacks at    |                                          |
-|     |                                           |          | the thermometer flips (through the VLL      |                                          |
-|     |                                           |          | follower) and at falls of bits 3 and 4      |                                          |
+| V2  | The whole-DAC DC sweep is too slow for CI | serious  | Transmission-gate driver latch, rshunt=1e9, | Core-minutes by bench printed by CI; the |
+|     |                                           |          | a VLL that sinks (mirrored shunt) and a     | DC sweep note; ``dc_sweep_time``         |
+|     |                                           |          | 1 kOhm DC drive in place of kit buffers:    | pending                                  |
+|     |                                           |          | no fallback at tt and ff_hot, about 1.6     |                                          |
+|     |                                           |          | core-minutes a sweep. Open: at ss_cold the  |                                          |
+|     |                                           |          | falls of the binary lines still fall back,  |                                          |
+|     |                                           |          | about 9 minutes a sweep                     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | V3  | Range B misses 3 %                        | serious  | Cascode master at the array's density in    | ``fullscale`` at every corner            |
 |     |                                           |          | both ranges, with a level-shifted gate      |                                          |
@@ -111,4 +110,38 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 |     |                                           |          | sweeps side by side in pieces, and core     |                                          |
 |     |                                           |          | time read from the processes of benches     |                                          |
 |     |                                           |          | that run several                            |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+
+3. Review of the landed design
+==============================
+
+The table below holds the findings of the review of the landed design (W1
+to W5), made on the design that met every locked row at the three corners.
+
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
++=====+===========================================+==========+=============================================+==========================================+
+| W1  | The cell stack's headroom moves from      | serious  | Open. The common-source node sits one       | To be covered by the ``cells`` bench,    |
+|     | device to device across the corners: the  |          | switch gate-source voltage under VDDA; a    | which is to print each stack device's    |
+|     | cascode is in triode at the slow corners  |          | level that tracks the stack's needs is not  | margin at the lowest output              |
+|     | and the switch at its knee at the fast    |          | designed yet                                |                                          |
+|     | ones, at the lowest output                |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| W2  | The linearization holds at its locked     | serious  | Open. The lin source's drain and the        | ``cells`` at every corner and crossing,  |
+|     | corner only: ratio 1.6 at ff_hot and 1.6  |          | cascode level are set by the I·R of XRV and | ``inl`` at the locked corners;           |
+|     | to 2.9 at the crossings                   |          | XRC; levels from replicas of the MSB stack  | ``crossed_lin_gain_hot`` and             |
+|     |                                           |          | are not designed yet                        | ``crossed_lin_gain_passives`` pending    |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| W3  | The master mirror is a feedback loop      | serious  | Open. The loop-gain bench with a real       | Locked row ``bias_stability``, pending   |
+|     | through the IREF pin whose stability is   |          | reference on the pin is not built yet       | until its ``bias_loop`` bench is built   |
+|     | shown nowhere                             |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| W4  | The lin and extra currents hang on        | minor    | Open. Larger lin and copy devices, or a lin | ``mc``                                   |
+|     | minimum switches over sources in triode,  |          | source nearer saturation, are not designed  |                                          |
+|     | so their mismatch about doubles an MSB    |          | yet                                         |                                          |
+|     | step's variance                           |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| W5  | The circuit's own dynamic linearity is    | minor    | Open. The sine bench prints power only; the | ``sine`` and ``model``, once they        |
+|     | never measured, and the drivers steer one |          | driver timing bench and the circuit's SFDR  | measure it                               |
+|     | direction a stage earlier than the other  |          | are not built yet                           |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+

@@ -5,287 +5,225 @@ Note: DC sweep through the drivers was slow
 Cause
 =====
 
-A 1,024-code DC sweep of the whole DAC took 22 to 31 minutes of one core, so
-the sweep with linearization off and the 20 mismatch seeds could not run in
-CI. A 32-code window at tt took 7,451 Newton iterations, and ngspice fell
-back to dynamic gmin stepping at most code steps. A solved step costs about
-12 ms a Newton iteration, almost all of it in loading the 1,400 PSP devices.
+A whole-DAC DC sweep steps the 1,024 codes in an order that flips one
+driver line a step. In the landed design a sweep with linearization on took
+23,840 Newton iterations at tt, 107,189 at ss_cold and 113,387 at ff_hot,
+and fell back to gmin stepping, which clears the solution and starts again
+from zero, 44, 162 and 443 times. One iteration costs about 9 ms of one core
+on a quiet machine, 93 % of it in loading the PSP devices, whose compiled
+model has no voltage limiting. The iteration counts in this note come from
+whole sweeps in four pieces of 256 steps, run side by side as the ``inl``
+bench runs them; each piece begins with an operating point from zero, which
+ngspice also reports as a fallback, so four fallbacks are the floor.
 
-Small decks of one kit buffer and one driver, swept through 63 flips of the
-driver input, showed where the iterations go:
+Three causes were found:
 
-+------------------------------------------------+-------------------------+
-| Deck                                           | Iterations a flip       |
-+================================================+=========================+
-| one inverter                                   | 10                      |
-+------------------------------------------------+-------------------------+
-| four inverters in a chain                      | 14                      |
-+------------------------------------------------+-------------------------+
-| kit buffer and first-cut driver (clocked       | 30 to 40                |
-| inverter latch)                                |                         |
-+------------------------------------------------+-------------------------+
-| kit buffer and driver with a transmission-gate | 13                      |
-| latch                                          |                         |
-+------------------------------------------------+-------------------------+
+- **VLL could not sink.** VLL came from an NMOS follower over a fixed
+  0.6 mA sink. While Newton passes through a flip of a lin driver, its
+  pull-down throws current into VLL, the follower turns off, and VLL is held
+  only by the sink's output resistance. Every thermometer flip fell back. In
+  transient the same rail takes the lin gates' charge, which only the fixed
+  sink removed: 40 ns after a 2 pC step into VLL at tt the rail was still
+  2.8 mV high.
+- **The kit buffers of the DC drive.** The 36 driver inputs were driven by
+  kit buffers, whose two regenerating stages overshoot under Newton's
+  unclipped steps. They caused the falls of binary bits 3 and 4 that fell
+  back at tt, and nearly all of the 443 fallbacks at ff_hot.
+- **Falls of the binary lines at -20 C.** At ss_cold the falls of the binary
+  lines in the upper half of the codes fall back, 5 to 9 in every 32 steps
+  from step 352 on. A census of steps 576 to 607 at ss_cold, each step run as
+  a two-point sweep less a one-point sweep, found 10 iterations for every
+  rise and 24 to 437 for the falls. The cause is not found. Scratch copies
+  of that window gave:
 
-The clocked inverter's inner nodes sit between two devices, one of which is
-always off in the transparent state, and settle by subthreshold current.
-Solver tolerances made no difference to these counts. In the whole DAC the
-array adds its own cost: with ideal drives the switch pairs took about 15
-iterations a flip and, at a few code steps in every 64, failed to converge
-within the iteration limit, and the gmin stepping that follows costs 300 to
-400 iterations.
+  +---------------------------------------------------+------------+-----------+
+  | Window of 32 steps at ss_cold, linearization off  | Iterations | Fallbacks |
+  +===================================================+============+===========+
+  | design as fixed below                             | 4,272      | 10        |
+  +---------------------------------------------------+------------+-----------+
+  | the same at 27 C                                  | 2,170      | 4         |
+  +---------------------------------------------------+------------+-----------+
+  | the same at 1.2 V                                 | 7,366      | 16        |
+  +---------------------------------------------------+------------+-----------+
+  | VSWL from an ideal buffer of its own diode        | 2,775      | 6         |
+  +---------------------------------------------------+------------+-----------+
+  | VLH from an ideal buffer of ``vlh_x``             | 4,111      | 10        |
+  +---------------------------------------------------+------------+-----------+
+  | NMOS beside each PMOS pull-down of the switch     | 4,804      | 9         |
+  | gates                                             |            |           |
+  +---------------------------------------------------+------------+-----------+
+
+  The count includes the window's own operating point. VSWL is a PMOS diode
+  over a fixed sink, so it has the weakness that VLL had, and an ideal VSWL
+  removes about half of these fallbacks. A higher supply, which strengthens
+  the pull-downs, makes it worse, and an NMOS pull-down beside each PMOS one
+  does not help, so the weak end of the PMOS pull-down is not the cause.
 
 Fix
 ===
 
-The driver latch takes its input through a transmission gate and holds it
-with a second one, so no node lies between two series devices, and the DC
-sweeps run with ``rshunt=1e9``. In the clean-clone CI run a sweep with
-linearization on took 5.4 to 14.5 minutes of one core (``mc``), and the
-``inl`` bench's two sweeps took 11 minutes at tt, 48 at ss_cold and 58 at
-ff_hot, where the sweep with linearization off, whose lin nodes are left
-without current, is the slow one. The 3-minute budget of one sweep is not
-met.
+The DC benches drive each driver input through 1 kOhm from the code source
+instead of a kit buffer (``scripts/gen_benches.py``). No DC current flows
+into a driver input, so the drive is the same circuit; the transient
+benches keep their kit buffers. VLL takes its spare current from a
+mirrored shunt: the follower's drain and a diode share a fixed 0.79 mA from
+the replica current, charge on VLL starves the follower, and a shunt three
+times the diode sinks the difference (``cells/bias.spice``). Its loop gain
+is the mirror's, so the 330 pF on VLL sets a single pole. ``vll_x`` was
+raised so that VLL stays at its 0.21 V. A block bench of the bias alone,
+with the loop broken by an ideal voltage source at the shunt's gate, gave:
 
-The shunt and the new latch were checked against the first cut's setting
-(clocked-inverter latch, ``rshunt=1e12``) on the first cut's cells, each a
-whole 1,024-code sweep with linearization on and then off:
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
+| Point           | VLL, V   | VLL, V   | Loop gain | Unity     | Phase       | Follower's  |
+|                 | (landed) | (fixed)  | at DC, dB | gain, MHz | margin, deg | drain       |
+|                 |          |          |           |           |             | margin, V   |
++=================+==========+==========+===========+===========+=============+=============+
+| tt              | 0.212    | 0.210    | 5.9       | 3.1       | 123         | 0.103       |
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
+| ss_cold         | 0.201    | 0.209    | 7.1       | 3.9       | 119         | 0.166       |
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
+| ff_hot          | 0.219    | 0.207    | 3.5       | 1.8       | 134         | 0.049       |
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
+| ss, 1.08 V, 85 C| 0.210    | 0.219    | 4.6       | 2.2       | 129         | 0.115       |
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
+| ff, 1.08 V, 85 C| 0.196    | 0.196    | 3.0       | 1.6       | 137         | 0.057       |
++-----------------+----------+----------+-----------+-----------+-------------+-------------+
 
-+---------+---------------------------+---------------------------+
-| Corner  | INL on, LSB (first/new)   | INL off, LSB (first/new)  |
-+=========+===========================+===========================+
-| tt      | 0.10797 / 0.10783         | 0.14959 / 0.14965         |
-+---------+---------------------------+---------------------------+
-| ss_cold | 0.20286 / 0.19814         | 0.22131 / 0.21943         |
-+---------+---------------------------+---------------------------+
-| ff_hot  | 0.16629 / 0.16611         | not run with the new      |
-|         |                           | setting                   |
-+---------+---------------------------+---------------------------+
+VLL now sits 1 to 9 mV above its replica node ``vll_x`` instead of 11 to
+39 mV, because the follower's drain is near its replica's drain voltage
+rather than at VDDA. 40 ns after a 2 pC step into VLL it is 0.8 to 1.4 mV
+high, against 2.7 to 3.1 mV with the landed follower. The shunt runs in
+triode on the 0.21 V rail, which lowers the loop gain and not its sinking:
+with the follower cut off the diode takes the whole 0.79 mA and the shunt,
+three times its width, sinks more than that. The bias loop bench that the
+locked row ``bias_stability`` asks for does not cover this loop yet.
 
-At ss_cold the new setting moves the INL with linearization on by 0.0047 LSB, over
-the 0.002 LSB allowed for a change of solver setting, so that corner's
-figures carry this uncertainty. A run with the new latch and the old shunt at
-ss_cold, which would tell the two apart, was not finished.
+Three attempts, each a whole sweep (iterations, fallbacks):
 
-Solver options tried since
-==========================
++-----------------------------------------+---------------+---------------+---------------+
+| Sweep                                   | tt            | ss_cold       | ff_hot        |
++=========================================+===============+===============+===============+
+| landed, linearization on                | 23,840, 44    | 107,189, 162  | 113,387, 443  |
++-----------------------------------------+---------------+---------------+---------------+
+| landed, linearization off               | 29,335, 42    | 93,236, 168   | 116,748, 431  |
++-----------------------------------------+---------------+---------------+---------------+
+| 1. resistor drive, on                   | 16,833, 32    | 70,835, 119   | 10,624, 4     |
++-----------------------------------------+---------------+---------------+---------------+
+| 1. resistor drive, off                  | 22,148, 32    | 59,291, 121   | 10,737, 4     |
++-----------------------------------------+---------------+---------------+---------------+
+| 2. resistor drive, VLL from an ideal    |               | 64,220, 105   | 10,618, 4     |
+| buffer of ``vll_x`` (scratch), on       |               |               |               |
++-----------------------------------------+---------------+---------------+---------------+
+| 3. resistor drive and the VLL shunt, on | 11,341, 4     | 78,590, 133   | 10,725, 4     |
++-----------------------------------------+---------------+---------------+---------------+
+| 3. resistor drive and the VLL shunt,    | 12,108, 4     | 53,364, 99    | 10,842, 4     |
+| off                                     |               |               |               |
++-----------------------------------------+---------------+---------------+---------------+
+| 3. the same with VLL at 0.19 V, on      | 11,337, 4     | 67,831, 113   | 10,713, 4     |
++-----------------------------------------+---------------+---------------+---------------+
+| 3. the same with VLL at 0.19 V and      | 11,365, 4     | 64,447, 109   |               |
+| ``rshunt=1e12``, on                     |               |               |               |
++-----------------------------------------+---------------+---------------+---------------+
 
-Three option sets were tried on a 256-code window of the sweep with
-linearization on at tt (codes 0 to 255 in the sweep order, one run each, on
-a machine shared with other simulations). The reference is the setting of
-the ``inl`` and ``mc`` benches.
+At tt and ff_hot the sweeps no longer fall back, and the sweep with
+linearization off costs as much as the one with it on. At ss_cold the falls
+of the binary lines remain, and their count moves by tens with small changes
+of the circuit. The shunt no longer buys speed: with ``rshunt=1e12`` the
+sweeps cost the same, but the benches keep ``1e9``, because a change of
+shunt moves the ss_cold outputs by up to 0.005 LSB (see below). One sweep
+takes about 1.6 minutes of one core at tt and ff_hot and about 10 at
+ss_cold, against the 3-minute budget.
 
-+-----------------------------------------+------------+----------------------------+
-| Options added to the benches' setting   | Iterations | Largest change of an       |
-|                                         |            | output (LSB)               |
-+=========================================+============+============================+
-| none (reference)                        | 8,830      |                            |
-+-----------------------------------------+------------+----------------------------+
-| ``itl2=400``                            | 21,260     | not compared               |
-+-----------------------------------------+------------+----------------------------+
-| ``noopiter``                            | 8,416      | 0                          |
-+-----------------------------------------+------------+----------------------------+
-| ``noopiter itl2=25``                    | 7,531      | 0.00012                    |
-+-----------------------------------------+------------+----------------------------+
+Shown harmless
+==============
 
-A larger iteration limit for each step makes it worse, so the steps that fail
-do not converge slowly but not at all, and ngspice then starts again from
-its junction guess before it steps gmin. Skipping that restart and giving
-up sooner saves 15 % at best, which leaves about 29 iterations a code, or
-near 6.5 minutes for a sweep at 13 ms an iteration, against 3 minutes. The
-benches keep their setting, because the saving does not reach the budget and
-a change of setting must first be compared over whole sweeps at every corner.
-The budget of 3 minutes a sweep stays unmet after the latch and shunt above
-and these three option sets, and it is listed as pending.
+Each change was compared with a reference run of the landed setting, both
+as whole sweeps in four pieces at every corner with linearization on and
+off, on the tt, ss_cold and ff_hot netlists of this tree (array extracted).
+The resistor drive alone, against the landed drive:
 
-Shunt on the final cells
-========================
++---------+-------------------------+-------------------------+------------------------+
+| Corner  | Largest change of an    | INL on, LSB             | INL off, LSB           |
+|         | output, on / off (LSB)  | (landed / new)          | (landed / new)         |
++=========+=========================+=========================+========================+
+| tt      | 0.00017 / 0.00014       | 0.01376 / 0.01379       | 0.16246 / 0.16246      |
++---------+-------------------------+-------------------------+------------------------+
+| ss_cold | 0.00476 / 0.00011       | 0.02397 / 0.02384       | 0.27771 / 0.27771      |
++---------+-------------------------+-------------------------+------------------------+
+| ff_hot  | 0.00025 / 0.00030       | 0.13519 / 0.13524       | 0.21883 / 0.21883      |
++---------+-------------------------+-------------------------+------------------------+
 
-The comparison was repeated at ss_cold on the final cells with the array
-extracted, whole sweeps with linearization on and then off. The ``inl``
-bench of the clean-clone CI run of commit 620217f used ``rshunt=1e9``, and
-the same deck with ``rshunt=1e12`` was run once with ``signoff sim`` on a
-copy of the deck. The table below gives both.
+At ss_cold with linearization on, four of the 2,048 outputs moved by more
+than 0.002 LSB (OUTP at codes 228 and 816, OUTN at 496 and 448, 0.0022 to
+0.0048 LSB) and every other one by less than 0.0005 LSB. Those four codes
+were solved alone at ``reltol=1e-6``, with either drive: the tight
+solutions agree with the landed sweep within 0.00003 LSB under both drives,
+and differ from the new sweep by the same 0.0022 to 0.0048 LSB. The drive
+changes nothing, and the new sweep, which reaches those codes in fewer
+iterations, stops inside the solver's tolerance a few microvolts from the
+solution there. This exceeds the 0.002 LSB allowed for a change of setting
+at four outputs, and is recorded as such.
 
-+--------------------------+---------------+---------------+------------+
-| Figure                   | rshunt=1e9    | rshunt=1e12   | Difference |
-+==========================+===============+===============+============+
-| INL, linearization on    | 0.0240 LSB    | 0.0258 LSB    | 0.0018 LSB |
-+--------------------------+---------------+---------------+------------+
-| INL, linearization off   | 0.2777 LSB    | 0.2827 LSB    | 0.0050 LSB |
-+--------------------------+---------------+---------------+------------+
-| inl_se_ratio             | 11.59         | 10.96         |            |
-+--------------------------+---------------+---------------+------------+
+The VLL shunt is a circuit repair and moves the outputs through VBN. The
+landed fixed sink hung 76 gates of 40 um2 on VBN, whose leakage flows
+through the 5 kOhm filter resistor XRF; without them the drop across XRF
+falls from 9.0 to 4.8 uV at tt and from 36.7 to 21.3 uV at ff_hot (bias
+block alone). The full scale rises by 0.0075 % at tt (8.0015 to
+8.0021 mA), 0.005 % at ss_cold and 0.021 % at ff_hot (8.0371 to
+8.0388 mA), which is the largest change of an output, 0.086, 0.056 and
+0.217 LSB at the top code. The same rise was seen with VLL at 0.19 V, so it
+does not come from the lin switches' off level. The INL hardly moves:
 
-The sweep with linearization off moves by 0.0050 LSB, over the 0.002 LSB
-allowed for a change of solver setting, so the shunt is not shown harmless
-at ss_cold and stays listed as pending. The ratio row is met either way. The
-sweeps with ``rshunt=1e12`` took about 70 minutes of one core with
-linearization on and about an hour more with it off, on a machine shared with
-a CI run.
++---------+-------------------------+-------------------------+
+| Corner  | INL on, LSB             | INL off, LSB            |
+|         | (landed / fixed)        | (landed / fixed)        |
++=========+=========================+=========================+
+| tt      | 0.01376 / 0.01385       | 0.16246 / 0.16254       |
++---------+-------------------------+-------------------------+
+| ss_cold | 0.02397 / 0.02386       | 0.27771 / 0.27777       |
++---------+-------------------------+-------------------------+
+| ff_hot  | 0.13519 / 0.13530       | 0.21883 / 0.21897       |
++---------+-------------------------+-------------------------+
 
-The inl bench in pieces
-=======================
+In transient the shunt was run through ``settle`` and ``func`` at each
+corner (``signoff sim``, array extracted), beside the landed tree:
 
-Since the budget is not met, the ``inl`` bench runs its two sweeps side by
-side, each in four pieces of 256 steps that start from their own operating
-points (``benches/inl.py`` on ``meas/dcsweep.py``, which the model bench's
-sweep uses too). This cuts the bench's wall time and leaves its core time
-as it was. In the clean-clone CI run of commit b4aec9d the serial bench
-took 13.1, 46.3 and 50.4 minutes at tt, ss_cold and ff_hot, and the runs
-at ss_cold and ff_hot ended last, 2 and 6 minutes after every other bench
-run of the rows.
++---------+--------------------------+--------------------------+
+| Corner  | settle_ns                | func ramp_err_lsb        |
+|         | (landed / fixed)         | (landed / fixed)         |
++=========+==========================+==========================+
+| tt      | 1.568 / 1.571            | 0.049 / 0.054            |
++---------+--------------------------+--------------------------+
+| ss_cold | 1.679 / 1.646            | 0.115 / 0.124            |
++---------+--------------------------+--------------------------+
+| ff_hot  | 1.437 / 1.455            | 0.148 / 0.153            |
++---------+--------------------------+--------------------------+
 
-The change of setting was compared at every corner against that CI run's
-sweeps, each corner one ``signoff sim`` of the new bench on a quiet machine.
-At tt and ss_cold every output voltage of both sweeps came out the same to
-the ten digits written; at ff_hot the largest change was 0.00003 LSB. Every
-printed figure is unchanged. The wall time includes the netlisting of
-``signoff sim``, and the core time is the bench's own ``cpu_minutes``:
+With VLL at 0.19 V the settling at tt was 1.597 ns, so the lower off level
+slowed it, and VLL stays at 0.21 V. The ramp error rises by 0.005 to
+0.009 LSB at every corner with VLL at either level, which was not traced;
+its limit is 1 LSB.
 
-+---------+------------------------------+------------------------------+-------------------+------------------+
-| Corner  | INL on, LSB (serial/pieces)  | INL off, LSB (serial/pieces) | Largest change of | Pieces: wall and |
-|         |                              |                              | an output (LSB)   | core minutes     |
-+=========+==============================+==============================+===================+==================+
-| tt      | 0.01376 / 0.01376            | 0.16246 / 0.16246            | 0                 | 2.6 / 12.2       |
-+---------+------------------------------+------------------------------+-------------------+------------------+
-| ss_cold | 0.02397 / 0.02397            | 0.27771 / 0.27771            | 0                 | 8.2 / 38.0       |
-+---------+------------------------------+------------------------------+-------------------+------------------+
-| ff_hot  | 0.13519 / 0.13519            | 0.21883 / 0.21883            | 0.00003           | 6.1 / 38.9       |
-+---------+------------------------------+------------------------------+-------------------+------------------+
+The shunt
+=========
 
-In the clean-clone CI run of commit 8e01ee4, sharing the machine with the
-other rows, the bench took 6.9, 21.4 and 19.0 minutes at tt, ss_cold and
-ff_hot with the same figures, and the rows' part of ``signoff run`` fell
-from 51 to 47 minutes: it now waits on the cores rather than on this bench.
+The DC sweeps run with ``rshunt=1e9``. On the final cells at ss_cold with
+the array extracted, against ``rshunt=1e12``, the landed design read
+0.0240 against 0.0258 LSB with linearization on and 0.2777 against
+0.2827 LSB off, so the shunt moves the sweep with linearization off by
+0.0050 LSB, over the 0.002 LSB allowed for a change of solver setting. The
+shunt also lowers the full scale by 0.26 %, because the shunts on the
+devices' internal gate nodes draw about 44 nA from VBN through the bias
+filter resistor, so ``fullscale`` and ``budget`` keep ``rshunt=1e12``.
 
-Where the iterations go
-=======================
-
-To see which code steps cost the time, each step of the sweep was run on its
-own: a sweep of two points from sweep index k, less a sweep of the one
-point k, is the step's count of Newton iterations. The decks were the ``inl`` bench's
-with linearization on and its setting (``gmin=1e-12 klu rshunt=1e9``), on
-the model bench's tt header and netlist of this tree (cells at transistor
-level, array extracted), one ngspice run a step, eight side by side. One
-iteration costs 11.5 ms, 93 % of it in loading the devices: a 64-code
-window took 2,124 iterations in 24.5 s, 22.9 s of them in the load. The
-kit's PSP103 source calls no ``$limit``, so its compiled model has no
-voltage limiting, and ngspice's OSDI load (read in its source) has no
-bypass for a device whose terminals did not move: every device is evaluated
-at every iteration, and a large Newton step is not clipped.
-
-In the first 128 steps of the sweep order (one driver line flips at each
-step) the counts are:
-
-+---------------------------------------------+--------+-------------------+
-| Step                                        | Steps  | Iterations a step |
-+=============================================+========+===================+
-| a binary line rises                         | 62     | 11                |
-+---------------------------------------------+--------+-------------------+
-| a binary line falls, bits 0 to 2            | 56     | 17                |
-+---------------------------------------------+--------+-------------------+
-| bit 3 or 4 falls                            | 6      | 17 (two), 152,    |
-|                                             |        | 183 to 302 (three)|
-+---------------------------------------------+--------+-------------------+
-| a thermometer line rises                    | 4      | 183 to 296        |
-+---------------------------------------------+--------+-------------------+
-
-Eight steps, 6 % of them, took 1,734 of the 3,402 iterations: seven fell
-back to dynamic gmin stepping, which clears the solution and starts again
-from zero, and one took 152 iterations without falling back. The other 120
-steps averaged 13.9 iterations. The same 128 steps swept downwards took
-3,110 iterations, with all four thermometer lines (now falling) and the
-falls of bits 3 and 4 again among the slow ones, so the order of the sweep
-does not help. Without fallbacks a sweep would take about 1,024 x 14
-iterations, 2.7 minutes at 11.5 ms; with them it takes about twice that at
-tt, and more at ss_cold and ff_hot.
-
-Small decks with the bias block found the cause of the thermometer steps.
-Each deck flips its line ten times:
-
-+------------------------------------------------------+-----------------+
-| Deck (bias block in every one)                       | Fallbacks in 10 |
-+======================================================+=================+
-| MSB cell and lin cell, ideal gate drive              | 0 (16 a flip)   |
-+------------------------------------------------------+-----------------+
-| kit buffer, clock buffer, MSB driver, both cells     | 10              |
-+------------------------------------------------------+-----------------+
-| the same without the cells                           | 3               |
-+------------------------------------------------------+-----------------+
-| the same with VLH and VLL from ideal sources         | 0 (13.5 a flip) |
-+------------------------------------------------------+-----------------+
-| the same with only VLL ideal                         | 0               |
-+------------------------------------------------------+-----------------+
-| the same with only VLH ideal                         | 5               |
-+------------------------------------------------------+-----------------+
-| kit buffer, binary driver, binary cell of 8 or 16    | 0 (14 a flip)   |
-| units                                                |                 |
-+------------------------------------------------------+-----------------+
-
-VLL comes from an NMOS follower (``XNFW``) over a fixed sink (``XNSW``),
-so it can source current but sink only the sink's 0.6 mA. The likely path,
-inferred from these decks and not traced iteration by iteration: while
-Newton passes through the flip of a lin driver, whose nodes overshoot with
-no limiting, the driver's pull-down throws current into VLL, the follower
-turns off, VLL is left on the sink's output resistance alone and the next
-step moves it far. The circuit itself does not need more: no DC current
-flows into VLL, and its 330 pF of decoupling carries the charge of a
-transition. With
-VLL taken from an ideal buffer of the bias block's own replica node
-(``vll_x``) in a copy of the netlist, the thermometer steps of the whole
-DAC took 19 iterations instead of 183 to 296, and a 72-step window fell
-from 1,964 to 1,726 iterations, while the falls of bits 3 and 4 still fell
-back. Those need the whole DAC: a binary driver and cell alone do not fail,
-and their cause was not found.
-
-Fallbacks tried
+Earlier changes
 ===============
 
-The fallback's own cost was tried on the eight slow steps of the window and
-one ordinary one, with the census's method (sums of the nine steps):
-
-+-------------------------------------------------+------------+
-| Options added to the benches' setting           | Iterations |
-+=================================================+============+
-| none (reference)                                | 1,548      |
-+-------------------------------------------------+------------+
-| ``noopiter itl2=25``                            | 1,389      |
-+-------------------------------------------------+------------+
-| ``itl2=25``                                     | 1,596      |
-+-------------------------------------------------+------------+
-| ``gminsteps=4`` (a fixed gmin schedule)         | 18,589     |
-+-------------------------------------------------+------------+
-| ``gminsteps=6``                                 | 18,589     |
-+-------------------------------------------------+------------+
-| ``noopiter gminsteps=4 itl2=25``                | 18,084     |
-+-------------------------------------------------+------------+
-
-A fixed gmin schedule, which keeps the last iterate instead of clearing it,
-is twelve times worse, and an earlier give-up saves 10 % of these steps at
-most. No solver setting reaches the budget.
-
-What would reach it
-===================
-
-Bench settings alone do not reach the budget. With no fallback at all a
-sweep would take about 2.7 minutes at tt, inside the budget by a tenth, but
-the fallbacks come from the circuit's solve path, and no setting tried
-removes them. At ss_cold and ff_hot a sweep takes three to four times as
-long as at tt (the ``inl`` bench times), which was not broken down by step.
-Two changes could come nearer the budget, and neither is made:
-
-- a VLL generator that sinks as well as sources (for example the bias
-  block's ``vll_x`` node taken to VLL through a follower pair). By the
-  window above it would remove the 31 thermometer fallbacks of a sweep,
-  about 5,600 iterations or a fifth of a sweep at tt. It is a change of the
-  bias block for the solver's sake, may move figures of the whole DAC, and
-  wants the same
-  design pass through the ``cells`` and ``fullscale`` benches at every
-  corner and crossing as the cascode level of the crossed corners note;
-- the cause of the fallbacks when bits 3 and 4 turn off, not found.
-
-The budget therefore stays listed as unmet, with these six attempts: the
-transmission-gate latch, the shunt, ``itl2=400``, ``noopiter``,
-``noopiter itl2=25``, and the fallback schedules above.
+The driver latch takes its input through a transmission gate, so no node
+lies between two series devices (a clocked inverter latch took 30 to 40
+iterations a flip in a small deck, the gate 13). Solver options
+(``itl2=400``, ``noopiter``, ``noopiter itl2=25``, fixed gmin schedules)
+saved at most 15 % or made it worse, and are not used. The ``inl`` bench
+runs its two sweeps side by side in four pieces each, which gave the same
+outputs as one serial sweep to the ten digits written at tt and ss_cold and
+within 0.00003 LSB at ff_hot.

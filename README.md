@@ -40,7 +40,7 @@ they say otherwise.
 | power at 400 MS/s | at most 25 mW | 13.87 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
 | sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 80.2 | 80.2 | 74.0 | `model` | model | met |
 | sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 78.9 | 77.2 | 72.3 | `model` | model | met |
-| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0005 | 0.0021 | 0.0018 | `model` | model and extracted | met |
+| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0005 | 0.0021 | 0.0018 | `model_inl` | model and extracted | met |
 | logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
 | logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
@@ -102,7 +102,7 @@ Other targets:
 |---|---|
 | `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): the sweeps with linearization on and off run side by side, each in four pieces, and print INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
-| `make model CORNER=tt` | cell tables of both ranges, the real-number model's SFDR near fs/17 and fs/3, and its INL against a whole-DAC DC sweep |
+| `make model CORNER=tt` | cell tables of both ranges and the real-number model's SFDR near fs/17 and fs/3 (`model`), then range A tables and the model's INL against a whole-DAC DC sweep (`model_inl`) |
 | `make crossings` | the short benches at six crossed corners, outside CI; writes the table of the crossed corners note |
 | `make flow` | the logic through the kit's stock OpenROAD flow: slack at the slow and fast corners, violations |
 | `make latch-window LATCH_CORNER=ff_hot` | clock buffer delay and latch hold window that the flow's constraints take |
