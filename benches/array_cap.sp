@@ -52,7 +52,5 @@ echo "cout_n_ff = $&cn"
 echo "cout_ff = $&cmax"
 echo "cout_p_100m_ff = $cp_100m_ff"
 echo "cout_n_100m_ff = $cn_100m_ff"
-* core time of the analyses, for the bench times
-rusage time
 .endc
 .end

@@ -35,7 +35,5 @@ let outputs = ((v(vdda) - v(outp))/50 + (v(vdda) - v(outn))/50)*1e3
 let rest = -i(VA)*1e3 - outputs
 echo "outputs_lin_off_ma = $&outputs"
 echo "bias_drivers_lin_off_ma = $&rest"
-* core time of the analyses, for the bench times
-rusage time
 .endc
 .end

@@ -36,7 +36,5 @@ echo "range_a_outn_ma = $&fsan"
 echo "range_b_outp_ma = $&fsbp"
 echo "range_b_outn_ma = $&fsbn"
 echo "range_b_err_pct = $&err"
-* core time of the analyses, for the bench times
-rusage time
 .endc
 .end

@@ -12,7 +12,5 @@ set wr_singlescale
 set wr_vecnames
 dc VCODE 0 1023 1
 wrdata inl_on.txt v(outp) v(outn)
-* core time of the analyses, for the bench times
-rusage time
 .endc
 .end

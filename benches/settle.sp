@@ -75,7 +75,5 @@ set wr_singlescale
 set wr_vecnames
 tran 20p 36n
 wrdata settle.txt v(outp) v(outn) v(xdut.clk_latch) v(xdut.vswl) v(xdut.xarray.xu0_cs) v(xdut.xarray.xu30_cs)
-* core time of the analyses, for the bench times
-rusage time
 .endc
 .end

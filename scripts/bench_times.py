@@ -8,11 +8,11 @@ then a table of core-minutes by bench.
 A run starts when signoff writes its command file and ends with its last log.
 A run counts as finished only if one of its logs holds a figure line; any
 other run is reported as unfinished with the time up to its last log write.
-A command bench prints the core time of its ngspice processes as
-cpu_minutes. A deck prints the user time of its analyses with ngspice's
-"rusage time", which leaves out reading the netlist. A run with neither
-counts its wall time, marked as such in the table, which is its core time
-only while the machine runs no more processes than it has cores.
+A command bench prints the core time of its processes as cpu_minutes. Any
+other run counts its wall time, marked as such in the table, which is its
+core time only while the machine runs no more processes than it has cores,
+and more than that otherwise. The core time of the whole CI run, benches
+and everything else, is printed by .ci/run.
 """
 import re
 import sys
@@ -21,7 +21,6 @@ from pathlib import Path
 
 FIGURE   = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$", re.M)
 CPU      = re.compile(r"^\s*cpu_minutes\s*=\s*([0-9.]+)\s*$", re.M)
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -35,9 +34,7 @@ def run_time(folder):
     texts = [path.read_text(errors="replace") for path in logs]
     finished = any(FIGURE.search(text) for text in texts)
     cpu = [float(match.group(1)) for text in texts for match in CPU.finditer(text)]
-    analysis = [float(match.group(1)) / 60 for text in texts for match in ANALYSIS.finditer(text)]
-    core = cpu[-1] if cpu else (analysis[-1] if analysis else None)
-    return (end - min(starts)) / 60, finished, core
+    return (end - min(starts)) / 60, finished, (cpu[-1] if cpu else None)
 
 
 def main():
@@ -71,8 +68,8 @@ def main():
                 bench["core"] += core
                 print(f"{name} {minutes:6.1f} min, {core:.1f} core-minutes")
 
-    print("\ncore-minutes by bench (faults included; * wall time of runs that print no core time)")
-    print(f"  {'bench':44s} {'runs':>5s} {'wall':>8s} {'core':>8s}")
+    print("\nminutes by bench, faults included: core time where the bench prints it, else wall time (*)")
+    print(f"  {'bench':44s} {'runs':>5s} {'wall':>8s} {'counted':>8s}")
     for name, bench in sorted(benches.items(), key=lambda item: -item[1]["core"]):
         mark = f" *{bench['walled']}" if bench["walled"] else ""
         print(f"  {name:44s} {bench['runs']:5d} {bench['wall']:8.1f} {bench['core']:8.1f}{mark}")

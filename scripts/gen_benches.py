@@ -81,7 +81,7 @@ def code_deck(name, title, codes, logic, stop_ns):
     lines += logic.get("control", [])
     lines += ["save " + " ".join(logic["save"]), f"tran 50p {stop_ns:.1f}n"]
     lines += logic["measure"]
-    lines += ["rusage time", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
