@@ -134,8 +134,9 @@ The VLL follower and its shunt draw 0.79 mA from the replica current in both
 ranges.
 
 While the ``sine`` bench plays its tone at 400 MS/s, the supply power is
-13.88 mW at tt, of which 0.54 mW is the logic on VDDD. The rest over the
-static 12.9 mW is drawn by the drivers and the clock buffer as they switch.
+14.13 mW at tt, of which 0.54 mW is the logic on VDDD (clean-clone CI run
+of commit cfd74b6). The rest over the static 13.1 mW is drawn by the drivers
+and the clock buffer as they switch.
 
 4. Performance
 ==============
@@ -145,7 +146,7 @@ static 12.9 mW is drawn by the drivers and the clock buffer as they switch.
 
 The table below gives every row of the specification with its figure from
 a clean-clone run of ``.ci/run`` on this design (commit
-620217f), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
+cfd74b6), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
 transistor-level circuit with the array extracted from its layout
 (extracted), the real-number model fed by cell tables of the same corner
 (model), or the logic's own bench and flow (logic). All rows are for range A
@@ -154,7 +155,7 @@ with linearization on and no mismatch, unless the row says otherwise.
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | Parameter                                 | Limit            | tt     | ss_cold     | ff_hot      | Source    |
 +===========================================+==================+========+=============+=============+===========+
-| ramp error, whole DAC with decoder (LSB)  | 1.0 max          | 0.049  | 0.115       | 0.148       | extracted |
+| ramp error, whole DAC with decoder (LSB)  | 1.0 max          | 0.054  | 0.124       | 0.153       | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | 128-code ramp error (LSB)                 | 1.0 max          | 0.033  |             |             | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
@@ -162,19 +163,19 @@ with linearization on and no mismatch, unless the row says otherwise.
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | single-ended INL, linearization off (LSB) |                  | 0.163  | 0.278       | 0.219       | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| linearization gain, off over on           | 4 min at ss_cold | 11.8   | 11.6        | 1.62        | extracted |
+| linearization gain, off over on           | 4 min at ss_cold | 11.7   | 11.6        | 1.62        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | differential INL (LSB)                    |                  | 0.004  | 0.003       | 0.075       | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| differential INL, worst of 20 seeds (LSB) | 1.0 max          | 0.485  |             |             | extracted |
+| differential INL, worst of 20 seeds (LSB) | 1.0 max          | 0.540  |             |             | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full-scale settling to 1 LSB (ns)         | 2.5 max          | 1.57   | 1.68        | 1.44        | extracted |
+| full-scale settling to 1 LSB (ns)         | 2.5 max          | 1.57   | 1.65        | 1.46        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full scale, range A (mA)                  |                  | 8.03   | 7.97        | 8.05        | extracted |
+| full scale, range A (mA)                  |                  | 8.03   | 7.97        | 8.06        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| range B against half of range A (%)       | 3 max            | 0.24   | 0.16        | 0.53        | extracted |
+| range B against half of range A (%)       | 3 max            | 0.24   | 0.16        | 0.52        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| supply power at 400 MS/s, sine (mW)       | 25 max           | 13.87  |             |             | extracted |
+| supply power at 400 MS/s, sine (mW)       | 25 max           | 14.13  |             |             | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | of which the logic (mW)                   |                  | 0.54   |             |             | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
@@ -182,7 +183,7 @@ with linearization on and no mismatch, unless the row says otherwise.
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | SFDR near fs/3, worse range (dBc)         | 60 min (stretch) | 78.9   | 77.2        | 72.3        | model     |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| model INL against transistors (LSB)       | 0.1 max          | 0.0005 | 0.0021      | 0.0018      | model     |
+| model INL against transistors (LSB)       | 0.1 max          | 0.0004 | 0.0022      | 0.0018      | model     |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | logic bench failures, reset test included | 0                | 0      |             |             | logic     |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
@@ -191,6 +192,8 @@ with linearization on and no mismatch, unless the row says otherwise.
 | worst hold slack, slow and fast (ns)      | 0 min            | 0.100  |             |             | logic     |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | flow violations                           | 0                | 0      |             |             | logic     |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| bias master mirror, phase margin (deg)    | 45 min           |        |             |             | not built |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | array output capacitance at 1 GHz (fF)    |                  | 954    | 956         | 965         | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+

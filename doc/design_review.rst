@@ -104,12 +104,15 @@ The table below holds the findings of the review of the first cut (V1 to V7).
 |     |                                           |          | simulated at ff_hot (0.092 ns) as the       | for the window (logic flow note)         |
 |     |                                           |          | outputs' minimum delay                      |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| V7  | CI has less than a factor of 2 of time    | serious  | Faster DC sweeps and transient decks,       | Bench times and core-minutes printed by  |
-|     | margin                                    |          | longer time-outs, unfinished runs           | CI                                       |
+| V7  | CI has less than a factor of 2 of time    | serious  | Faster DC sweeps and transient decks,       | Bench times and the processor time of    |
+|     | margin                                    |          | longer time-outs, unfinished runs           | the whole run, printed by CI             |
 |     |                                           |          | reported as unfinished, the inl bench's     |                                          |
-|     |                                           |          | sweeps side by side in pieces, and core     |                                          |
-|     |                                           |          | time read from the processes of benches     |                                          |
-|     |                                           |          | that run several                            |                                          |
+|     |                                           |          | sweeps side by side in pieces, a model      |                                          |
+|     |                                           |          | fault that reruns no DC sweep, and sweeps   |                                          |
+|     |                                           |          | without fallbacks at tt and ff_hot: the     |                                          |
+|     |                                           |          | clean-clone run of cfd74b6 took 24 minutes  |                                          |
+|     |                                           |          | for ``make check`` and 140 core-minutes in  |                                          |
+|     |                                           |          | all                                         |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 
 3. Review of the landed design

@@ -126,7 +126,11 @@ Three attempts, each a whole sweep (iterations, fallbacks):
 +-----------------------------------------+---------------+---------------+---------------+
 
 At tt and ff_hot the sweeps no longer fall back, and the sweep with
-linearization off costs as much as the one with it on. At ss_cold the falls
+linearization off costs as much as the one with it on. With linearization
+off the lin cells' source nodes still carry no current and sit where
+leakage leaves them. They no longer cost iterations, so no level was added
+for them: one would need a device in each lin cell of the drawn array,
+which the cell work on the lin cell's levels and matching will redraw. At ss_cold the falls
 of the binary lines remain, and their count moves by tens with small changes
 of the circuit. The shunt no longer buys speed: with ``rshunt=1e12`` the
 sweeps cost the same, but the benches keep ``1e9``, because a change of

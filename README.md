@@ -18,7 +18,7 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 ## 1. Results
 
 The table below gives each row of the specification with its figure from a
-clean-clone run of `.ci/run` on this design (commit 620217f), that is
+clean-clone run of `.ci/run` on this design (commit cfd74b6), that is
 `signoff run signoff/maelin.toml`. The Source column says where each figure
 comes from: the transistor-level circuit with the array extracted from its
 drawn layout (extracted), the real-number model fed by cell tables of the
@@ -28,29 +28,30 @@ they say otherwise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.049 | 0.115 | 0.148 | `func` | extracted | met |
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.054 | 0.124 | 0.153 | `func` | extracted | met |
 | func_typ: 128-code ramp | at most 1.0 LSB | 0.033 | | | `typ` | extracted | met |
 | inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | extracted | met |
 | inl_se_off_lsb: the same, linearization off | printed | 0.163 | 0.278 | 0.219 | `inl` | extracted | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.8 | 11.6 | 1.62 | `inl` | extracted | met at ss_cold |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | 11.6 | 1.62 | `inl` | extracted | met at ss_cold |
 | inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.003 | 0.075 | `inl` | extracted | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.485 | | | `mc` | extracted | met; the stretch row's 0.5 LSB too |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.57 | 1.68 | 1.44 | `settle` | extracted | met |
-| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.53 | `fullscale` | extracted | met |
-| power at 400 MS/s | at most 25 mW | 13.87 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.540 | | | `mc` | extracted | met; the stretch row's 0.5 LSB missed at seed 7, listed |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.57 | 1.65 | 1.46 | `settle` | extracted | met |
+| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.52 | `fullscale` | extracted | met |
+| power at 400 MS/s | at most 25 mW | 14.13 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
 | sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 80.2 | 80.2 | 74.0 | `model` | model | met |
 | sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 78.9 | 77.2 | 72.3 | `model` | model | met |
-| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0005 | 0.0021 | 0.0018 | `model_inl` | model and extracted | met |
+| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0022 | 0.0018 | `model_inl` | model and extracted | met |
 | logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
 | logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
+| bias_stability: master mirror's phase margin | at least 45 deg | | | | `bias_loop` | | open: bench not built |
 
 Linearization off is worst at ss_cold, which is the row's locked corner. At
 ff_hot the lin cell does not follow the MSB cell's steep conductance rise near
 the lowest output, so the ratio stays low there, though the INL with
 linearization on stays far within its limit. Range A full scale is 8.03 mA at
-tt, 7.97 mA at ss_cold and 8.05 mA at ff_hot. The model's SFDR near fs/17 sits
+tt, 7.97 mA at ss_cold and 8.06 mA at ff_hot. The model's SFDR near fs/17 sits
 at the 80.2 dBc that a 10-bit tone's quantization allows wherever the cells
 are stiff, and the model leaves out charge injection, clock feedthrough and
 skew between drivers, so it bounds the circuit's SFDR from above. The flow's
@@ -58,7 +59,8 @@ slack is the worse of its slow and fast corners. The flow's KLayout deck also
 reports 13 chip-level density markers on the small logic block, which
 `violations` does not count (logic flow note, section 5).
 
-The `cells` bench (`signoff sim signoff/maelin.toml cells`) characterizes one
+The `cells` bench (`signoff sim signoff/maelin.toml cells` at each corner on
+commit cfd74b6) characterizes one
 MSB, lin and binary cell at the bias block's own levels and solves the
 array's output nodes from their tables. Its predictions agree with the
 whole-DAC `inl` bench within 0.003 LSB.
@@ -80,12 +82,15 @@ Every row that holds at every corner holds there too, but the linearization
 gain falls to 1.6 to 3.0 at the hot crossings and with the passives crossed
 against the devices.
 
-Both configurations ended SIGNOFF PASS in that run, with every planted
-fault caught. Open items stand in `signoff/pending` with their figures and
-reasons: the linearization at the crossed corners, the DC sweep time and the
-shunt comparison, the CI run time (115 minutes for `make check` in that run
-and 62 minutes in the latest, of commit 8e01ee4, against an aim of 30), and
-the density markers of the logic block.
+In that run `signoff/maelin.toml` ended SIGNOFF OPEN, with every row met
+but `bias_stability`, whose bench is not built yet, and every planted fault
+caught; `signoff/array.toml` ended SIGNOFF PASS. `make check` took 24.3
+minutes on 8 cores, and the whole of `.ci/run` used 140.2 core-minutes
+(139.1 user, 1.1 system), benches, layout checks, flow and tests together.
+Open items stand in `signoff/pending` with their figures and reasons: the
+bias loop bench, the linearization at the crossed corners, the DC sweep time
+at ss_cold and the shunt comparison, the stretch mismatch row, and the
+density markers of the logic block.
 
 ## 2. Use
 
@@ -135,7 +140,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `tb/` | Icarus bench of the logic around the model, with the reset test |
 | `flow/` | configuration, constraints and script of the logic's OpenROAD flow |
 | `benches/` | ngspice decks of the rows and their Python post scripts |
-| `meas/` | INL, DNL, ramp, settling and SFDR measurement code, the cell characterization, the node solve of the array from cell tables, and the model's tables and records |
+| `meas/` | INL, DNL, ramp, settling and SFDR measurement code, the cell characterization, the node solve of the array from cell tables, the whole-DAC DC sweep in pieces, and the model's tables, runs and records |
 | `layout/` | `array.py`, the klayout.db script that draws the array, and a picture of it |
 | `scripts/` | netlist and bench generators, logic synthesis, merge of the extracted netlist's parallel units |
 | `signoff/` | locked limits, the configuration of the whole DAC (`maelin.toml`), of the drawn array (`array.toml`) and of the crossed corners (`crossings.toml`, for `make crossings` only), and the pending list |
