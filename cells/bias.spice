@@ -102,8 +102,9 @@ XPFV  VSS     gv      VLH  VLH  sg13_lv_pmos w=4u    l=0.5u  m=20
 * The lin pull-downs dump their gates' charge into VLL, which a plain
 * follower cannot sink. Here the follower's drain current and a diode share
 * a fixed 0.79 mA; charge on VLL starves the follower, the diode takes the
-* difference and the shunt sinks three times that. The loop gain is the
-* mirror's (2 to 7 dB), so the 330 pF on VLL sets the one pole.
+* difference and the shunt, three times its width, sinks a multiple of it.
+* The loop gain is the mirror's (3 to 7 dB), so the 330 pF on VLL sets the
+* one pole.
 XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
 * vll_x near 0.2 V, so VLL sits at 0.21 V, the lin switches' off level
@@ -113,9 +114,9 @@ XPFW  fw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=24
 * 30 uA a finger, the replica's density, so VLL sits a few mV over vll_x
 XNFW  fw      gw      VLL  VSS  sg13_lv_nmos w=2u    l=0.5u  m=20
 * 1u length raises the diode's threshold and so fw, which keeps the
-* follower's drain 70 mV or more above its saturation voltage at ff_hot
+* follower's drain 49 mV or more above its saturation voltage (ff_hot)
 XNDW  fw      fw      VSS  VSS  sg13_lv_nmos w=4u    l=1u    m=4
-* the shunt runs in triode on the 0.19 V rail, which only lowers the gain
+* the shunt runs in triode on the 0.21 V rail, which only lowers the gain
 XNHW  VLL     fw      VSS  VSS  sg13_lv_nmos w=4u    l=1u    m=12
 
 *------------------------------------------------------------------------------
