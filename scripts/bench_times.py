@@ -39,7 +39,7 @@ def run_time(folder):
 
 def main():
     roots = [Path(arg) for arg in sys.argv[1:]] or [Path("build/signoff/maelin")]
-    benches = defaultdict(lambda: {"runs": 0, "wall": 0.0, "core": 0.0, "walled": 0})
+    benches = defaultdict(lambda: {"runs": 0, "wall": 0.0, "counted": 0.0, "walled": 0})
     unfinished = 0
     for root in roots:
         runs = sorted({path.parent for pattern in ("spec/*/*/*.log.cmd", "faults/*/run/spec/*/*/*.log.cmd")
@@ -55,25 +55,25 @@ def main():
             name = f"  {label:36s} {folder.name:20s}"
             if minutes is None or not finished:
                 unfinished += 1
-                print(f"{name} unfinished" + (f" after {minutes:6.1f} min" if minutes else ", no log"))
+                print(f"{name} unfinished" + (f" after {minutes:6.1f} min" if minutes is not None else ", no log"))
                 continue
             bench = benches[f"{root.name}/{label}"]
             bench["runs"] += 1
             bench["wall"] += minutes
             if core is None:
-                bench["core"] += minutes
+                bench["counted"] += minutes
                 bench["walled"] += 1
                 print(f"{name} {minutes:6.1f} min")
             else:
-                bench["core"] += core
+                bench["counted"] += core
                 print(f"{name} {minutes:6.1f} min, {core:.1f} core-minutes")
 
     print("\nminutes by bench, faults included: core time where the bench prints it, else wall time (*)")
     print(f"  {'bench':44s} {'runs':>5s} {'wall':>8s} {'counted':>8s}")
-    for name, bench in sorted(benches.items(), key=lambda item: -item[1]["core"]):
+    for name, bench in sorted(benches.items(), key=lambda item: -item[1]["counted"]):
         mark = f" *{bench['walled']}" if bench["walled"] else ""
-        print(f"  {name:44s} {bench['runs']:5d} {bench['wall']:8.1f} {bench['core']:8.1f}{mark}")
-    total = sum(bench["core"] for bench in benches.values())
+        print(f"  {name:44s} {bench['runs']:5d} {bench['wall']:8.1f} {bench['counted']:8.1f}{mark}")
+    total = sum(bench["counted"] for bench in benches.values())
     print(f"  {'all benches':44s} {sum(b['runs'] for b in benches.values()):5d} "
           f"{sum(b['wall'] for b in benches.values()):8.1f} {total:8.1f}")
     print(f"{unfinished} unfinished runs")
