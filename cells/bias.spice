@@ -105,6 +105,7 @@ XPFV  VSS     gv      VLH  VLH  sg13_lv_pmos w=4u    l=0.5u  m=20
 * difference and the shunt, three times its width, sinks a multiple of it.
 * The loop gain is the mirror's (3 to 7 dB), so the 330 pF on VLL sets the
 * one pole.
+* one replica unit, 33 uA, into one follower finger over the resistor
 XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
 * vll_x near 0.2 V, so VLL sits at 0.21 V, the lin switches' off level

@@ -115,7 +115,7 @@ its extraction (capacitance only), with the parallel units merged.
 ------------------
 
 The static currents below are from one run of the ``budget`` bench
-(``signoff sim signoff/maelin.toml budget --corner tt``) at mid-scale code,
+(``signoff sim signoff/maelin.toml budget --corner tt`` on commit ffe148e) at mid-scale code,
 with the array extracted. The output current is the sum of both loads, so
 it holds the full scale and the lin cells with the MSB cells' extra units.
 
