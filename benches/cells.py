@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas import cellchar, nodesolve            # noqa: E402
+from meas import cellchar, ngspice, nodesolve   # noqa: E402
 
 
 def fail(message):
@@ -44,7 +44,7 @@ def measure(tables, vdd):
 
 def main():
     try:
-        folder, vdd, corner, temp, header, netlist = cellchar.signoff_environment()
+        folder, vdd, corner, temp, header, netlist = ngspice.signoff_environment()
     except ValueError as error:
         fail(str(error))
 

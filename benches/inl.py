@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from meas import cellchar, dcsweep     # noqa: E402
+from meas import dcsweep, ngspice      # noqa: E402
 import inl_post                        # noqa: E402
 
 PIECES = 4
@@ -26,7 +26,7 @@ PIECES = 4
 
 def main():
     try:
-        folder, _, _, _, header, netlist = cellchar.signoff_environment()
+        folder, _, _, _, header, netlist = ngspice.signoff_environment()
         range_sel = os.environ.get("SIGNOFF_RANGE_SEL")
         with ThreadPoolExecutor(2 * PIECES) as pool:
             runs = {name: dcsweep.submit(pool, folder, header, netlist, name, PIECES, lin_on, range_sel)
@@ -37,7 +37,7 @@ def main():
     except ValueError as error:
         print(f"inl: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"cpu_minutes = {cellchar.child_cpu_minutes():.4f}")
+    print(f"cpu_minutes = {ngspice.child_cpu_minutes():.4f}")
 
 
 if __name__ == "__main__":

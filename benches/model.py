@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import cellchar, model_record, model_run, spectrum  # noqa: E402
+from meas import model_record, model_run, ngspice, spectrum  # noqa: E402
 
 FS     = 400e6
 RECORD = 4096
@@ -19,7 +19,7 @@ RANGES = ("A", "B")
 def main():
     figures = []
     try:
-        folder, vdd, corner, temp, header, netlist = cellchar.signoff_environment()
+        folder, vdd, corner, temp, header, netlist = ngspice.signoff_environment()
         tables = model_run.characterize(folder, header, netlist, vdd, corner, temp, RANGES)
         vvp = model_run.compile_bench(folder)
         started = time.monotonic()
@@ -39,7 +39,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
 
-    figures.append(("cpu_minutes", cellchar.child_cpu_minutes()))
+    figures.append(("cpu_minutes", ngspice.child_cpu_minutes()))
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas import cellchar, dcsweep, linearity, model_record, model_run  # noqa: E402
+from meas import dcsweep, linearity, model_record, model_run, ngspice  # noqa: E402
 
 DC_PIECES = 4
 
@@ -18,7 +18,7 @@ DC_PIECES = 4
 def main():
     figures = []
     try:
-        folder, vdd, corner, temp, header, netlist = cellchar.signoff_environment()
+        folder, vdd, corner, temp, header, netlist = ngspice.signoff_environment()
 
         # Model, range A, from its own cell tables
         tables = model_run.characterize(folder, header, netlist, vdd, corner, temp, ("A",))
@@ -40,7 +40,7 @@ def main():
 
     figures += [("inl_model_lsb", inl_model), ("inl_transistor_lsb", inl_transistor),
                 ("inl_agree_lsb", abs(inl_model - inl_transistor))]
-    figures.append(("cpu_minutes", cellchar.child_cpu_minutes()))
+    figures.append(("cpu_minutes", ngspice.child_cpu_minutes()))
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 

@@ -2,16 +2,14 @@
 # cellchar.py  Cell characterization decks, runs and tables
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from meas import nodesolve
-from meas.ngspice import read_wrdata
+from meas.codes import BINARY_BITS
+from meas.ngspice import read_wrdata, run
 
 SWEEP_LOW  = 0.55      # V
 SWEEP_OVER = 0.02      # V past the supply, so the conductance at the supply is an inner fit
@@ -21,9 +19,8 @@ HELD_STEP  = 0.02      # V
 IREF_A     = 100e-6
 CAP_STEP   = 0.05      # V between capacitance points
 CAP_FREQ   = 100e6     # Hz
-TIMEOUT_S  = 900
 
-BIN_UNITS  = (1, 2, 4, 8, 16)
+BIN_UNITS  = tuple(2 ** bit for bit in range(BINARY_BITS))
 
 # Gate levels as the drivers hold them in DC, (on, off) by cell
 GATES = {
@@ -35,35 +32,10 @@ SWITCH_PORTS = {"SWP", "LP"}
 OFF_PORTS    = {"SWN", "LN"}
 RAIL_PORTS   = {"VBN", "VBL", "VBC", "VLH", "VSWL", "VLL"}
 
-ERROR_LINE = re.compile(r"\berror\b|aborted|singular|too small|no convergence|stepping failed|transient op",
-                        re.IGNORECASE)
-
 
 # ------------------------------------------------------------------------------
-# Ports from the simulated netlist
+# Ports and instances from the simulated netlist
 # ------------------------------------------------------------------------------
-
-def child_cpu_minutes():
-    """User and system time of the child processes that have ended, in minutes.
-
-    A bench that runs several ngspice processes side by side prints this, so
-    that its core time is read from the processes and not from its wall time.
-    """
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
-def signoff_environment():
-    """Run folder, supply, corner, temperature, header and netlist that signoff sets."""
-    names = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
-             "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ValueError(f"{', '.join(missing)} not set; run the bench through signoff sim")
-    return (Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"],
-            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-
 
 def subckt_ports(netlist, name):
     """Port names of one .subckt in the netlist, continuation lines joined."""
@@ -231,28 +203,8 @@ def cap_deck(header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
 
 
 # ------------------------------------------------------------------------------
-# Runs
+# Runs and tables
 # ------------------------------------------------------------------------------
-
-def run(folder, name, text, output, errors=ERROR_LINE, timeout=TIMEOUT_S):
-    """Run one deck in folder; raise ValueError on any failure, return the output file."""
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    result_file = folder / output
-    result_file.unlink(missing_ok=True)
-    log_file = folder / f"{name}_ngspice.log"
-    try:
-        with open(log_file, "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ValueError(f"ngspice did not finish {name}.sp: {error}") from None
-    found = [line for line in log_file.read_text().splitlines() if errors.search(line)]
-    if result.returncode != 0 or found:
-        raise ValueError(f"ngspice failed (exit {result.returncode}) in {log_file}: "
-                         + ("; ".join(found[:3]) or "no error line"))
-    return result_file
-
 
 def grid(swept, held, vdd):
     """Axes of the nested sweep, checked against the sweep asked for."""

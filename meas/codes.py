@@ -4,7 +4,9 @@
 
 import numpy as np
 
-SEGMENT = 32
+MSB_CELLS   = 31                  # thermometer cells
+BINARY_BITS = 5
+SEGMENT     = 2 ** BINARY_BITS    # codes of one thermometer step
 
 
 def sweep_codes(steps=1024):
@@ -22,7 +24,7 @@ def sweep_codes(steps=1024):
     return segment * SEGMENT + (position ^ (position >> 1))
 
 
-def driver_bits(codes, cells=31, binary_bits=5):
+def driver_bits(codes, cells=MSB_CELLS, binary_bits=BINARY_BITS):
     """Thermometer and binary driver inputs of each code, one row a code."""
     codes = np.asarray(codes)
     thermometer = (codes[:, None] // SEGMENT) > np.arange(cells)[None, :]

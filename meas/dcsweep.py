@@ -9,11 +9,10 @@ from its own operating point. The runs go side by side, which cuts the wall
 time of a sweep and leaves its core time as it was. The solver setting is
 the one of the mc bench's deck, so all the sweeps agree.
 """
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from meas import cellchar, linearity
+from meas import linearity, ngspice
 from meas.codes import in_code_order
 from meas.ngspice import read_wrdata
 
@@ -21,12 +20,6 @@ STEPS   = 1024
 COLUMNS = ["v-sweep", "v(outp)", "v(outn)"]
 TIMEOUT = 3600     # s, one piece
 SETTING = ".option gmin=1e-12 klu rshunt=1e9"
-
-# Newton meets singular matrices on some code steps of the whole-DAC sweep and
-# recovers by gmin stepping, so those warnings are not failures here. A code
-# that fails to converge stops the sweep short, which its row count catches.
-ERRORS  = re.compile(r"\berror\b|aborted|too small|no convergence|stepping failed|transient op",
-                     re.IGNORECASE)
 
 
 def deck(header, netlist, start, stop, output, lin_on=True, range_sel=None):
@@ -92,13 +85,13 @@ def merge(outputs, path):
 def submit(pool, folder, header, netlist, name, pieces, lin_on=True, range_sel=None):
     """Start the pieces of one sweep in pool; the runs write folder/name_K.txt.
 
-    Each piece is checked for ngspice errors by cellchar.run, and merge
+    Each piece is checked for ngspice errors by ngspice.run, and merge
     checks where each starts; a piece cut short leaves the merged sweep
     short, which linearity.check_sweep rejects when the figures are read.
     """
-    return [pool.submit(cellchar.run, folder, f"{name}_{piece}",
+    return [pool.submit(ngspice.run, folder, f"{name}_{piece}",
                         deck(header, netlist, start, stop, f"{name}_{piece}.txt", lin_on, range_sel),
-                        f"{name}_{piece}.txt", ERRORS, TIMEOUT)
+                        f"{name}_{piece}.txt", ngspice.SWEEP_ERROR_LINE, TIMEOUT)
             for piece, (start, stop) in enumerate(bounds(pieces))]
 
 

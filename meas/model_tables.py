@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import cellchar, nodesolve
+from meas.codes import BINARY_BITS
 
 TITLE      = "maelin_model_tables"
 GRID_TOL   = 1e-7      # V, rounding allowed in a uniform axis
@@ -20,7 +21,7 @@ LIN_SHARE  = 0.035     # lin current over the MSB cell's 33.2 units
 # Tables in file order: name, cell, units
 TABLES = (("msb_on", "cell_msb", None), ("msb_off", "cell_msb", None),
           ("lin_on", "cell_lin", None), ("lin_off", "cell_lin", None),
-          *((f"bin{bit}_{side}", "cell_bin", 2**bit) for bit in range(5) for side in ("on", "off")))
+          *((f"bin{bit}_{side}", "cell_bin", 2**bit) for bit in range(BINARY_BITS) for side in ("on", "off")))
 HEADER = ("corner", "range", "vdd", "wire_capacitance", "volts", "others")
 
 

@@ -11,9 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from meas import linearity
+from meas.codes import BINARY_BITS, MSB_CELLS
 
-MSB_CELLS  = 31
-BIN_BITS   = 5
 CODES      = 1024
 LOAD_OHM   = 50.0
 MID_DROP   = 0.2       # V under the supply, the middle of the 0.4 V swing
@@ -202,8 +201,8 @@ def vdd_of(tables):
 def steering(codes):
     """Cells that each code steers to OUTP, as (msb cells, lin cells, binary units)."""
     codes = np.asarray(codes)
-    msb = codes >> BIN_BITS
-    return msb, MSB_CELLS - msb, codes & (2**BIN_BITS - 1)
+    msb = codes >> BINARY_BITS
+    return msb, MSB_CELLS - msb, codes & (2**BINARY_BITS - 1)
 
 
 class Array:
@@ -222,7 +221,7 @@ class Array:
         self.high = min(min(table.volts[-1] for table in every), self.vdd)
 
     def sunk(self, v, other, msb_on, lin_on, units_on):
-        units_total = 2**BIN_BITS - 1
+        units_total = 2**BINARY_BITS - 1
         return (msb_on * self.msb["on"].current(v, other)
                 + (MSB_CELLS - msb_on) * self.msb["off"].current(v, other)
                 + lin_on * self.lin["on"].current(v, other)
@@ -260,7 +259,7 @@ def solve_codes(tables, lin, lin_scale=1.0, tolerance=1e-11, passes=50):
     outp = outn.copy()
     for _ in range(passes):
         new_outp = array.solve(outn, msb, cells, units)
-        new_outn = array.solve(new_outp, MSB_CELLS - msb, MSB_CELLS - cells, 2**BIN_BITS - 1 - units)
+        new_outn = array.solve(new_outp, MSB_CELLS - msb, MSB_CELLS - cells, 2**BINARY_BITS - 1 - units)
         moved = max(np.max(np.abs(new_outp - outp)), np.max(np.abs(new_outn - outn)))
         outp, outn = new_outp, new_outn
         if moved < tolerance:

@@ -8,9 +8,11 @@ Both netlists are regular enough to be generated. The number of thermometer
 cells is an argument so that a 12-bit version can reuse the script.
 """
 import argparse
+import sys
 from pathlib import Path
 
-BINARY_BITS = 5
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas.codes import BINARY_BITS, MSB_CELLS    # noqa: E402
 
 
 def bus(name, count):
@@ -75,7 +77,7 @@ def top_netlist(cells):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", type=int, default=31, help="thermometer cells")
+    parser.add_argument("--cells", type=int, default=MSB_CELLS, help="thermometer cells")
     parser.add_argument("--out", default="cells", help="output folder")
     args = parser.parse_args()
     out = Path(args.out)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_ngspice.py  Reader of ngspice wrdata files
+# test_ngspice.py  ngspice error lines and wrdata reader
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.ngspice import read_wrdata
+from meas.ngspice import ERROR_LINE, SWEEP_ERROR_LINE, read_wrdata
 
 CASES   = Path(__file__).resolve().parent / "cases"
 COLUMNS = ["time", "v(outp)", "v(outn)"]
@@ -59,3 +59,28 @@ def test_header_only(tmp_path):
     path.write_text((CASES / "good.txt").read_text().splitlines()[0] + "\n")
     with pytest.raises(ValueError, match="no data rows"):
         read_wrdata(path, COLUMNS)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(outx)",
+    "doAnalyses: TRAN:  Timestep too small",
+    "Warning: Dynamic gmin stepping failed",
+    "run simulation(s) aborted",
+])
+def test_failure_lines(line):
+    assert ERROR_LINE.search(line) and SWEEP_ERROR_LINE.search(line)
+
+
+def test_sweep_lets_singular_matrices_pass():
+    line = "Warning: singular matrix:  check node xdut.xarray.net1"
+    assert ERROR_LINE.search(line)
+    assert not SWEEP_ERROR_LINE.search(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Reference value :  5.00000e-01",
+    "No. of Data Rows : 1024",
+    "Note: Starting dynamic gmin stepping",
+])
+def test_plain_lines_pass(line):
+    assert not ERROR_LINE.search(line)
