@@ -22,10 +22,10 @@ all: netlists logic
 
 netlists: cells/array.spice cells/maelin.spice benches/dc_drive.inc
 
-cells/array.spice cells/maelin.spice &: scripts/gen_netlists.py
+cells/array.spice cells/maelin.spice &: scripts/gen_netlists.py meas/codes.py
 	$(PYTHON) scripts/gen_netlists.py
 
-benches/dc_drive.inc: scripts/gen_benches.py
+benches/dc_drive.inc: scripts/gen_benches.py meas/codes.py
 	$(PYTHON) scripts/gen_benches.py
 
 # -----------------------------------------------------------------------------
@@ -144,6 +144,11 @@ layout: $(LAYOUT_BUILD)/array.gds $(LAYOUT_BUILD)/array.spice
 $(LAYOUT_BUILD)/array.gds: layout/array.py $(ARRAY_CELLS)
 	@mkdir -p $(@D)
 	$(KLAYOUT_PY) layout/array.py --gds $@ | tee $(LAYOUT_BUILD)/array.log
+
+# The datasheet's picture is committed, so it is rendered only when asked for
+# by name and never by make layout.
+layout/array.png: $(LAYOUT_BUILD)/array.gds
+	$(KLAYOUT_PY) layout/array.py --gds $< --png $@
 
 # LVS schematic: the array and its cells without the cells' estimated wire loads
 $(LAYOUT_BUILD)/array.spice: $(ARRAY_CELLS)

@@ -23,16 +23,36 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 BOUNDARY = (189, 0)
 
-LINE = 300        # M2 to M4 tracks and M3 gate lines
-PITCH = 800       # trunk pitch in the margin
-SLOT_PITCH = 1200 # gate line positions in the margin
-CUT = 190         # via side
-RAIL = 500        # M1 source and drain rails
-LEVEL = 1000      # rail pitch below and above a row
-GAP = 1500        # between devices in a row
-ROW_GAP = 800
-TAP_L = 1000      # substrate tie strip height
-SPARE = 5000      # row width beyond the widest source row
+LINE       = 300    # M2 to M4 tracks and M3 gate lines
+PITCH      = 800    # trunk pitch in the margin
+SLOT_PITCH = 1200   # gate line positions in the margin
+CUT        = 190    # via side
+RAIL       = 500    # M1 source and drain rails
+LEVEL      = 1000   # rail pitch below and above a row
+GAP        = 1500   # between devices in a row
+ROW_GAP    = 800
+TAP_L      = 1000   # substrate tie strip height
+SPARE      = 5000   # row width beyond the widest source row
+
+# device rows, from each device's origin and poly
+ROW_FLOOR     = 300   # below the lowest source rail, on top of ROW_GAP
+RAIL_BELOW    = 800   # poly bottom to the first source rail
+RAIL_ABOVE    = 500   # tallest strip to the first drain rail
+STRIP_OVERLAP = 100   # rail drops onto the kit's contact strips
+BAR           = 300   # gate poly bar height
+BAR_LEFT      = 480   # bar reach left of the device
+GATE_X        = 370   # gate via stack, left of the device
+GATE_PAD_W    = 360   # M1 under the gate via
+GATE_PAD_H    = 260
+CONTACT_X     = 320   # gate contact, left of the device
+CONTACT_SIDE  = 160
+
+# array plan
+CELLS        = 31      # thermometer cells, as many as cells/array.spice holds
+ROWS         = 4       # tile rows inside the dummy ring
+FINGERS      = 16      # source fingers in one row
+CELLS_FOLDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "cells")
+TOP_CELL     = "array"
 
 GLOBAL = ["VSS", "VBN", "VBL", "VBC", "VLH", "OUTP", "OUTN"]
 OUTPUTS = ["OUTP", "OUTN"]
@@ -198,10 +218,6 @@ def gradient_residue(order, rows, cols):
     return worst_linear, worst_quadratic
 
 
-def parse_order(text):
-    return [tuple(int(part) for part in token.split(":")) for token in text.replace(",", " ").split()]
-
-
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
@@ -313,24 +329,25 @@ class Tile:
         poly_low = min(item[3].bottom for item in placed)
         strip_high = max(max(strip.top for strip in item[2]) for item in placed)
         levels = len(placed)
-        y0 = self.top + ROW_GAP + (-poly_low + 300 + 800 + (levels - 1) * LEVEL + RAIL)
+        floor = self.top + ROW_GAP + ROW_FLOOR
+        y0 = floor + RAIL + (levels - 1) * LEVEL + RAIL_BELOW - poly_low
 
         for j, (device, pcell, strips, poly, activ, x) in enumerate(placed):
             cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(x, y0)))
-            rail_low = y0 + poly_low - 800 - j * LEVEL - RAIL
-            rail_high = y0 + strip_high + 500 + j * LEVEL
+            rail_low = y0 + poly_low - RAIL_BELOW - j * LEVEL - RAIL
+            rail_high = y0 + strip_high + RAIL_ABOVE + j * LEVEL
 
             # source and drain strips to their rails
             sources, drains = strips[0::2], strips[1::2]
             for strip in sources:
-                canvas.box(cell, METAL[1], x + strip.left, rail_low, x + strip.right, y0 + strip.bottom + 100)
+                canvas.box(cell, METAL[1], x + strip.left, rail_low, x + strip.right, y0 + strip.bottom + STRIP_OVERLAP)
             for strip in drains:
-                canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - 100, x + strip.right, rail_high + RAIL)
+                canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - STRIP_OVERLAP, x + strip.right, rail_high + RAIL)
             self.rail_to_trunk(device.source, x + sources[-1].right, rail_low, rail_low + RAIL)
             if device.drain in OUTPUTS:
                 # output drains rise straight to the channel rather than through the margin
                 x_drop = x + (drains[-1].left + drains[-1].right) // 2
-                canvas.box(cell, METAL[1], min(x + drains[0].left, x_drop - 250), rail_high, x_drop + 250, rail_high + RAIL)
+                canvas.box(cell, METAL[1], min(x + drains[0].left, x_drop - RAIL // 2), rail_high, x_drop + RAIL // 2, rail_high + RAIL)
                 canvas.via(cell, 1, x_drop, rail_high + RAIL // 2)
                 self.drops.append((device.drain, x_drop, rail_high))
             else:
@@ -338,16 +355,20 @@ class Tile:
 
             # gate bar, contact at its left end, down to its M3 line
             bar = y0 + poly.bottom
-            canvas.box(cell, GATPOLY, x - 480, bar - 300, x + poly.right, bar)
-            canvas.box(cell, CONT, x - 400, bar - 230, x - 240, bar - 70)
-            canvas.box(cell, METAL[1], x - 550, bar - 280, x - 190, bar - 20)
-            canvas.via(cell, 1, x - 370, bar - 150)
-            gate_low = rail_low + 100
-            canvas.box(cell, METAL[2], x - 520, gate_low, x - 220, bar)
-            canvas.via(cell, 2, x - 370, gate_low + LINE // 2)
-            self.gate_to_margin(device.gate, x - 220, gate_low)
+            bar_mid, gate_x = bar - BAR // 2, x - GATE_X
+            contact_x = x - CONTACT_X
+            canvas.box(cell, GATPOLY, x - BAR_LEFT, bar - BAR, x + poly.right, bar)
+            canvas.box(cell, CONT, contact_x - CONTACT_SIDE // 2, bar_mid - CONTACT_SIDE // 2,
+                       contact_x + CONTACT_SIDE // 2, bar_mid + CONTACT_SIDE // 2)
+            canvas.box(cell, METAL[1], gate_x - GATE_PAD_W // 2, bar_mid - GATE_PAD_H // 2,
+                       gate_x + GATE_PAD_W // 2, bar_mid + GATE_PAD_H // 2)
+            canvas.via(cell, 1, gate_x, bar_mid)
+            gate_low = rail_low + (RAIL - LINE) // 2
+            canvas.box(cell, METAL[2], gate_x - LINE // 2, gate_low, gate_x + LINE // 2, bar)
+            canvas.via(cell, 2, gate_x, gate_low + LINE // 2)
+            self.gate_to_margin(device.gate, gate_x + LINE // 2, gate_low)
 
-        self.top = y0 + strip_high + 500 + (levels - 1) * LEVEL + RAIL
+        self.top = y0 + strip_high + RAIL_ABOVE + (levels - 1) * LEVEL + RAIL
         self.width = max(self.width, right)
 
     def tap(self, width):
@@ -451,20 +472,13 @@ def draw_body(tile, devices, limit, tap_width):
 # Array
 # -----------------------------------------------------------------------------
 
-def build(args):
-    ports, groups, subckts = read_array(args.cells_folder)
+def build():
+    ports, groups, subckts = read_array(CELLS_FOLDER)
     msb, lin, binary = groups["cell_msb"], groups["cell_lin"], groups["cell_bin"]
-    if len(msb) != args.cells or len(lin) != args.cells:
-        raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB and {len(lin)} lin cells, not {args.cells}")
-    rows, cols = args.rows, (args.cells + 1) // args.rows
-    if args.order:
-        order = parse_order(args.order)
-        left = sorted(set((r, c) for r in range(rows) for c in range(cols)) - set(order))
-        if len(order) != args.cells or len(set(order)) != args.cells or len(left) != 1:
-            raise SystemExit("array.py: the order must name every tile but one, once each")
-        binary_place = left[0]
-    else:
-        order, binary_place = centroid_order(rows, cols, args.cells)
+    if len(msb) != CELLS or len(lin) != CELLS:
+        raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB and {len(lin)} lin cells, not {CELLS}")
+    rows, cols = ROWS, (CELLS + 1) // ROWS
+    order, binary_place = centroid_order(rows, cols, CELLS)
     linear, quadratic = gradient_residue(order, rows, cols)
 
     canvas = Canvas()
@@ -488,7 +502,7 @@ def build(args):
 
     # widest source row sets the row limit
     unit = max(roles(msb[0][2])[0], key=lambda device: device.fingers)
-    limit = canvas.nmos(unit.width, unit.length, args.fingers)[1][2].width() + SPARE
+    limit = canvas.nmos(unit.width, unit.length, FINGERS)[1][2].width() + SPARE
 
     # tile kinds
     kinds = {}
@@ -536,7 +550,7 @@ def build(args):
     row_y[-1], row_y[rows] = 0, outer_height + rows * height
 
     # grid with its ring of dummies
-    top = layout.create_cell(args.top)
+    top = layout.create_cell(TOP_CELL)
     grid = {}
     for r in range(-1, rows + 1):
         for c in range(-1, cols + 1):
@@ -620,29 +634,6 @@ def build(args):
     return layout, top
 
 
-def tile_only(args):
-    """One MSB tile with its lin cell, for checks of a single tile."""
-    ports, groups, _ = read_array(args.cells_folder)
-    msb, lin = groups["cell_msb"][0], groups["cell_lin"][0]
-    canvas = Canvas()
-    unit = max(roles(msb[2])[0], key=lambda device: device.fingers)
-    limit = canvas.nmos(unit.width, unit.length, args.fingers)[1][2].width() + SPARE
-    devices = msb[2] + lin[2]
-    slots = {msb[1]["SWP"]: 0, msb[1]["SWN"]: 1, lin[1]["LP"]: 2, lin[1]["LN"]: 3}
-    trunks = trunk_nets(devices, slots)
-    tile = Tile(canvas, args.top, slots, trunks, GLOBAL)
-    tile.margin_slots, tile.margin_trunks = len(slots), len(trunks)
-    draw_body(tile, devices, limit, limit - SPARE)
-    width, height = tile.width + 1000, tile.top + ROW_GAP + channel_height()
-    tile.finish(width, height)
-    for net, (y, line) in channel_lines(height).items():
-        tile.cell.shapes(canvas.layer(LABEL[5 if net in OUTPUTS else 3])).insert(pya.Text(net, pya.Trans(width - 1000, y + line // 2)))
-    for net, slot in slots.items():
-        tile.cell.shapes(canvas.layer(LABEL[4])).insert(pya.Text(net, pya.Trans(tile.slot_x(slot), tile.slot_points[net] - 200)))
-    print(f"tile_um        = {width / 1000:.2f} x {height / 1000:.2f}")
-    return canvas.layout, tile.cell
-
-
 def render(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -666,24 +657,19 @@ def render(gds, png):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the current cell array.")
-    parser.add_argument("--cells", type=int, default=31, help="thermometer cells")
-    parser.add_argument("--rows", type=int, default=4, help="tile rows inside the dummy ring")
-    parser.add_argument("--order", default="", help="tile of each thermometer cell, as row:col, in order")
-    parser.add_argument("--fingers", type=int, default=16, help="source fingers in one row")
-    parser.add_argument("--cells-folder", default="cells")
-    parser.add_argument("--top", default="array")
-    parser.add_argument("--tile", action="store_true", help="one MSB tile with its lin cell")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--png", default="")
+    parser.add_argument("--gds", required=True, help="GDS to write, or to read with --png")
+    parser.add_argument("--png", default="", help="render the GDS to this picture instead of drawing it")
     args = parser.parse_args()
-    layout, top = tile_only(args) if args.tile else build(args)
+    if args.png:
+        render(args.gds, args.png)
+        return
+
+    layout, top = build()
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0 and not cell.is_library_cell():
             layout.delete_cell(cell.cell_index())
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     layout.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
 
 
 if __name__ == "__main__":

@@ -11,11 +11,11 @@ itself. It reads every device's width, length, ``m`` and ``ng`` from
 ``cells/cell_msb.spice``, ``cells/cell_lin.spice``, ``cells/cell_bin.spice``
 and ``cells/array.spice`` at run time, so the drawing follows the cell
 netlists. A device of ``m`` copies is drawn as that many fingers. The number
-of thermometer cells (``--cells``), the tile rows (``--rows``) and the
-placement order (``--order``) are inputs. ``make layout`` writes
+of thermometer cells, the tile rows and the source fingers in a row are
+fixed in the script, and the placement order is computed. ``make layout`` writes
 ``build/layout/array.gds`` and ``make pex`` extracts it with capacitance only.
-The picture ``layout/array.png`` is rendered by the same script with
-``--png``.
+The picture ``layout/array.png`` is rendered from that GDS by ``make
+layout/array.png``.
 
 The 31 MSB tiles and one binary tile fill a grid of 8 columns by 4 rows. A
 ring of dummy tiles surrounds it, each holding the 32 source fingers of an
@@ -145,5 +145,5 @@ Settling on the extracted array, sections 1 and 3.
 Magic and netgen, extraction and the ``array_cap`` testbench at the three
 corners. The LVS schematic is ``build/layout/array.spice``, which ``make
 layout`` writes from the four cell netlists without their estimated wire
-loads, because an ideal capacitor can't be matched by a layout. A single MSB
-tile with its lin cell can be drawn with ``--tile`` for checks on its own.
+loads, because an ideal capacitor can't be matched by a layout. The tiles
+are drawn only as part of the array and are checked with it.
