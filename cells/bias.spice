@@ -42,7 +42,9 @@ XMS   vbm     vbm     VSS  VSS  sg13_lv_nmos w=7.3u  l=4u
 XMSB  nsb     vbm     VSS  VSS  sg13_lv_nmos w=8.1u  l=4u
 XSS   vbm     range_b nsb  VSS  sg13_lv_nmos w=2u    l=0.13u
 
-* filters the master's noise into the 300 pF of array gates
+* filters the master's noise into the 300 pF of array gates. Above about
+* 100 kHz those gates are a short, so the resistor also loads vbm and keeps
+* the loop's unity gain off the IREF pin's pole; a longer one costs margin.
 XRF   vbm     VBN     VSS       rppd         w=1u    l=19u   b=0
 
 *------------------------------------------------------------------------------

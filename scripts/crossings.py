@@ -17,9 +17,10 @@ CORNERS = {
     "ss_res_fast":  "ss, 1.08 V, -20 C, passives bcs",
     "tt_vddd_low":  "tt, 27 C, VDDA 1.32 V, VDDD 1.08 V",
     "tt_vddd_high": "tt, 27 C, VDDA 1.08 V, VDDD 1.32 V",
+    "ss_cold_high": "ss, 1.32 V, -20 C",
 }
 
-BENCHES = ["fullscale", "cells", "settle", "func"]
+BENCHES = ["fullscale", "cells", "settle", "func", "bias_loop"]
 
 # figure, bench, limit kind, limit, label, where the limit holds
 FIGURES = [
@@ -31,6 +32,7 @@ FIGURES = [
     ("ratio_pred",        "cells",     "min", 4.0,  "INL ratio, node solve",      " (row at ss_cold)"),
     ("settle_ns",         "settle",    "max", 2.5,  "settle_fs (ns)",             ""),
     ("ramp_err_lsb",      "func",      "max", 1.0,  "func (LSB)",                 ""),
+    ("phase_margin_deg",  "bias_loop", "min", 45.0, "bias loop margin (deg)",     ""),
 ]
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"

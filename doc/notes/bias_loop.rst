@@ -1,0 +1,73 @@
+=====================================
+Note: loop gain of the master mirror
+=====================================
+
+The loop
+========
+
+IREF feeds the master's cascode XMC0, and the level shift XMD drops IREF by
+one threshold onto vbm, the gate of the master source XM0. A rise of IREF
+raises vbm, the master sinks more and pulls IREF back down, so the master
+mirror is a feedback loop through the pin. Its gain at DC is the master's
+transconductance over that of the shift sink XMS, about 24 dB at every
+corner. The dominant pole is vbm, with 8 pF of master gates and, above
+about 100 kHz, the 5 kOhm of XRF into the 300 pF of array gates. The second
+pole is the IREF pin, whose resistance is about 1/gm of XMD and whose
+capacitance is the pin's load, so a heavier pin moves it in. Range B
+switches in the copy of the master, whose transconductance raises the unity
+gain by about 1.7 times, and the loop has less margin there.
+
+XRF loads vbm near the unity gain, which holds the unity gain off the pin's
+pole. A longer filter resistor costs margin: 60u instead of 19u left 42
+degrees at ss_cold in range B (the planted fault
+``filter_resistor_long``).
+
+The bench
+=========
+
+``bias_loop`` cuts XMD's source off vbm in a copy of the bias block taken
+from the netlist that signoff supplies. Every path from vbm back to IREF
+passes through XMD, so this cut opens the loop once. A series voltage source
+and a shunt current source at the cut give the voltage and current loop
+gains in two AC runs, and Middlebrook's combination
+T = (Tv Ti - 1) / (Tv + Ti + 2) keeps the loading on both sides. The
+formula was checked on a one-pole loop with finite impedances on both sides
+against its analytic gain. IREF is fed by an ideal 100 uA with 1 MOhm and
+0.1, 0.2, 0.5, 1, 1.5 or 2 pF to ground, and the extracted array hangs on
+the rails at mid-scale. The bench prints the worst phase margin over both
+ranges and all pin loads, the unity-gain frequency at that point, the
+highest unity gain, and the closed loop's peaking, the largest rise of the
+magnitude of T/(1+T) over its DC value.
+
+Figures
+=======
+
+The table below gives the bench's figures at the locked corners
+(``signoff sim signoff/maelin.toml bias_loop``, schematic bias with the
+extracted array). The worst point is range B with 1 to 1.5 pF on the pin.
+
++-------------------------------------+--------+---------+--------+
+| Figure                              | tt     | ss_cold | ff_hot |
++=====================================+========+=========+========+
+| phase margin, range A (deg)         | 67.4   | 63.3    | 74.1   |
++-------------------------------------+--------+---------+--------+
+| phase margin, range B (deg)         | 54.4   | 51.0    | 59.8   |
++-------------------------------------+--------+---------+--------+
+| unity gain at the worst point (MHz) | 21.5   | 21.1    | 17.7   |
++-------------------------------------+--------+---------+--------+
+| highest unity gain (MHz)            | 34.7   | 39.9    | 28.1   |
++-------------------------------------+--------+---------+--------+
+| closed-loop peaking (dB)            | 1.42   | 1.90    | 0.69   |
++-------------------------------------+--------+---------+--------+
+
+The margin is least when cold, where the master's transconductance is
+highest. The crossed corners (crossed corners note) and two more points gave
+50.6 degrees at ss with 1.32 V and -20 C, 53.0 at ff with 1.32 V and
+-20 C, and 51.7 at tt with -20 C, all in range B. The loop meets the
+row's 45 degrees everywhere with 5 degrees to spare, so it was not damped
+further.
+
+A scratch transient of the unbroken bias at ss with 1.32 V and -20 C
+stepped IREF by 1 % and read vbm. It overshot by 12 % in range A and 23 %
+in range B with 1.5 pF on the pin, and by 0 % and 7 % with 0.1 pF, which
+agrees with the margins above for a loop of two poles.
