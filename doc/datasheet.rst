@@ -28,9 +28,11 @@ The macro has the following pins. Digital inputs are 1.2 V CMOS.
 +------------+-----------+-------------------------------------------------------------+
 | RST_N      | input     | logic reset, active low, clears the code to 0               |
 +------------+-----------+-------------------------------------------------------------+
-| RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA                   |
+| RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA; may change at    |
+|            |           | any code, and the full scale settles to 1 LSB within 11 us  |
 +------------+-----------+-------------------------------------------------------------+
-| LIN_EN     | input     | 1 enables the linearization DAC                             |
+| LIN_EN     | input     | 1 enables the linearization DAC; may change at any code,    |
+|            |           | and the full scale settles to 1 LSB within 9 us             |
 +------------+-----------+-------------------------------------------------------------+
 | IREF       | input     | 100 uA reference current, sunk by the bias                  |
 +------------+-----------+-------------------------------------------------------------+
@@ -85,8 +87,7 @@ VLL mirrors three times, so the rail sinks the lin gates' charge as well as
 sourcing. VSWL has 70 pF of MOS decoupling and the lin rails 330 pF. The bias
 has two loops: the VLL shunt, whose gain is the mirror's and whose one pole
 is set by the rail's decoupling (DC sweep note), and the master mirror,
-closed through the IREF pin by the level shift, whose loop-gain bench is not
-built yet.
+closed through the IREF pin by the level shift (section 4.7).
 
 3.4 Drivers and logic
 ---------------------
@@ -133,10 +134,9 @@ it holds the full scale and the lin cells with the MSB cells' extra units.
 The VLL follower and its shunt draw 0.79 mA from the replica current in both
 ranges.
 
-While the ``sine`` bench plays its tone at 400 MS/s, the supply power is
-14.13 mW at tt, of which 0.54 mW is the logic on VDDD (clean-clone CI run
-of commit cfd74b6). The rest over the static 13.1 mW is drawn by the drivers
-and the clock buffer as they switch.
+The supply power at 400 MS/s is given in section 4.1. What it holds over
+the static 13.1 mW is drawn by the logic, the drivers and the clock buffer
+as they switch.
 
 4. Performance
 ==============
@@ -290,18 +290,69 @@ flow's deck reports 13 density markers on the block alone.
 4.6 Crossed corners
 -------------------
 
-The short benches were run at six crossings of supply, temperature and the
+The short benches were run at seven crossings of supply, temperature and the
 passives' corner, outside CI (``make crossings``). Every row that holds at
-every corner holds at all six: range_b, settle_fs, func and the single-ended
-INL with linearization on. The linearization gain falls to 1.6 to 3.0 at
+every corner holds at all seven: range_b, settle_fs, func, bias_stability
+and the single-ended INL with linearization on. The linearization gain falls to 1.6 to 3.0 at
 the hot crossings and when the passives are crossed against the devices,
 because the cascode level of the MSB sources is set by a resistor, and
 these crossings are listed as open items.
 
+4.7 Bias loop, power-up and mode changes
+----------------------------------------
+
+The master mirror is a loop through the IREF pin: the level shift XMD
+carries IREF onto the master's gate, and the master pulls IREF back. The
+``bias_loop`` bench cuts the loop at XMD's source and measures its gain in
+both ranges with 0.1 to 2 pF and 1 MOhm on the pin (bias loop note). The
+table below gives its figures from one run of ``signoff sim
+signoff/maelin.toml bias_loop`` at each corner on commit ecc3613 (schematic
+bias, extracted array). Range B, whose doubled master raises the unity
+gain, with 1 to 1.5 pF on the pin is the worst point.
+
++-------------------------------------+--------+---------+--------+
+| Figure                              | tt     | ss_cold | ff_hot |
++=====================================+========+=========+========+
+| phase margin, range A (deg)         | 67.4   | 63.3    | 74.1   |
++-------------------------------------+--------+---------+--------+
+| phase margin, range B (deg)         | 54.4   | 51.0    | 59.8   |
++-------------------------------------+--------+---------+--------+
+| unity gain at the worst point (MHz) | 21.5   | 21.1    | 17.7   |
++-------------------------------------+--------+---------+--------+
+| closed-loop peaking (dB)            | 1.42   | 1.90    | 0.69   |
++-------------------------------------+--------+---------+--------+
+
+The ``powerup`` bench holds the bias, the drivers at code 512 with their
+latch clock held, and the extracted array. VDDA ramps from zero in 1 us,
+and IREF comes from a 1:1 PMOS mirror of a 100 uA sink on the same supply.
+The full scale is read as I(OUTP) + I(OUTN), which does not depend on the
+code, and 1 LSB is the full scale of the range in force over 1023. After
+the power-up the bench switches RANGE_A to range B and back, then LIN_EN
+off and on. The table below gives the times from one run of ``signoff sim
+signoff/maelin.toml powerup`` at each corner on this design (transistor
+level, extracted array). Every time is limited by the 5 kOhm filter
+resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
+
++----------------------------------------------+--------+---------+--------+
+| Time (us)                                    | tt     | ss_cold | ff_hot |
++==============================================+========+=========+========+
+| slowest bias rail to 1 % after power-up      | 9.4    | 9.6     | 8.6    |
++----------------------------------------------+--------+---------+--------+
+| full scale to 1 LSB after power-up           | 13.3   | 13.8    | 12.4   |
++----------------------------------------------+--------+---------+--------+
+| full scale to 1 LSB after RANGE_A, worse way | 10.1   | 10.6    | 9.4    |
++----------------------------------------------+--------+---------+--------+
+| full scale to 1 LSB after LIN_EN, worse way  | 8.1    | 8.7     | 7.4    |
++----------------------------------------------+--------+---------+--------+
+
+The full scale overshoots during power-up, to 1.6 to 1.8 times its final
+value, before the rails settle. A change of RANGE_A to range B first moves
+the full scale the wrong way by about 23 LSB for 0.3 us.
+
 5. Verification
 ===============
 
-Four faults are planted, each a patch that CI applies to a copy, and the
+Five faults are planted, each a patch that CI applies to a copy, and the
 table below gives the check that must catch each.
 
 +----------------------------------------------+------------------------+
@@ -315,6 +366,9 @@ table below gives the check that must catch each.
 | layout                                       |                        |
 +----------------------------------------------+------------------------+
 | binary bits taken one cycle early            | row logic_bench        |
++----------------------------------------------+------------------------+
+| bias filter resistor XRF drawn three times   | row bias_stability     |
+| long                                         |                        |
 +----------------------------------------------+------------------------+
 
 Rows that are not met, crossings that fail and the project's own figures

@@ -135,9 +135,11 @@ to W5), made on the design that met every locked row at the three corners.
 |     | to 2.9 at the crossings                   |          | XRC; levels from replicas of the MSB stack  | ``crossed_lin_gain_hot`` and             |
 |     |                                           |          | are not designed yet                        | ``crossed_lin_gain_passives`` pending    |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| W3  | The master mirror is a feedback loop      | serious  | Open. The loop-gain bench with a real       | Locked row ``bias_stability``, pending   |
-|     | through the IREF pin whose stability is   |          | reference on the pin is not built yet       | until its ``bias_loop`` bench is built   |
-|     | shown nowhere                             |          |                                             |                                          |
+| W3  | The master mirror is a feedback loop      | serious  | None needed. The ``bias_loop`` bench cuts   | Locked row ``bias_stability`` at every   |
+|     | through the IREF pin whose stability is   |          | the loop at XMD's source; the worst margin  | corner (``bias_loop``), its fault        |
+|     | shown nowhere                             |          | is 51.0 deg at ss_cold in range B with 1 to | ``filter_resistor_long``, and the        |
+|     |                                           |          | 1.5 pF on the pin, 50.6 deg at the worst    | crossings (bias loop note)               |
+|     |                                           |          | crossing, so no damping was added           |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | W4  | The lin and extra currents hang on        | minor    | Open. Larger lin and copy devices, or a lin | ``mc``                                   |
 |     | minimum switches over sources in triode,  |          | source nearer saturation, are not designed  |                                          |

@@ -7,12 +7,13 @@ Note: crossed corners
 
 The specification's ranges (1.08 to 1.32 V, -20 to 85 C) and the kit's
 passive corners allow crossings that the three locked corners do not cover.
-``make crossings`` runs the short benches of each block once at six of them,
+``make crossings`` runs the short benches of each block once at seven of them,
 outside CI, with ``signoff sim`` on ``signoff/crossings.toml``, which adds
 the crossings as corners to the whole DAC's configuration. The benches are
 ``fullscale`` (bias and ranges), ``cells`` (one cell of each kind at the
 bias block's levels, with the node solve of the array), ``settle`` (drivers,
-clock buffer and array) and ``func`` (the whole DAC with its logic). The
+clock buffer and array), ``func`` (the whole DAC with its logic) and
+``bias_loop`` (the master mirror's loop gain). The
 figures below are from the transistor-level circuit with the array taken
 from its extracted layout, in one run of ``make crossings`` on the tree of
 this note. The INL figures are the
@@ -24,8 +25,10 @@ whole-DAC ``inl`` bench within 0.003 LSB at the locked corners.
 2. Findings
 ===========
 
-Every row that holds at every corner holds at all six crossings: range_b,
-settle_fs, func and the predicted single-ended INL with linearization on.
+Every row that holds at every corner holds at all seven crossings: range_b,
+settle_fs, func, bias_stability and the predicted single-ended INL with
+linearization on. The bias loop's margin is least at ss with 1.32 V and
+-20 C (bias loop note).
 The logic's supply apart from the analog supply, in either direction, moves
 nothing that the rows read.
 

@@ -47,50 +47,15 @@ they say otherwise.
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
 | bias_stability: master mirror's phase margin | at least 45 deg | | | | `bias_loop` | | open: bench not built |
 
-Linearization off is worst at ss_cold, which is the row's locked corner. At
-ff_hot the lin cell does not follow the MSB cell's steep conductance rise near
-the lowest output, so the ratio stays low there, though the INL with
-linearization on stays far within its limit. Range A full scale is 8.03 mA at
-tt, 7.97 mA at ss_cold and 8.06 mA at ff_hot. The model's SFDR near fs/17 sits
-at the 80.2 dBc that a 10-bit tone's quantization allows wherever the cells
-are stiff, and the model leaves out charge injection, clock feedthrough and
-skew between drivers, so it bounds the circuit's SFDR from above. The flow's
-slack is the worse of its slow and fast corners. The flow's KLayout deck also
-reports 13 chip-level density markers on the small logic block, which
-`violations` does not count (logic flow note, section 5).
-
-The `cells` bench (`signoff sim signoff/maelin.toml cells` at each corner on
-commit cfd74b6) characterizes one
-MSB, lin and binary cell at the bias block's own levels and solves the
-array's output nodes from their tables. Its predictions agree with the
-whole-DAC `inl` bench within 0.003 LSB.
-
-| Figure of the cells bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| lin over MSB conductance, lowest output / middle / supply | 1.53 / 1.45 / 1.25 | 1.31 / 1.38 / 1.33 | 0.49 / 0.68 / 0.67 |
-| predicted INL on / off (LSB) | 0.014 / 0.163 | 0.026 / 0.283 | 0.137 / 0.219 |
-| lin current against the extra unit's (%) | 0.07 | 0.21 | 1.02 |
-
-The drawn array (`signoff run signoff/array.toml`: DRC, LVS, extraction with
-capacitance only, and its planted fault) measures 1076.5 by 461.0 um and
-shows 954, 956 and 965 fF at an output at 1 GHz at tt, ss_cold and ff_hot,
-against 476 fF for its schematic.
-
-`make crossings` runs the short benches at six crossings of supply,
-temperature and the passives' corner outside CI (crossed corners note).
-Every row that holds at every corner holds there too, but the linearization
-gain falls to 1.6 to 3.0 at the hot crossings and with the passives crossed
-against the devices.
-
-In that run `signoff/maelin.toml` ended SIGNOFF OPEN, with every row met
-but `bias_stability`, whose bench is not built yet, and every planted fault
+The datasheet (`doc/datasheet.rst`) gives the rest: the circuit, the
+current budget, the cell characterization, the bias loop, power-up and mode
+changes, the crossed corners and the planted faults. In the CI run above
+`signoff/maelin.toml` ended SIGNOFF OPEN, with every row met but
+`bias_stability`, whose bench was not built then, and every planted fault
 caught; `signoff/array.toml` ended SIGNOFF PASS. `make check` took 24.3
 minutes on 8 cores, and the whole of `.ci/run` used 140.2 core-minutes
 (139.1 user, 1.1 system), benches, layout checks, flow and tests together.
-Open items stand in `signoff/pending` with their figures and reasons: the
-bias loop bench, the linearization at the crossed corners, the DC sweep time
-at ss_cold and the shunt comparison, the stretch mismatch row, and the
-density markers of the logic block.
+Open items stand in `signoff/pending` with their figures and reasons.
 
 ## 2. Use
 
@@ -108,7 +73,7 @@ Other targets:
 | `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): the sweeps with linearization on and off run side by side, each in four pieces, and print INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
 | `make model CORNER=tt` | cell tables of both ranges and the real-number model's SFDR near fs/17 and fs/3 (`model`), then range A tables and the model's INL against a whole-DAC DC sweep (`model_inl`) |
-| `make crossings` | the short benches at six crossed corners, outside CI; writes the table of the crossed corners note |
+| `make crossings` | the short benches at seven crossed corners, outside CI; writes the table of the crossed corners note |
 | `make flow` | the logic through the kit's stock OpenROAD flow: slack at the slow and fast corners, violations |
 | `make latch-window LATCH_CORNER=ff_hot` | clock buffer delay and latch hold window that the flow's constraints take |
 | `make layout` | array GDS from `layout/array.py` into `build/layout/` |
