@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------
+# =============================================================================
 # bias_loop.py  Loop gain of the bias block's master mirror
-# ------------------------------------------------------------------------------
+# =============================================================================
 """Loop gain of the master mirror, broken at the level shift's source.
 
 The loop runs from IREF through XMD to vbm, through XM0 (and XM0B in range
@@ -43,8 +43,7 @@ def broken_bias(netlist):
     if len(starts) != 1:
         raise ValueError(f"{netlist}: {len(starts)} .subckt {CELL} definitions, expected one")
     start = starts[0]
-    end = next((k for k in range(start, len(lines)) if lines[k].split()[:1] == [".ends"]
-                or lines[k].lower().startswith(".ends")), None)
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if end is None:
         raise ValueError(f"{netlist}: .subckt {CELL} has no .ends")
 

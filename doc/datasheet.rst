@@ -329,7 +329,7 @@ The full scale is read as I(OUTP) + I(OUTN), which does not depend on the
 code, and 1 LSB is the full scale of the range in force over 1023. After
 the power-up the bench switches RANGE_A to range B and back, then LIN_EN
 off and on. The table below gives the times from one run of ``signoff sim
-signoff/maelin.toml powerup`` at each corner on this design (transistor
+signoff/maelin.toml powerup`` at each corner on commit 9e99fe7 (transistor
 level, extracted array). Every time is limited by the 5 kOhm filter
 resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
 
