@@ -12,7 +12,7 @@ PYTHON   ?= python3
 LOGIC_BUILD := build/logic
 STDCELL_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all netlists logic typ inl mc model crossings test check logic-sim logic-gl-sim logic-flow-sim flow latch-window clean
+.PHONY: all netlists logic typ inl mc model crossings test check logic-sim logic-gl-sim logic-flow-sim flow latch-window mode-tone clean
 
 all: netlists logic
 
@@ -107,6 +107,22 @@ crossings: all pex
 model: all pex
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	signoff sim $(CONFIG) model_inl --corner $(CORNER) --out build/model_inl/$(CORNER)
+
+# whole DAC with its decoder playing a tone while RANGE_A rises, at tt
+# The tone recovers toward range A's level, which the fullscale bench gives,
+# since the d_cosim logic allows no operating point after the transient.
+MODE_TONE_BUILD  := build/mode_tone
+MODE_TONE_LEVELS := $(MODE_TONE_BUILD)/fullscale/spec/fullscale/tt/run.log
+
+benches/mode_tone.sp: scripts/gen_mode_tone.py scripts/gen_benches.py meas/codes.py
+	$(PYTHON) scripts/gen_mode_tone.py
+
+mode-tone: all pex benches/mode_tone.sp
+	@mkdir -p $(MODE_TONE_BUILD)
+	printf 'include = "$(CONFIG)"\nname = "maelin-mode-tone"\n\n[[bench]]\nname = "mode_tone"\ndeck = "benches/mode_tone.sp"\npost = "python3 benches/mode_tone_post.py $(MODE_TONE_LEVELS)"\nminutes = 90\n' \
+	  > $(MODE_TONE_BUILD)/mode_tone.toml
+	signoff sim $(CONFIG) fullscale --corner tt --out $(MODE_TONE_BUILD)/fullscale
+	signoff sim $(MODE_TONE_BUILD)/mode_tone.toml mode_tone --corner tt --out $(MODE_TONE_BUILD)/tt
 
 # -----------------------------------------------------------------------------
 # Checks

@@ -28,11 +28,11 @@ The macro has the following pins. Digital inputs are 1.2 V CMOS.
 +------------+-----------+-------------------------------------------------------------+
 | RST_N      | input     | logic reset, active low, clears the code to 0               |
 +------------+-----------+-------------------------------------------------------------+
-| RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA; may change at    |
-|            |           | any code, and the full scale settles to 1 LSB within 11 us  |
+| RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA; changed only     |
+|            |           | with the line idle at mid-scale, then 11 us to 1 LSB        |
 +------------+-----------+-------------------------------------------------------------+
-| LIN_EN     | input     | 1 enables the linearization DAC; may change at any code,    |
-|            |           | and the full scale settles to 1 LSB within 9 us             |
+| LIN_EN     | input     | 1 enables the linearization DAC; changed only with the line |
+|            |           | idle at mid-scale, then 9 us to 1 LSB                       |
 +------------+-----------+-------------------------------------------------------------+
 | IREF       | input     | 100 uA reference current, sunk by the bias                  |
 +------------+-----------+-------------------------------------------------------------+
@@ -346,8 +346,13 @@ resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
 +----------------------------------------------+--------+---------+--------+
 
 The full scale overshoots during power-up, to 1.6 to 1.8 times its final
-value, before the rails settle. A change of RANGE_A to range B first moves
-the full scale the wrong way by about 23 LSB for 0.3 us.
+value, because VBC comes up late. A change to range B first moves the full
+scale the wrong way by about 23 LSB for 0.3 us, and LIN_EN rising by 44 to
+89 LSB for up to 2 us. The differential output carries a change of the
+full scale in proportion to the code's distance from mid-scale, so a mode
+pin is changed only while the line idles at mid-scale. A run of the whole
+DAC playing a tone through a change to range A follows the block bench's
+recovery within 0.2 % (mode change note).
 
 5. Verification
 ===============

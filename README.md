@@ -73,10 +73,12 @@ Other targets:
 | `make inl RANGE=A LIN=on` | DC code sweep at `CORNER` (default tt): the sweeps with linearization on and off run side by side, each in four pieces, and print INL and DNL in LSB for both; `LIN` picks the curve plotted against code in `build/`, `RANGE=B` selects 4 mA |
 | `make mc SEEDS=20` | fixed-seed mismatch runs of the DC sweep at tt |
 | `make model CORNER=tt` | cell tables of both ranges and the real-number model's SFDR near fs/17 and fs/3 (`model`), then range A tables and the model's INL against a whole-DAC DC sweep (`model_inl`) |
+| `make mode-tone` | the whole DAC with its decoder at tt playing a tone while RANGE_A rises, about an hour of one core (mode change note) |
 | `make crossings` | the short benches at seven crossed corners, outside CI; writes the table of the crossed corners note |
 | `make flow` | the logic through the kit's stock OpenROAD flow: slack at the slow and fast corners, violations |
 | `make latch-window LATCH_CORNER=ff_hot` | clock buffer delay and latch hold window that the flow's constraints take |
 | `make layout` | array GDS from `layout/array.py` into `build/layout/` |
+| `make layout/array.png` | the datasheet's picture of the array, rendered from its GDS |
 | `make pex` | Magic's extraction of the array, and the same netlist with its parallel unit devices merged, which every bench of the whole DAC simulates |
 | `make test` | short tests of the measurement code, the node solve, the model's tables and records, and the flow's report reader |
 | `make logic-sim` | Icarus bench of the logic around the model, with the reset test |
