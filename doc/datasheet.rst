@@ -146,7 +146,7 @@ as they switch.
 
 The table below gives every row of the specification with its figure from
 a clean-clone run of ``.ci/run`` on this design (commit
-cfd74b6), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
+a1a4749), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
 transistor-level circuit with the array extracted from its layout
 (extracted), the real-number model fed by cell tables of the same corner
 (model), or the logic's own bench and flow (logic). All rows are for range A
@@ -193,7 +193,15 @@ with linearization on and no mismatch, unless the row says otherwise.
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | flow violations                           | 0                | 0      |             |             | logic     |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| bias master mirror, phase margin (deg)    | 45 min           |        |             |             | not built |
+| bias master mirror, phase margin (deg)    | 45 min           | 54.4   | 51.0        | 59.8        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| slowest bias rail after power-up (us)     | 20 max (own)     | 9.4    | 9.6         | 8.6         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| full scale after power-up (us)            | 20 max (own)     | 13.3   | 13.8        | 12.4        | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| full scale after RANGE_A changes (us)     | 20 max (own)     | 10.1   | 10.6        | 9.4         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| full scale after LIN_EN changes (us)      | 20 max (own)     | 8.1    | 8.7         | 7.4         | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | array output capacitance at 1 GHz (fF)    |                  | 954    | 956         | 965         | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
@@ -306,16 +314,15 @@ carries IREF onto the master's gate, and the master pulls IREF back. The
 ``bias_loop`` bench cuts the loop at XMD's source and measures its gain in
 both ranges with 0.1 to 2 pF and 1 MOhm on the pin (bias loop note). The
 table below gives its figures from one run of ``signoff sim
-signoff/maelin.toml bias_loop`` at each corner on commit ecc3613 (schematic
-bias, extracted array). Range B, whose doubled master raises the unity
-gain, with 1 to 1.5 pF on the pin is the worst point.
+signoff/maelin.toml bias_loop`` at each corner on commit ecc3613
+(transistor level, extracted array). Range B, whose doubled master raises
+the unity gain, with 1 to 1.5 pF on the pin is the worst point, and its
+margin is the row of section 4.1.
 
 +-------------------------------------+--------+---------+--------+
 | Figure                              | tt     | ss_cold | ff_hot |
 +=====================================+========+=========+========+
 | phase margin, range A (deg)         | 67.4   | 63.3    | 74.1   |
-+-------------------------------------+--------+---------+--------+
-| phase margin, range B (deg)         | 54.4   | 51.0    | 59.8   |
 +-------------------------------------+--------+---------+--------+
 | unity gain at the worst point (MHz) | 21.5   | 21.1    | 17.7   |
 +-------------------------------------+--------+---------+--------+
@@ -328,22 +335,9 @@ and IREF comes from a 1:1 PMOS mirror of a 100 uA sink on the same supply.
 The full scale is read as I(OUTP) + I(OUTN), which does not depend on the
 code, and 1 LSB is the full scale of the range in force over 1023. After
 the power-up the bench switches RANGE_A to range B and back, then LIN_EN
-off and on. The table below gives the times from one run of ``signoff sim
-signoff/maelin.toml powerup`` at each corner on commit 9e99fe7 (transistor
-level, extracted array). Every time is limited by the 5 kOhm filter
-resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
-
-+----------------------------------------------+--------+---------+--------+
-| Time (us)                                    | tt     | ss_cold | ff_hot |
-+==============================================+========+=========+========+
-| slowest bias rail to 1 % after power-up      | 9.4    | 9.6     | 8.6    |
-+----------------------------------------------+--------+---------+--------+
-| full scale to 1 LSB after power-up           | 13.3   | 13.8    | 12.4   |
-+----------------------------------------------+--------+---------+--------+
-| full scale to 1 LSB after RANGE_A, worse way | 10.1   | 10.6    | 9.4    |
-+----------------------------------------------+--------+---------+--------+
-| full scale to 1 LSB after LIN_EN, worse way  | 8.1    | 8.7     | 7.4    |
-+----------------------------------------------+--------+---------+--------+
+off and on. The four times are rows of section 4.1. Every time is limited
+by the 5 kOhm filter resistor XRF into the 300 pF of array gates, a time
+constant near 1.5 us.
 
 The full scale overshoots during power-up, to 1.6 to 1.8 times its final
 value, because VBC comes up late. A change to range B first moves the full

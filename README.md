@@ -18,7 +18,7 @@ Impedance Linearization Technique for Current-Steering DACs", section III).
 ## 1. Results
 
 The table below gives each row of the specification with its figure from a
-clean-clone run of `.ci/run` on this design (commit cfd74b6), that is
+clean-clone run of `.ci/run` on this design (commit a1a4749), that is
 `signoff run signoff/maelin.toml`. The Source column says where each figure
 comes from: the transistor-level circuit with the array extracted from its
 drawn layout (extracted), the real-number model fed by cell tables of the
@@ -45,17 +45,23 @@ they say otherwise.
 | logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
-| bias_stability: master mirror's phase margin | at least 45 deg | | | | `bias_loop` | | open: bench not built |
+| bias_stability: master mirror's phase margin | at least 45 deg | 54.4 | 51.0 | 59.8 | `bias_loop` | extracted | met |
+| powerup_rails (own): slowest bias rail to 1 % | at most 20 us | 9.4 | 9.6 | 8.6 | `powerup` | extracted | met |
+| powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 13.3 | 13.8 | 12.4 | `powerup` | extracted | met |
+| mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 10.1 | 10.6 | 9.4 | `powerup` | extracted | met |
+| mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 8.1 | 8.7 | 7.4 | `powerup` | extracted | met |
 
 The datasheet (`doc/datasheet.rst`) gives the rest: the circuit, the
 current budget, the cell characterization, the bias loop, power-up and mode
 changes, the crossed corners and the planted faults. In the CI run above
-`signoff/maelin.toml` ended SIGNOFF OPEN, with every row met but
-`bias_stability`, whose bench was not built then, and every planted fault
-caught; `signoff/array.toml` ended SIGNOFF PASS. `make check` took 24.3
-minutes on 8 cores, and the whole of `.ci/run` used 140.2 core-minutes
-(139.1 user, 1.1 system), benches, layout checks, flow and tests together.
-Open items stand in `signoff/pending` with their figures and reasons.
+`signoff/maelin.toml` ended SIGNOFF PASS, with every row met and all four
+of its planted faults caught, and `signoff/array.toml` ended SIGNOFF PASS.
+`make check` took 23.1 minutes on 8 cores, and the whole of `.ci/run` used
+140.3 core-minutes (139.0 user, 1.2 system), benches, layout checks, flow
+and tests together. The project's own open items (the crossed corners of
+the linearization, the DC sweep's time and shunt, the stretch mismatch row
+and the logic block's density markers) stand in `signoff/pending` with
+their figures and reasons.
 
 ## 2. Use
 
