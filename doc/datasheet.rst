@@ -195,7 +195,17 @@ with linearization on and no mismatch, unless the row says otherwise.
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | bias master mirror, phase margin (deg)    | 45 min           | 54.4   | 51.0        | 59.8        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| slowest bias rail after power-up (us)     | 20 max (own)     | 9.4    | 9.6         | 8.6         | extracted |
+| VBN after power-up (us)                   | 20 max (own)     | 7.5    | 7.2         | 7.3         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| VBL after power-up (us)                   | 20 max (own)     | 7.5    | 7.2         | 7.3         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| VBC after power-up (us)                   | 20 max (own)     | 8.9    | 8.9         | 8.4         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| VSWL after power-up (us)                  | 20 max (own)     | 6.2    | 6.8         | 5.3         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| VLH after power-up (us)                   | 20 max (own)     | 7.5    | 7.3         | 7.1         | extracted |
++-------------------------------------------+------------------+--------+-------------+-------------+-----------+
+| VLL after power-up (us)                   | 20 max (own)     | 9.4    | 9.6         | 8.6         | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
 | full scale after power-up (us)            | 20 max (own)     | 13.3   | 13.8        | 12.4        | extracted |
 +-------------------------------------------+------------------+--------+-------------+-------------+-----------+
@@ -335,9 +345,9 @@ and IREF comes from a 1:1 PMOS mirror of a 100 uA sink on the same supply.
 The full scale is read as I(OUTP) + I(OUTN), which does not depend on the
 code, and 1 LSB is the full scale of the range in force over 1023. After
 the power-up the bench switches RANGE_A to range B and back, then LIN_EN
-off and on. The four times are rows of section 4.1. Every time is limited
-by the 5 kOhm filter resistor XRF into the 300 pF of array gates, a time
-constant near 1.5 us.
+off and on. The time of each rail, of the full scale and of each mode
+change is a row of section 4.1. Every time is limited by the 5 kOhm filter
+resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
 
 The full scale overshoots during power-up, to 1.6 to 1.8 times its final
 value, because VBC comes up late. A change to range B first moves the full

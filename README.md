@@ -46,7 +46,7 @@ they say otherwise.
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
 | bias_stability: master mirror's phase margin | at least 45 deg | 54.4 | 51.0 | 59.8 | `bias_loop` | extracted | met |
-| powerup_rails (own): slowest bias rail to 1 % | at most 20 us | 9.4 | 9.6 | 8.6 | `powerup` | extracted | met |
+| powerup_vbn to powerup_vll (own): each bias rail to 1 %, the slowest (VLL) shown | at most 20 us | 9.4 | 9.6 | 8.6 | `powerup` | extracted | met |
 | powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 13.3 | 13.8 | 12.4 | `powerup` | extracted | met |
 | mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 10.1 | 10.6 | 9.4 | `powerup` | extracted | met |
 | mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 8.1 | 8.7 | 7.4 | `powerup` | extracted | met |
