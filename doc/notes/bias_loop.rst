@@ -1,6 +1,6 @@
-=====================================
-Note: loop gain of the master mirror
-=====================================
+=============================================
+Note: bias loop, the master mirror's loop gain
+=============================================
 
 The loop
 ========

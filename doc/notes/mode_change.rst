@@ -1,6 +1,6 @@
-=====================================
-Note: power-up and mode changes
-=====================================
+===================================
+Note: mode changes and power-up
+===================================
 
 1. Power-up
 ===========
