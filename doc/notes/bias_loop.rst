@@ -1,6 +1,6 @@
-=============================================
+==============================================
 Note: bias loop, the master mirror's loop gain
-=============================================
+==============================================
 
 The loop
 ========
