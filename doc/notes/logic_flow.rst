@@ -25,18 +25,18 @@ CLK and the latches take T and B on the falling edge, half a period later.
 The SDC (``flow/maelin_logic.sdc``) holds the constraints below. Output
 delays count from CLK at the macro pin, which also drives ``clkbuf``.
 
-==========================  =======================  ==========================================
-Constraint                  Value                    Source
-==========================  =======================  ==========================================
-clock CLK                   2.5 ns                   400 MS/s
-derate, early and late      0.95, 1.05               the specification's 5 %
-input delay, D and RST_N    1.0 ns max, 0.1 ns min   budget, 40 % of the period to the source
-input driver                sg13g2_buf_4             as the benches drive CLK
-output load, T and B        15 fF                    one latch input and its wire, estimate
-output max delay            0 ns to the falling edge the latches open on the falling edge
-output min delay            -0.092 ns to the rising  clkbuf delay plus latch hold, section 3
+==========================  ==========================  ==========================================
+Constraint                  Value                       Source
+==========================  ==========================  ==========================================
+clock CLK                   2.5 ns                      400 MS/s
+derate, early and late      0.95, 1.05                  the specification's 5 %
+input delay, D and RST_N    1.0 ns max, 0.1 ns min      budget, 40 % of the period to the source
+input driver                sg13g2_buf_4                as the benches drive CLK
+output load, T and B        15 fF                       one latch input and its wire, estimate
+output max delay            0 ns to the falling edge    the latches open on the falling edge
+output min delay            -0.092 ns to the rising     clkbuf delay plus latch hold, section 3
                             edge
-==========================  =======================  ==========================================
+==========================  ==========================  ==========================================
 
 The setup side leaves the buffer's delay of the falling edge as margin. The
 hold side is the race: T and B change after the rising edge through the
