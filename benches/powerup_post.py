@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas import waveform                       # noqa: E402
 from meas.ngspice import read_wrdata            # noqa: E402
 
 RAILS = ["vbn", "vbl", "vbc", "vswl", "vlh", "vll"]
@@ -33,18 +34,8 @@ def settle(t, v, start, stop, final, band):
 
     A trace still outside the band at stop returns the whole window, so that a
     node which never settles reads over any limit shorter than the window."""
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    error = np.interp(times, t, v) - final
-    outside = np.flatnonzero(np.abs(error) > band)
-    if outside.size == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last == times.size - 1:
-        return stop - start
-    edge = np.sign(error[last]) * band
-    fraction = (edge - error[last]) / (error[last + 1] - error[last])
-    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+    time = waveform.last_exit(t, v, start, stop, final, band)
+    return stop - start if time is None else time
 
 
 def beyond(t, v, start, stop, level, direction, band):

@@ -77,19 +77,28 @@ def settle_time(t, v, t_edge, t_end, band):
     tail_t, tail_v = _window(t, v, t_end - FINAL_SPAN, t_end)
     final = np.trapezoid(tail_v, tail_t) / FINAL_SPAN
 
-    times, values = _window(t, v, t_edge, t_end)
+    time = last_exit(t, v, t_edge, t_end, final, band)
+    if time is None:
+        raise ValueError(f"output not settled within {band:.4e} of {final:.6f} by the end "
+                         "of the hold window")
+    return time
+
+
+def last_exit(t, v, start, stop, final, band):
+    """Time (s) from start to the last exit of v from final +/- band before stop, or None
+    while v is still outside the band at stop."""
+    times, values = _window(t, v, start, stop)
     error = values - final
     outside = np.flatnonzero(np.abs(error) > band)
     if outside.size == 0:
         return 0.0
     last = int(outside[-1])
     if last == times.size - 1:
-        raise ValueError(f"output not settled within {band:.4e} of {final:.6f} by the end "
-                         "of the hold window")
+        return None
 
     edge = final + np.sign(error[last]) * band
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
-    return float(times[last] + fraction * (times[last + 1] - times[last]) - t_edge)
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
 def worst(values_by_name):
