@@ -43,8 +43,9 @@ Figures
 =======
 
 The table below gives the bench's figures at the locked corners
-(``signoff sim signoff/maelin.toml bias_loop``, schematic bias with the
-extracted array). The worst point is range B with 1 to 1.5 pF on the pin.
+(one run of ``signoff sim signoff/maelin.toml bias_loop`` at each corner on
+commit ecc3613, transistor level with the array extracted). The worst point
+is range B with 1 to 1.5 pF on the pin.
 
 +-------------------------------------+--------+---------+--------+
 | Figure                              | tt     | ss_cold | ff_hot |
@@ -61,11 +62,12 @@ extracted array). The worst point is range B with 1 to 1.5 pF on the pin.
 +-------------------------------------+--------+---------+--------+
 
 The margin is least when cold, where the master's transconductance is
-highest. The crossed corners (crossed corners note) and two more points gave
-50.6 degrees at ss with 1.32 V and -20 C, 53.0 at ff with 1.32 V and
--20 C, and 51.7 at tt with -20 C, all in range B. The loop meets the
-row's 45 degrees everywhere with 5 degrees to spare, so it was not damped
-further.
+highest. The worst of the seven crossings (``make crossings``, crossed
+corners note) is 50.6 degrees at ss with 1.32 V and -20 C. Two scratch runs
+of an earlier form of the bench, with four pin loads (0.1, 0.5, 1 and 2 pF),
+gave 53.0 degrees at ff with 1.32 V and -20 C and 51.7 at tt with -20 C,
+both in range B. The loop meets the row's 45 degrees everywhere with 5
+degrees to spare, so it was not damped further.
 
 A scratch transient of the unbroken bias at ss with 1.32 V and -20 C
 stepped IREF by 1 % and read vbm. It overshot by 12 % in range A and 23 %
