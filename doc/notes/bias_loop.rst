@@ -64,8 +64,8 @@ is range B with 1 to 1.5 pF on the pin.
 The margin is least when cold, where the master's transconductance is
 highest. The worst of the seven crossings (``make crossings``, crossed
 corners note) is 50.6 degrees at ss with 1.32 V and -20 C. Two scratch runs
-of an earlier form of the bench, with four pin loads (0.1, 0.5, 1 and 2 pF),
-gave 53.0 degrees at ff with 1.32 V and -20 C and 51.7 at tt with -20 C,
+of an earlier form of the bench, with the same pin loads but one ngspice run
+for each and 40 points a decade, gave 53.0 degrees at ff with 1.32 V and -20 C and 51.7 at tt with -20 C,
 both in range B. The loop meets the row's 45 degrees everywhere with 5
 degrees to spare, so it was not damped further.
 
