@@ -153,7 +153,7 @@ clean:
 
 LAYOUT_BUILD := build/layout
 KLAYOUT_PY   ?= $(PYTHON_EXE)
-ARRAY_CELLS  := cells/array.spice cells/cell_msb.spice cells/cell_lin.spice cells/cell_bin.spice
+ARRAY_CELLS  := cells/array.spice cells/cell_msb.spice cells/cell_bin.spice
 
 layout: $(LAYOUT_BUILD)/array.gds $(LAYOUT_BUILD)/array.spice
 

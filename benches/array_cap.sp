@@ -8,26 +8,26 @@ maelin array_cap: capacitance at OUTP and OUTN of the array alone
 * supply, reference and the bias block's own levels
 VA    vdda  0     {vdd}
 IREF  vdda  iref  100u
-XBIAS iref vdda vdda vbn vbl vbc vswl vlh vll vdda 0 bias
+XBIAS iref vdda vdda vbn vbl vbc vswh vswl vlh vll vdda 0 bias
 
 * outputs at mid-swing, one AC source at a time
 VOP   outp  0     dc {vdd-0.2} ac 1
 VON   outn  0     dc {vdd-0.2} ac 0
 
 * mid-scale code as the drivers hold it: T0 to T15 and B4 steer to OUTP,
-* the rest to OUTN, lin cells opposite
+* the rest to OUTN, lin gates opposite their MSB switches
 XDUT  outp outn
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh
 + vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl
 + vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh vswh
 + vll vll vll vll vll vll vll vll vll vll vll vll vll vll vll vll
 + vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh
 + vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh vlh
 + vll vll vll vll vll vll vll vll vll vll vll vll vll vll vll
-+ vswl vswl vswl vswl vdda
-+ vdda vdda vdda vdda vswl
-+ vbn vbl vbc vlh 0 array
++ vswl vswl vswl vswl vswh
++ vswh vswh vswh vswh vswl
++ vbn vbl vbc 0 array
 
 * The row reads 1 GHz, near the output pole that sets the settling time;
 * 100 MHz, where the cells' inner nodes still follow the output, is printed.

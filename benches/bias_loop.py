@@ -2,14 +2,18 @@
 # =============================================================================
 # bias_loop.py  Loop gain of the bias block's master mirror
 # =============================================================================
-"""Loop gain of the master mirror, broken at the level shift's source.
+"""Loop gains of the bias block: the master mirror and the two level regulators.
 
-The loop runs from IREF through XMD to vbm, through XM0 (and XM0B in range
-B) and the cascodes back to IREF. Every path from vbm back to IREF passes
-XMD, so the bench cuts XMD's source off vbm in a copy of the bias block and
-measures the loop there by Middlebrook's two injections, a series voltage
-and a shunt current, which keep the loading on both sides of the cut. The
-array hangs on VBN at mid-scale, since its gates load vbm through XRF.
+The master mirror's loop runs from IREF through XMD to vbm, through XM0 (and
+XM0B in range B) and the cascodes back to IREF, and is cut at XMD's source.
+The VSWH regulator's loop runs from the replica's common-source node csr
+through the amplifier and the pass device to VSWH and back through the
+replica switch XRQ, and is cut at XRQ's source; the VLH regulator's is cut
+at its replica lin switch XRLP's source. Each loop is measured in a copy of
+the bias block by Middlebrook's two injections, a series voltage and a shunt
+current, which keep the loading on both sides of the cut. The array hangs on
+the rails at mid-scale, since its gates load vbm through XRF and its switch
+gates load VSWH and VLH.
 """
 import re
 import sys
@@ -22,67 +26,110 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import ngspice
 
 CELL      = "bias"
-BROKEN    = "bias_broken"
 PIN_RES   = 1e6                           # Ohm, IREF pin to ground
 PIN_CAPS  = (0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 1.5e-12, 2e-12)
 RANGES    = ("A", "B")
 COLUMNS   = ["frequency", "re_tv", "im_tv", "re_ti", "im_ti"]
 SETTING   = "ac dec 20 1k 3g"
 
+# The regulators' loops do not pass the pin, so they take only its two ends
+REGULATOR_CAPS = (PIN_CAPS[0], PIN_CAPS[-1])
+
+# loop: device cut, its terminal (1 drain, 2 gate, 3 source) and the node it leaves
+LOOPS = {
+    "master": ("XMD", 3, "vbm"),
+    "vswh":   ("XRQ", 3, "csr"),
+    "vlh":    ("XRLP", 3, "pr"),
+}
+
 
 # ------------------------------------------------------------------------------
 # Broken copy of the bias block
 # ------------------------------------------------------------------------------
 
-def broken_bias(netlist):
-    """The bias subcircuit with XMD's source on its own port, beside vbm."""
+def subckt_lines(netlist, name):
+    """Header words and body lines of one .subckt, continuation lines joined."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines)
-              if line.split()[:2] and [w.lower() for w in line.split()[:2]] == [".subckt", CELL]]
+              if line.split()[:2] and [w.lower() for w in line.split()[:2]] == [".subckt", name]]
     if len(starts) != 1:
-        raise ValueError(f"{netlist}: {len(starts)} .subckt {CELL} definitions, expected one")
+        raise ValueError(f"{netlist}: {len(starts)} .subckt {name} definitions, expected one")
     start = starts[0]
     end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if end is None:
-        raise ValueError(f"{netlist}: .subckt {CELL} has no .ends")
+        raise ValueError(f"{netlist}: .subckt {name} has no .ends")
+    return lines[start].split(), lines[start + 1:end]
 
-    body = []
+
+def broken_bias(netlist, loop="master"):
+    """The bias subcircuit with the loop's cut terminal on its own port, beside the node."""
+    device, terminal, node = LOOPS[loop]
+    header, body = subckt_lines(netlist, CELL)
     cut = 0
-    for line in lines[start + 1:end]:
+    for k, line in enumerate(body):
         words = line.split()
-        if words and words[0].lower() == "xmd":
-            if words[3].lower() != "vbm":
-                raise ValueError(f"XMD's source is {words[3]}, not vbm: {line}")
-            words[3] = "loop_a"
-            line = " ".join(words)
+        if words and words[0].lower() == device.lower():
+            if words[terminal].lower() != node:
+                raise ValueError(f"{device}'s terminal {terminal} is {words[terminal]}, not {node}: {line}")
+            words[terminal] = "loop_a"
+            body[k] = " ".join(words)
             cut += 1
-        body.append(line)
     if cut != 1:
-        raise ValueError(f"{netlist}: found {cut} level-shift devices XMD in {CELL}, expected one")
+        raise ValueError(f"{netlist}: found {cut} devices {device} in {CELL}, expected one")
+    if node.upper() in (word.upper() for word in header[2:]):
+        raise ValueError(f"{node} is a port of {CELL}, so the cut can't give it a port of its own")
+    return "\n".join([f".subckt {broken_name(loop)} {' '.join(header[2:])} loop_a {node}", *body,
+                      f".ends {broken_name(loop)}"])
 
-    ports = lines[start].split()[2:]
-    return "\n".join([f".subckt {BROKEN} {' '.join(ports)} loop_a vbm", *body, f".ends {BROKEN}"])
+
+def broken_name(loop):
+    return f"bias_broken_{loop}"
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def array_line():
-    """Array at mid-scale as the drivers hold it (array_cap.sp)."""
-    swp = ["vdda"] * 16 + ["vswl"] * 15
-    swn = ["vswl"] * 16 + ["vdda"] * 15
-    lp = ["vll"] * 16 + ["vlh"] * 15
-    ln = ["vlh"] * 16 + ["vll"] * 15
-    bp = ["vswl"] * 4 + ["vdda"]
-    bn = ["vdda"] * 4 + ["vswl"]
-    return "XARR outp outn " + " ".join(swp + swn + lp + ln + bp + bn) + " vbn vbl vbc vlh 0 array"
+def port_nets(netlist, name, nets):
+    """Nets of one instance in the order of the subcircuit's ports."""
+    header, _ = subckt_lines(netlist, name)
+    found = []
+    for port in header[2:]:
+        if "=" in port:
+            continue
+        key = re.sub(r"\d+$", "", port.upper())
+        index = int(port[len(key):]) if port[len(key):] else None
+        net = nets.get(port.upper(), nets.get(key))
+        if callable(net):
+            net = net(index)
+        if net is None:
+            raise ValueError(f"the bench has no net for port {port} of {name}")
+        found.append(net)
+    return found
 
 
-def deck(header, netlist, broken, range_a, outputs):
+def mid_scale(index, on, off, cells=16):
+    return on if index < cells else off
+
+
+def array_line(netlist):
+    """Array at mid-scale as the drivers hold it: T0 to T15 and B4 toward OUTP."""
+    nets = {
+        "OUTP": "outp", "OUTN": "outn", "VBN": "vbn", "VBL": "vbl", "VBC": "vbc", "VSS": "0",
+        "SWP": lambda i: mid_scale(i, "vswh", "vswl"), "SWN": lambda i: mid_scale(i, "vswl", "vswh"),
+        "LP": lambda i: mid_scale(i, "vll", "vlh"), "LN": lambda i: mid_scale(i, "vlh", "vll"),
+        "BP": lambda i: "vswh" if i == 4 else "vswl", "BN": lambda i: "vswl" if i == 4 else "vswh",
+    }
+    return "XARR " + " ".join(port_nets(netlist, "array", nets)) + " array"
+
+
+def deck(header, netlist, broken, loop, range_a, caps, outputs):
     """One operating point, then both injections at each pin capacitance."""
-    lines = [f"maelin bias loop, range {range_a}",
+    bias_nets = {"IREF": "iref", "RANGE_A": "ra", "LIN_EN": "le", "VDDA": "vdda", "VSS": "0"}
+    ports = [name for name in subckt_lines(netlist, CELL)[0][2:] if "=" not in name]
+    nets = [bias_nets.get(port.upper(), port.lower()) for port in ports]
+    lines = [f"maelin bias loop {loop}, range {range_a}",
              f".include {header}",
              f".include {netlist}",
              broken,
@@ -90,18 +137,18 @@ def deck(header, netlist, broken, range_a, outputs):
              "* supply, reference and pin load",
              "VA    vdda  0     {vdd}",
              "IREF  vdda  iref  100u",
-             f"CPIN  iref  0     {PIN_CAPS[0]:g}",
+             f"CPIN  iref  0     {caps[0]:g}",
              f"RPIN  iref  0     {PIN_RES:g}",
              f"VRA   ra    0     {'{vdd}' if range_a == 'A' else 0}",
              "VLE   le    0     {vdd}",
              "",
-             "* bias with the loop cut at XMD's source",
-             f"XBIAS iref ra le vbn vbl vbc vswl vlh vll vdda 0 loop_a loop_b {BROKEN}",
+             f"* bias with the {loop} loop cut",
+             f"XBIAS {' '.join(nets)} loop_a loop_b {broken_name(loop)}",
              "VINJ  loop_b loop_a dc 0 ac 1",
              "IINJ  0     loop_a dc 0 ac 0",
              "",
              "* array at mid-scale, outputs held at mid-swing",
-             array_line(),
+             array_line(netlist),
              "VOP   outp  0     {vdd-0.2}",
              "VON   outn  0     {vdd-0.2}",
              "",
@@ -110,7 +157,7 @@ def deck(header, netlist, broken, range_a, outputs):
              "set wr_vecnames"]
 
     # ac plots are numbered in order: voltage run 2k+1, current run 2k+2
-    for k, (cpin, output) in enumerate(zip(PIN_CAPS, outputs)):
+    for k, (cpin, output) in enumerate(zip(caps, outputs)):
         lines += [f"alter CPIN {cpin:g}",
                   "alter VINJ ac = 1",
                   "alter IINJ ac = 0",
@@ -158,38 +205,77 @@ def figures(frequency, gain):
     unity = np.exp(np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1]))
     phase = np.unwrap(np.angle(gain))
     phase_unity = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    margin = 180 + np.degrees(phase_unity)
+
+    # a margin past 180 deg is read as the same phase one turn down
+    margin = (180 + np.degrees(phase_unity)) % 360
+    if margin > 180:
+        margin -= 360
 
     closed = np.abs(gain / (1 + gain))
     peaking = 20 * np.log10(closed.max() / closed[0])
     return margin, unity, peaking
 
 
+def regulator_figures(frequency, gain):
+    """As figures, but a regulator whose loop gain stays under one is saturated, not failing.
+
+    Where the supply is too low for the level, the amplifier drives the pass
+    device fully on and the rail sits under the supply with no loop left; a
+    loop gain under one at every frequency can't ring.
+    """
+    if np.max(np.abs(gain)) < 1:
+        return None
+    return figures(frequency, gain)
+
+
+def run_loop(folder, header, netlist, loop, range_a):
+    """(pin capacitance, loop gain) of one loop in one range."""
+    caps = PIN_CAPS if loop == "master" else REGULATOR_CAPS
+    name = f"loop_{loop}_{range_a}"
+    outputs = [f"{name}_{cpin * 1e15:.0f}f.txt" for cpin in caps]
+    text = deck(header, netlist, broken_bias(netlist, loop), loop, range_a, caps, outputs)
+    ngspice.run(folder, name, text, outputs[-1])
+    found = []
+    for cpin, output in zip(caps, outputs):
+        data = ngspice.read_wrdata(folder / output, COLUMNS)
+        found.append((cpin, data["frequency"], loop_gain(data)))
+    return found
+
+
 def main():
     folder, vdd, corner, temp, header, netlist = ngspice.signoff_environment()
-    broken = broken_bias(netlist)
 
-    results = []
-    for range_a in RANGES:
-        name = f"loop_{range_a}"
-        outputs = [f"{name}_{cpin * 1e15:.0f}f.txt" for cpin in PIN_CAPS]
-        ngspice.run(folder, name, deck(header, netlist, broken, range_a, outputs), outputs[-1])
-        for cpin, output in zip(PIN_CAPS, outputs):
-            data = ngspice.read_wrdata(folder / output, COLUMNS)
-            gain = loop_gain(data)
-            margin, unity, peaking = figures(data["frequency"], gain)
-            print(f"range {range_a}, {cpin * 1e12:4.1f} pF: loop gain {20 * np.log10(abs(gain[0])):5.1f} dB, "
-                  f"unity {unity / 1e6:7.2f} MHz, margin {margin:6.1f} deg, peaking {peaking:5.2f} dB")
-            results.append((range_a, cpin, margin, unity, peaking))
+    results = {loop: [] for loop in LOOPS}
+    for loop in LOOPS:
+        for range_a in RANGES:
+            for cpin, frequency, gain in run_loop(folder, header, netlist, loop, range_a):
+                label = f"{loop}, range {range_a}, {cpin * 1e12:4.1f} pF"
+                found = figures(frequency, gain) if loop == "master" else regulator_figures(frequency, gain)
+                if found is None:
+                    print(f"{label}: loop gain {20 * np.log10(np.max(np.abs(gain))):5.1f} dB at most, "
+                          "under one at every frequency (regulator saturated), margin read as 180 deg")
+                    found = (180.0, 0.0, 0.0)
+                margin, unity, peaking = found
+                print(f"{label}: loop gain {20 * np.log10(abs(gain[0])):5.1f} dB, "
+                      f"unity {unity / 1e6:7.2f} MHz, margin {margin:6.1f} deg, peaking {peaking:5.2f} dB")
+                results[loop].append((range_a, cpin, margin, unity, peaking))
 
+    master = results["master"]
     for range_a in RANGES:
-        margin = min(result[2] for result in results if result[0] == range_a)
+        margin = min(result[2] for result in master if result[0] == range_a)
         print(f"margin_{range_a.lower()}_deg = {margin:.2f}")
-    worst = min(results, key=lambda result: result[2])
+    worst = min(master, key=lambda result: result[2])
     print(f"phase_margin_deg = {worst[2]:.2f}")
     print(f"unity_mhz = {worst[3] / 1e6:.3f}")
-    print(f"peaking_db = {max(result[4] for result in results):.3f}")
-    print(f"unity_max_mhz = {max(result[3] for result in results) / 1e6:.3f}")
+    print(f"peaking_db = {max(result[4] for result in master):.3f}")
+    print(f"unity_max_mhz = {max(result[3] for result in master) / 1e6:.3f}")
+
+    # the two regulators
+    for loop in ("vswh", "vlh"):
+        worst = min(results[loop], key=lambda result: result[2])
+        print(f"margin_{loop}_deg = {worst[2]:.2f}")
+        print(f"unity_{loop}_mhz = {max(result[3] for result in results[loop]) / 1e6:.3f}")
+        print(f"peaking_{loop}_db = {max(result[4] for result in results[loop]):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # =============================================================================
-# cells.py  Cell I(V) tables and node solve, range A
+# cells.py  Cell tables, node solve and stack margins, range A
 # =============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -19,13 +20,26 @@ def fail(message):
 # -----------------------------------------------------------------------------
 
 def measure(tables, vdd):
-    msb = tables["cell_msb", "on", "on"]
-    lin = tables["cell_lin", "on", "on"]
+    """Figures of the MSB stack, its lin unit and the node solve, in print order.
+
+    With LIN_EN low the lin sources carry nothing, so the on side with
+    linearization off is the MSB stack alone, and the off side's change with
+    LIN_EN is the lin unit that its lin switch joins to the output. The on
+    side's change is the same lin source diverted into the common-source node.
+    """
+    stack = tables["cell_msb", "on", "off"]
+    joined = {lin: tables["cell_msb", "off", lin] for lin in nodesolve.LIN_STATES}
+    diverted = {lin: tables["cell_msb", "on", lin] for lin in nodesolve.LIN_STATES}
     mid = vdd - nodesolve.MID_DROP
+
+    # Conductance over the swing, the other output in the middle
     figures = []
-    points = (("low", vdd - nodesolve.LOW_DROP), ("mid", vdd - nodesolve.MID_DROP), ("high", vdd))
+    points = (("low", vdd - nodesolve.LOW_DROP), ("mid", mid), ("high", vdd))
     for label, v in points:
-        g_msb, g_lin = msb.conductance(v, mid), lin.conductance(v, mid)
+        g_msb = stack.conductance(v, mid)
+        g_lin = joined["on"].conductance(v, mid) - joined["off"].conductance(v, mid)
+        if g_msb == 0:
+            raise ValueError(f"MSB stack conductance is zero at {v:.4f} V")
         figures += [(f"g_msb_{label}_us", abs(g_msb) * 1e6), (f"g_lin_{label}_us", abs(g_lin) * 1e6),
                     (f"g_ratio_{label}", abs(g_lin / g_msb))]
 
@@ -34,12 +48,24 @@ def measure(tables, vdd):
                 ("inl_off_pred_lsb", prediction["inl_off"]),
                 ("ratio_pred", prediction["ratio"])]
 
-    # Lin current against the MSB cell's extra unit, both outputs in the middle
-    i_lin = float(lin.current(mid, mid))
-    i_extra = float(msb.current(mid, mid) - tables["cell_msb", "on", "off"].current(mid, mid))
+    # Lin current joined to the output against the same source diverted
+    i_lin = float(joined["on"].current(mid, mid) - joined["off"].current(mid, mid))
+    i_extra = float(diverted["on"].current(mid, mid) - diverted["off"].current(mid, mid))
+    if i_lin == 0:
+        raise ValueError("lin current is zero with LIN_EN high")
     figures += [("i_lin_ua", abs(i_lin) * 1e6), ("i_extra_ua", abs(i_extra) * 1e6),
                 ("lin_extra_err_pct", abs(i_extra - i_lin) / abs(i_lin) * 100)]
     return figures
+
+
+def margin_figures(margins):
+    """Margins in mV and the least of the MSB and binary stacks."""
+    missing = [name for name, _ in cellchar.margin_names() if name not in margins]
+    if missing:
+        raise ValueError(f"no margin for {', '.join(missing)}")
+    figures = [(f"margin_{name}_mv", margins[name] * 1e3) for name, _ in cellchar.margin_names()]
+    least = min(margins[name] for name in cellchar.STACK_MARGINS)
+    return figures + [("margin_stack_min_mv", least * 1e3)]
 
 
 def main():
@@ -53,8 +79,13 @@ def main():
         cellchar.characterize_iv(folder, header, netlist, vdd, corner, temp)
         tables = nodesolve.read_tables(folder)
         figures = measure(tables, vdd)
+        figures += margin_figures(cellchar.stack_margins(folder, header, netlist, vdd))
     except ValueError as error:
         fail(str(error))
+
+    unread = [name for name, value in figures if not math.isfinite(value)]
+    if unread:
+        fail(f"no finite value for {', '.join(unread)}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

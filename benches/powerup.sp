@@ -48,7 +48,7 @@ XDUT  vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + 0 0 0 0 0
 + 0 ra le iref outp outn vdda 0 maelin
 
-* The shunt keeps the unpowered start, where the extra units' drains float,
+* The shunt keeps the unpowered start, where the lin sources' drains float,
 * from a singular matrix. At 1e12 it draws 1 pA a volt, far under 1 LSB.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
@@ -64,6 +64,7 @@ echo "fs_a_on = $&fs" > powerup_op.txt
 echo "vbn = $&v(xdut.vbn)" >> powerup_op.txt
 echo "vbl = $&v(xdut.vbl)" >> powerup_op.txt
 echo "vbc = $&v(xdut.vbc)" >> powerup_op.txt
+echo "vswh = $&v(xdut.vswh)" >> powerup_op.txt
 echo "vswl = $&v(xdut.vswl)" >> powerup_op.txt
 echo "vlh = $&v(xdut.vlh)" >> powerup_op.txt
 echo "vll = $&v(xdut.vll)" >> powerup_op.txt
@@ -93,6 +94,6 @@ echo "lin_off = $&lin_off" >> powerup_op.txt
 echo "lin_on = $&lin_on" >> powerup_op.txt
 echo "tstop = $&tstop" >> powerup_op.txt
 tran 20n $&tstop 0 100n
-wrdata powerup.txt i(VMP) i(VMN) v(xdut.vbn) v(xdut.vbl) v(xdut.vbc) v(xdut.vswl) v(xdut.vlh) v(xdut.vll) v(iref) v(xdut.xbias.vbm)
+wrdata powerup.txt i(VMP) i(VMN) v(xdut.vbn) v(xdut.vbl) v(xdut.vbc) v(xdut.vswh) v(xdut.vswl) v(xdut.vlh) v(xdut.vll) v(iref) v(xdut.xbias.vbm)
 .endc
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import waveform                       # noqa: E402
 from meas.ngspice import read_wrdata            # noqa: E402
 
-RAILS = ["vbn", "vbl", "vbc", "vswl", "vlh", "vll"]
+RAILS = ["vbn", "vbl", "vbc", "vswh", "vswl", "vlh", "vll"]
 COLUMNS = ["time", "i(VMP)", "i(VMN)"] + [f"v(xdut.{rail})" for rail in RAILS] + \
           ["v(iref)", "v(xdut.xbias.vbm)"]
 RAIL_BAND = 0.01

@@ -1,7 +1,7 @@
 *==============================================================================
 * bias.spice  mirror, cascode bias and switch level rails
 *==============================================================================
-.subckt bias IREF RANGE_A LIN_EN VBN VBL VBC VSWL VLH VLL VDDA VSS
+.subckt bias IREF RANGE_A LIN_EN VBN VBL VBC VSWH VSWL VLH VLL VDDA VSS
 
 *------------------------------------------------------------------------------
 * Mode inverters
@@ -17,11 +17,11 @@ XILN  lin_b   LIN_EN  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
 * 12 units of source and cascode at the array's current density, so the
 * source's drain sits where the array sources' drains sit
 XM0   nm      vbm     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=12
-XMC0  IREF    VBC     nm   VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
+XMC0  IREF    VBC     nm   VSS  sg13_lv_nmos w=6u    l=0.3u  m=12
 * range B doubles the master and halves every array and lin current, and
 * the copy's cascode keeps the master's cascode density equal to the array's
 XM0B  nmb     vbm     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=12
-XMC0B xb      VBC     nmb  VSS  sg13_lv_nmos w=1.25u l=0.3u  m=12
+XMC0B xb      VBC     nmb  VSS  sg13_lv_nmos w=6u    l=0.3u  m=12
 * transmission gate, since IREF reaches 0.8 V at ss_cold. Its drop lands on
 * the cascode's drain, so it doesn't move the ratio.
 XSR   IREF    range_b xb   VSS  sg13_lv_nmos w=10u   l=0.13u
@@ -50,8 +50,8 @@ XRF   vbm     VBN     VSS       rppd         w=1u    l=19u   b=0
 *------------------------------------------------------------------------------
 * Lin enable
 *------------------------------------------------------------------------------
-XTN   VBN     LIN_EN  VBL  VSS  sg13_lv_nmos w=2u    l=0.13u
-XTP   VBN     lin_b   VBL  VDDA sg13_lv_pmos w=2u    l=0.13u
+XTN   vgl     LIN_EN  VBL  VSS  sg13_lv_nmos w=2u    l=0.13u
+XTP   vgl     lin_b   VBL  VDDA sg13_lv_pmos w=2u    l=0.13u
 XTD   VBL     lin_b   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 *------------------------------------------------------------------------------
@@ -68,67 +68,102 @@ XPD   VBP     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
 *------------------------------------------------------------------------------
 * Cascode bias
 *------------------------------------------------------------------------------
+* A diode at a fifth of the cascode unit's width sets VBC one cascode
+* gate-source voltage and about one overdrive over the sources' saturation
+* voltage, so the sources' drains rise with their saturation voltage when hot.
+* No resistor: the level follows the devices, not the passives' corner.
 XPC   VBC     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
-* four MSB cascode units at the array's density
-XNC   VBC     VBC     nsr  VSS  sg13_lv_nmos w=1.25u l=0.3u  m=4
-* 0.22 V for the source drains: saturation of the 10u/4u unit plus margin
-XRC   nsr     VSS     VSS       rppd         w=1u    l=26u   b=0
+XNC   VBC     VBC     VSS  VSS  sg13_lv_nmos w=1.15u l=0.3u
 
 *------------------------------------------------------------------------------
-* VSWL: PMOS diode under VDDA
+* VSWH: the switch high level, regulated from a replica stack
 *------------------------------------------------------------------------------
-* The switch high level is VDDA itself, so the common-source node sits a
-* switch gate-source voltage under the supply and follows the output swing.
-* The off level hangs one PMOS threshold under it, 0.45 to 0.6 V of swing.
-XPSL  VSWL    VSWL    VDDA VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
+* The common-source node must sit the cascode's saturation voltage and a
+* margin over the sources' drains. refn is VBC less one gate-source voltage
+* of a wide 0.3u device at one unit's current, which lands about 50 mV over
+* that need, and a replica of four units (source, cascode, switch on VSWH)
+* holds its common-source node csr at refn through the error amplifier and
+* the PMOS pass device. Where the supply is low the amplifier saturates and
+* VSWH sits a few mV under VDDA.
+XFX   VDDA    VBC     refn VSS  sg13_lv_nmos w=180u  l=0.3u
+XSX   refn    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u
+* replica stack: four MSB units at the array's densities
+XRS   nsr     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=4
+XRK   csr     VBC     nsr  VSS  sg13_lv_nmos w=6u    l=0.3u  m=4
+XRQ   VDDA    VSWH    csr  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=2 m=4
+* error amplifier, PMOS input for the 0.35 to 0.5 V inputs at 1.08 V
+XAT   tsw     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+XA1   dsw     csr     tsw  VDDA sg13_lv_pmos w=20u   l=0.5u
+XA2   gsw     refn    tsw  VDDA sg13_lv_pmos w=20u   l=0.5u
+XA3   dsw     dsw     VSS  VSS  sg13_lv_nmos w=4u    l=1u
+XA4   gsw     dsw     VSS  VSS  sg13_lv_nmos w=4u    l=1u
+* pass device: 1500u keeps VSWH within 15 mV of VDDA at 0.7 mA when the
+* amplifier saturates
+XPP   VSWH    gsw     VDDA VDDA sg13_lv_pmos w=1500u l=0.13u ng=30
+* Miller capacitor, 30 pF: VSWH is a high-impedance node with 340 pF on it,
+* so the pass gate's pole is split from it
+XCSW  gsw     VSWH    cap_cmim w=141u l=141u
+
+*------------------------------------------------------------------------------
+* VSWL: PMOS diode under VSWH
+*------------------------------------------------------------------------------
+* The off level hangs one PMOS threshold under the switch high level, so it
+* follows the common-source node, 0.45 to 0.6 V of swing.
+XPSL  VSWL    VSWL    VSWH VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
 * 0.6 mA holds the rail within 110 ohm; its sink sets the level
 XNSL  VSWL    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=74
 
 *------------------------------------------------------------------------------
-* VLH: lin switch replica over a resistor
+* Lin source gate
 *------------------------------------------------------------------------------
-XPV   vlh_x   VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
-XPVS  gv      gv      vlh_x vlh_x sg13_lv_pmos w=4u    l=0.5u
-XNV   gv      vlh_x   csv  VSS  sg13_lv_nmos w=0.2u  l=0.13u m=3
-* sets the lin source's drain low in triode, where the lin cell's
-* conductance is about 1.3 times the MSB cell's over the swing at ss_cold
-XRV   csv     VSS     VSS       rppd         w=1u    l=3u    b=0
-* 0.62 mA, since the lin currents follow VLH: a weaker rail left a slow
-* tail on every full-scale step
-XPTV  VLH     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=20
-XPFV  VSS     gv      VLH  VLH  sg13_lv_pmos w=4u    l=0.5u  m=20
+* a diode at the lin source's size carrying one unit's current, so each lin
+* source carries about a unit; halves with VBN in range B
+XGN   pgl     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u
+XGP   pgl     pgl     VDDA VDDA sg13_lv_pmos w=10u   l=1u
+XGQ   vgl     pgl     VDDA VDDA sg13_lv_pmos w=10u   l=1u
+XGD   vgl     vgl     VSS  VSS  sg13_lv_nmos w=7.5u  l=0.3u
 
 *------------------------------------------------------------------------------
-* VLL: NMOS follower with its spare current mirrored into a shunt
+* VLH: the lin switch high level, regulated from a replica lin unit
 *------------------------------------------------------------------------------
-* The lin pull-downs dump their gates' charge into VLL, which a plain
-* follower cannot sink. Here the follower's drain current and a diode share
-* a fixed 0.79 mA; charge on VLL starves the follower, the diode takes the
-* difference and the shunt, three times its width, sinks a multiple of it.
-* The loop gain is the mirror's (3 to 7 dB), so the 330 pF on VLL sets the
-* one pole.
-* one replica unit, 33 uA, into one follower finger over the resistor
-XPW   gw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
-XNWS  gw      gw      vll_x VSS sg13_lv_nmos w=2u    l=0.5u
-* vll_x near 0.2 V, so VLL sits at 0.21 V, the lin switches' off level
-XRW   vll_x   VSS     VSS       rppd         w=1u    l=24.2u b=0
-* 24 replica units, 0.79 mA, of which the follower takes three quarters
-XPFW  fw      VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    m=24
-* 30 uA a finger, the replica's density, so VLL sits a few mV over vll_x
-XNFW  fw      gw      VLL  VSS  sg13_lv_nmos w=2u    l=0.5u  m=20
-* 1u length raises the diode's threshold and so fw, which keeps the
-* follower's drain 49 mV or more above its saturation voltage (ff_hot)
-XNDW  fw      fw      VSS  VSS  sg13_lv_nmos w=4u    l=1u    m=4
-* the shunt runs in triode on the 0.21 V rail, which only lowers the gain
-XNHW  VLL     fw      VSS  VSS  sg13_lv_nmos w=4u    l=1u    m=12
+* The lin source's drain p must sit its saturation voltage and a margin over
+* ground, as the cascode's drain does over its source. refp is vgl less one
+* gate-source voltage of a wide 0.3u device at one unit's current; a replica
+* of two lin units (source on VBL, lin switch on VLH) holds its drain pr at
+* refp through a second amplifier and pass device.
+XPF   VDDA    vgl     refp VSS  sg13_lv_nmos w=200u  l=0.3u
+XPS   refp    VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u
+XRSP  pr      VBL     VSS  VSS  sg13_lv_nmos w=7.5u  l=0.3u  m=2
+XRLP  VDDA    VLH     pr   VSS  sg13_lv_nmos w=0.8u  l=0.13u m=2
+XBT   tlh     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u
+XB1   dlh     pr      tlh  VDDA sg13_lv_pmos w=20u   l=0.5u
+XB2   glh     refp    tlh  VDDA sg13_lv_pmos w=20u   l=0.5u
+XB3   dlh     dlh     VSS  VSS  sg13_lv_nmos w=4u    l=1u
+XB4   glh     dlh     VSS  VSS  sg13_lv_nmos w=4u    l=1u
+XPL   VLH     glh     VDDA VDDA sg13_lv_pmos w=600u  l=0.13u
+* Miller capacitor, 30 pF, for the 340 pF on VLH
+XCLH  glh     VLH     cap_cmim w=141u l=141u
+
+*------------------------------------------------------------------------------
+* VLL: PMOS diode under VLH
+*------------------------------------------------------------------------------
+* one PMOS threshold under VLH, 0.1 to 0.2 V, far under the lin sources'
+* drains, so an off lin or diversion switch is off in every corner
+XPLL  VLL     VLL     VLH  VDDA sg13_lv_pmos w=100u  l=0.13u ng=10
+XNLL  VLL     VBN     VSS  VSS  sg13_lv_nmos w=10u   l=4u    m=74
 
 *------------------------------------------------------------------------------
 * Rail decoupling
 *------------------------------------------------------------------------------
-* 70 pF on VSWL; 330 pF on the lin rails, whose level sets the lin currents
+* 330 pF on VSWH: a full-scale step draws about 1 pC of switch gate charge
+* from it, and the dip moves every common-source node and the lin sources'
+* drains with it, which left a 2 LSB tail after the step at ss_cold with 70 pF
+* 70 pF on VSWL; 330 pF on the lin rails, which the lin and diversion
+* switches kick at every MSB step
+XCH   VSS     VSWH    VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=100
 XCL   VSS     VSWL    VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=21
 XCV   VSS     VLH     VSS  VSS  sg13_lv_nmos w=20u   l=20u   m=100
-* PMOS, so the 0.21 V rail still sees an inverted channel
+* PMOS, so the 0.1 to 0.2 V rail still sees an inverted channel
 XCW   VDDA    VLL     VDDA VDDA sg13_lv_pmos w=20u   l=20u   m=100
 * 33 pF on VBC: the cascode drains follow the outputs and pull the cascode
 * gates through their overlap, and the diode branch alone takes tens of ns to

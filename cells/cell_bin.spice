@@ -9,12 +9,12 @@ XMS   ns   VBN  VSS  VSS  sg13_lv_nmos w=10u   l=4u    m={units}
 
 * cascode
 * MSB cascode unit, same drain voltage on every source
-XMC   cs   VBC  ns   VSS  sg13_lv_nmos w=1.25u l=0.3u  m={units}
+XMC   cs   VBC  ns   VSS  sg13_lv_nmos w=6u    l=0.3u  m={units}
 
 * switch pair
-* MSB switch unit
-XMP   OUTP SWP  cs   VSS  sg13_lv_nmos w=0.4u  l=0.13u m={units}
-XMN   OUTN SWN  cs   VSS  sg13_lv_nmos w=0.4u  l=0.13u m={units}
+* MSB switch unit, on the same VSWH
+XMP   OUTP SWP  cs   VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=2 m={units}
+XMN   OUTN SWN  cs   VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=2 m={units}
 
 * estimated wire load on the common-source node
 CW    cs   VSS  5f

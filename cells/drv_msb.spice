@@ -40,10 +40,13 @@ XMNU  SWN   q     VSWH  VSWH  sg13_lv_pmos w=4u   l=0.13u ng=2
 XMND  SWN   r     VSWL  VSWH  sg13_lv_pmos w=2u   l=0.13u
 
 * lin switch gates, crossed, VLL to VLH
-* LP falls when SWP rises, so the lin cell steers against its MSB cell on
-* the same latch edge; NMOS pull-downs reach the low VLL rail
-XMLPU LP    q     VLH   VLH   sg13_lv_pmos w=1u   l=0.13u
+* LP falls when SWP rises, so the lin units steer against their MSB cell on
+* the same latch edge. Each line gates a lin switch and a diversion switch
+* (2.5u), and a lin source must never be left with both off, so the rise is
+* strong and the fall weak, as on the switch gates; NMOS pull-downs reach
+* the low VLL rail
+XMLPU LP    q     VLH   VLH   sg13_lv_pmos w=4u   l=0.13u ng=2
 XMLPD LP    q     VLL   VSS   sg13_lv_nmos w=0.5u l=0.13u
-XMLNU LN    r     VLH   VLH   sg13_lv_pmos w=1u   l=0.13u
+XMLNU LN    r     VLH   VLH   sg13_lv_pmos w=4u   l=0.13u ng=2
 XMLND LN    r     VLL   VSS   sg13_lv_nmos w=0.5u l=0.13u
 .ends drv_msb

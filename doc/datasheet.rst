@@ -52,24 +52,29 @@ The macro has the following pins. Digital inputs are 1.2 V CMOS.
 -----------------
 
 Every source is a 10u/4u unit of 40 um2, for a unit current spread near 0.9 %.
-An MSB cell holds 32 units, a 32-unit cascode (1.25u/0.3u each) and a switch
-pair of 32 units of 0.4u/0.13u, plus an extra unit that copies the lin cell's
-source and switch. Binary cells use the same units in counts of 1 to 16, so all
-sources see the same drain voltage. The switches are driven to VDDA, so the
-common-source node sits one switch gate-source voltage under the supply and
-follows the output swing.
+An MSB cell holds 32 units, a 32-unit cascode (6u/0.3u each), a switch pair
+of 32 units of 0.8u/0.13u in two fingers, and two lin units. Binary cells use
+the same units in counts of 1 to 16, so all sources see the same drain
+voltage. The switches are driven to VSWH, which the bias regulates so that the
+common-source node sits the cascode's saturation voltage and a margin over the
+sources' drains. Every source, cascode and switch keeps at least 23 mV over
+its saturation voltage at the lowest output at every corner and crossing of
+the specification's ranges, and 57 mV at tt (stack headroom note).
 
 3.2 Linearization
 -----------------
 
-Each lin cell carries about 1.1 LSB from an 11.6u/4u source low in triode,
-through a 0.2u/0.13u switch pair crossed against its MSB cell. Its conductance
-is 1.3 to 1.4 times the MSB cell's over the swing at ss_cold. The MSB cell's
-extra unit is a copy of the lin source under a 0.33u copy of the lin switch,
-which sets the copy's drain where the lin source's sits, so the two currents
-agree within 0.3 % at tt and ss_cold and 1 % at ff_hot and the net MSB step
-stays 32 LSB. The LIN_EN pin grounds VBL, which removes the lin cells and the
-extra units together.
+Each MSB cell carries one lin unit for each output: a 7.5u/0.3u lin source of
+about one unit, a 0.8u lin switch to its output and a 1.2u diversion switch
+into the MSB cell's common-source node. While the MSB cell steers away from an
+output, that output's lin switch is on and the lin source's conductance sits
+on the output. While the MSB cell steers to it, the diversion switch is on and
+the lin current reaches the output through the MSB switch, its conductance
+hidden behind it. One device carries the lin current in both states, so the
+MSB step stays 32 LSB whatever its spread. The lin conductance is about 1.45
+times the MSB cell's at tt and follows it within 15 % at mid-swing and the
+supply over every corner and crossing. The LIN_EN pin grounds VBL, which
+removes the lin currents (linearization note).
 
 3.3 Bias
 --------
@@ -78,22 +83,23 @@ IREF feeds a cascode master of 12 source and 12 cascode units at the array's
 current density. Its gate is shifted one threshold below IREF, so the master's
 source drain sits where the array's do. Range B switches in a copy of the
 master with its own cascode, which halves every array and lin current and
-keeps the cascode density equal to the array's. A four-unit replica of the
-cascode over a kit resistor sets VBC, which carries 33 pF of MOS capacitance.
-VSWL is a PMOS diode under VDDA carrying 0.6 mA. VLH comes from a replica of
-the lin switch over a kit resistor. VLL, at 0.21 V, comes from an NMOS
-follower whose drain shares a fixed current with a diode, which a shunt on
-VLL mirrors three times, so the rail sinks the lin gates' charge as well as
-sourcing. VSWL has 70 pF of MOS decoupling and the lin rails 330 pF. The bias
-has two loops: the VLL shunt, whose gain is the mirror's and whose one pole
-is set by the rail's decoupling (DC sweep note), and the master mirror,
-closed through the IREF pin by the level shift (section 4.7).
+keeps the cascode density equal to the array's. VBC comes from a diode of
+about a fifth of a cascode unit, and carries 33 pF of MOS capacitance. VSWH
+and VLH are regulated: a replica of four MSB units and a replica of two lin
+units hold their common-source node and lin source drain at levels taken
+from VBC and VBL by wide followers, through PMOS-input amplifiers and PMOS
+pass devices with Miller capacitors. VSWL and VLL are PMOS diodes under VSWH
+and VLH carrying 0.6 mA each. VSWH and the lin rails carry 330 pF of MOS
+decoupling and VSWL 70 pF. No level depends on a resistor. The bias has three
+loops, the master mirror closed through the IREF pin by the level shift and
+the two regulators, whose phase margins the ``bias_loop`` bench gives
+(section 4.7).
 
 3.4 Drivers and logic
 ---------------------
 
 Each driver is a transmission-gate latch, transparent while CLK is low, with
-PMOS output stages from VDDA down to VSWL and, for the MSB drivers, a crossed
+PMOS output stages from VSWH down to VSWL and, for the MSB drivers, a crossed
 lin stage from VLH down to VLL. The logic registers the code, decodes the MSBs
 to a 31-bit thermometer and retimes it with the binary bits, with a latency of
 two cycles.
@@ -102,12 +108,12 @@ two cycles.
 ----------
 
 The array is drawn by a klayout.db script as an 8 by 4 grid of tiles inside a
-ring of dummies. Each MSB tile holds one MSB cell and its lin cell, the binary
+ring of dummies. Each MSB tile holds one MSB cell with its two lin units, the binary
 cells share one tile, and the thermometer order cancels linear and quadratic
 gradients to first order. The switch gate lines of the lower two tile rows
 leave through the bottom edge and those of the upper two through the top
-edge, so the drivers are placed along both edges. The array measures 1076.5
-by 461.0 um and passes DRC and LVS. Every bench of the whole DAC simulates
+edge, so the drivers are placed along both edges. The array measures 1101.9
+by 421.0 um and passes DRC and LVS. Every bench of the whole DAC simulates
 its extraction (capacitance only), with the parallel units merged.
 
 .. image:: ../layout/array.png
@@ -116,26 +122,26 @@ its extraction (capacitance only), with the parallel units merged.
 ------------------
 
 The static currents below are from one run of the ``budget`` bench
-(``signoff sim signoff/maelin.toml budget --corner tt`` on commit ffe148e) at mid-scale code,
+(``signoff sim signoff/maelin.toml budget --corner tt`` on commit DESIGN_COMMIT) at mid-scale code,
 with the array extracted. The output current is the sum of both loads, so
-it holds the full scale and the lin cells with the MSB cells' extra units.
+it holds the full scale and the lin currents.
 
 +-------------------------------------------+-----------+-----------+---------------+
 | Branch                                    | Range A   | Range B   | Range A,      |
 |                                           | (mA)      | (mA)      | lin off (mA)  |
 +===========================================+===========+===========+===============+
-| array, through the output loads           | 8.59      | 4.32      | 8.03          |
+| array, through the output loads           | 8.50      | 4.27      | 8.02          |
 +-------------------------------------------+-----------+-----------+---------------+
-| bias, reference and level followers       | 2.34      | 2.02      | 2.34          |
+| bias, reference and level regulators      | 1.51      | 0.87      | 0.94          |
 +-------------------------------------------+-----------+-----------+---------------+
-| total from VDDA                           | 10.93     | 6.34      | 10.37         |
+| total from VDDA                           | 10.01     | 5.14      | 8.96          |
 +-------------------------------------------+-----------+-----------+---------------+
 
-The VLL follower and its shunt draw 0.79 mA from the replica current in both
-ranges.
+The VSWL and VLL diodes draw 0.6 mA each in range A, through the VSWH and VLH
+pass devices.
 
 The supply power at 400 MS/s is given in section 4.1. What it holds over
-the static 13.1 mW is drawn by the logic, the drivers and the clock buffer
+the static 12.0 mW is drawn by the logic, the drivers and the clock buffer
 as they switch.
 
 4. Performance
@@ -225,36 +231,41 @@ its limit.
 4.2 Cell characterization
 -------------------------
 
-The ``cells`` bench characterizes one MSB, lin and binary cell at the bias
-block's own levels and solves the array's output nodes from their I(V)
-tables. The table below gives its figures at each corner, from one run of
-``signoff sim signoff/maelin.toml cells`` at each corner on this design.
+The ``cells`` bench characterizes one MSB cell with its lin units and one
+binary cell at the bias block's own levels and solves the array's output
+nodes from their I(V) tables. The MSB conductance is the on side's with
+linearization off, and the lin conductance the off side's with it on less
+that with it off. The table below gives its figures at each corner, from one
+run of ``signoff sim signoff/crossings.toml cells`` at each corner in ``make
+crossings`` on commit DESIGN_COMMIT (schematic cells).
 
 +------------------------------------------+-------+---------+--------+
 | Figure                                   | tt    | ss_cold | ff_hot |
 +==========================================+=======+=========+========+
-| MSB cell conductance, lowest output (uS) | 0.57  | 1.07    | 1.21   |
+| MSB cell conductance, lowest output (uS) | 0.43  | 0.41    | 0.45   |
 +------------------------------------------+-------+---------+--------+
-| MSB cell conductance, middle (uS)        | 0.40  | 0.70    | 0.58   |
+| MSB cell conductance, middle (uS)        | 0.34  | 0.32    | 0.36   |
 +------------------------------------------+-------+---------+--------+
-| MSB cell conductance, supply (uS)        | 0.33  | 0.52    | 0.43   |
+| MSB cell conductance, supply (uS)        | 0.29  | 0.27    | 0.30   |
 +------------------------------------------+-------+---------+--------+
-| lin over MSB conductance, lowest output  | 1.53  | 1.31    | 0.49   |
+| lin over MSB conductance, lowest output  | 1.37  | 1.14    | 1.47   |
 +------------------------------------------+-------+---------+--------+
-| lin over MSB conductance, middle         | 1.45  | 1.38    | 0.68   |
+| lin over MSB conductance, middle         | 1.45  | 1.24    | 1.58   |
 +------------------------------------------+-------+---------+--------+
-| lin over MSB conductance, supply         | 1.25  | 1.33    | 0.67   |
+| lin over MSB conductance, supply         | 1.51  | 1.30    | 1.67   |
 +------------------------------------------+-------+---------+--------+
-| predicted INL on (LSB)                   | 0.014 | 0.026   | 0.137  |
+| predicted INL on (LSB)                   | 0.012 | 0.021   | 0.035  |
 +------------------------------------------+-------+---------+--------+
-| predicted INL off (LSB)                  | 0.163 | 0.283   | 0.219  |
+| predicted INL off (LSB)                  | 0.155 | 0.147   | 0.152  |
 +------------------------------------------+-------+---------+--------+
-| lin current against the extra unit's (%) | 0.07  | 0.21    | 1.02   |
+| lin current, diverted against on (%)     | 0.24  | 0.48    | 0.58   |
++------------------------------------------+-------+---------+--------+
+| least stack margin, lowest output (mV)   | 57    | 51      | 60     |
 +------------------------------------------+-------+---------+--------+
 
-The figure below shows the MSB and lin cells' output conductance against the
-drop of the output under the supply at the three corners, from the cell
-tables of the ``model`` bench (range A, linearization on).
+The figure below shows the MSB cell's output conductance, on side and off
+side, against the drop of the output under the supply at the three corners,
+from the cell tables of the ``model`` bench (range A, linearization on).
 
 .. image:: plots/model_cell_conductance.png
 
@@ -283,8 +294,9 @@ capacitance against drain voltage, read from tables that the ``model``
 bench characterizes at the corner, with the 50 ohm load and 1 pF. The
 figures below give its differential output spectra at tt in both ranges,
 for a coherent tone of 4,096 conversions at -0.5 dBFS near fs/17 and near
-fs/3. Near fs/17 the SFDR sits at 80.2 dBc, the floor that a 10-bit tone's
-quantization sets. The model leaves out charge injection, clock
+fs/3, from one run of ``signoff sim signoff/maelin.toml model --corner tt``
+on commit DESIGN_COMMIT. Near fs/17 the SFDR is 78.9 dBc, 1.3 dB under the
+80.2 dBc floor that a 10-bit tone's quantization sets. The model leaves out charge injection, clock
 feedthrough, skew between drivers and the bias rails' response, so its SFDR
 bounds the circuit's from above.
 
@@ -311,10 +323,13 @@ flow's deck reports 13 density markers on the block alone.
 The short benches were run at seven crossings of supply, temperature and the
 passives' corner, outside CI (``make crossings``). Every row that holds at
 every corner holds at all seven: range_b, settle_fs, func, bias_stability
-and the single-ended INL with linearization on. The linearization gain falls to 1.6 to 3.0 at
-the hot crossings and when the passives are crossed against the devices,
-because the cascode level of the MSB sources is set by a resistor, and
-these crossings are listed as open items.
+and the single-ended INL with linearization on. The predicted linearization
+gain is 4.36 or more at every corner and crossing, and a whole-DAC ``inl``
+run at ss with 1.08 V and 85 C, where linearization off is worst, reads
+4.98. The least stack margin is 23 mV there. The lin over MSB conductance at
+the lowest output falls to 0.74 to 0.83 of its tt value at ss_cold and the
+hot crossings with 1.08 V, which is listed as an open item (crossed corners
+note).
 
 4.7 Bias loop, power-up and mode changes
 ----------------------------------------
@@ -324,19 +339,25 @@ carries IREF onto the master's gate, and the master pulls IREF back. The
 ``bias_loop`` bench cuts the loop at XMD's source and measures its gain in
 both ranges with 0.1 to 2 pF and 1 MOhm on the pin (bias loop note). The
 table below gives its figures from one run of ``signoff sim
-signoff/maelin.toml bias_loop`` at each corner on commit ecc3613
+signoff/maelin.toml bias_loop`` at each corner on commit DESIGN_COMMIT
 (transistor level, extracted array). Range B, whose doubled master raises
 the unity gain, with 1 to 1.5 pF on the pin is the worst point, and its
-margin is the row of section 4.1.
+margin is the row of section 4.1. The same bench cuts the VSWH and VLH
+regulators at their replica switches, and the last two lines give their
+worst margins over both ranges.
 
 +-------------------------------------+--------+---------+--------+
 | Figure                              | tt     | ss_cold | ff_hot |
 +=====================================+========+=========+========+
-| phase margin, range A (deg)         | 67.4   | 63.3    | 74.1   |
+| phase margin, range A (deg)         | 67.0   | 62.9    | 72.9   |
 +-------------------------------------+--------+---------+--------+
-| unity gain at the worst point (MHz) | 21.5   | 21.1    | 17.7   |
+| unity gain at the worst point (MHz) | 20.8   | 24.0    | 17.0   |
 +-------------------------------------+--------+---------+--------+
-| closed-loop peaking (dB)            | 1.42   | 1.90    | 0.69   |
+| closed-loop peaking (dB)            | 1.54   | 2.08    | 0.77   |
++-------------------------------------+--------+---------+--------+
+| VSWH regulator, phase margin (deg)  | 62.5   | 74.5    | 64.7   |
++-------------------------------------+--------+---------+--------+
+| VLH regulator, phase margin (deg)   | 60.0   | 63.1    | 80.0   |
 +-------------------------------------+--------+---------+--------+
 
 The ``powerup`` bench holds the bias, the drivers at code 512 with their
@@ -361,24 +382,28 @@ recovery within 0.2 % (mode change note).
 5. Verification
 ===============
 
-Five faults are planted, each a patch that CI applies to a copy, and the
+Six faults are planted, each a patch that CI applies to a copy, and the
 table below gives the check that must catch each.
 
-+----------------------------------------------+------------------------+
-| Fault                                        | Caught by              |
-+==============================================+========================+
-| range B copy's cascode left open             | row range_b            |
-+----------------------------------------------+------------------------+
-| MSB cells' extra unit drawn ten times wide   | row sfdr_fs17 (model)  |
-+----------------------------------------------+------------------------+
-| one MSB cell's lin gate lines swapped in the | LVS of the array       |
-| layout                                       |                        |
-+----------------------------------------------+------------------------+
-| binary bits taken one cycle early            | row logic_bench        |
-+----------------------------------------------+------------------------+
-| bias filter resistor XRF drawn three times   | row bias_stability     |
-| long                                         |                        |
-+----------------------------------------------+------------------------+
++----------------------------------------------+---------------------------------+
+| Fault                                        | Caught by                       |
++==============================================+=================================+
+| range B copy's cascode left open             | row range_b                     |
++----------------------------------------------+---------------------------------+
+| MSB cells' diversion switches draining into  | row inl_lin_gain_hot_slow       |
+| the sources' node instead of cs              | (cells)                         |
++----------------------------------------------+---------------------------------+
+| VSWH regulator built without its Miller      | row vswh_stability (bias_loop)  |
+| capacitor                                    |                                 |
++----------------------------------------------+---------------------------------+
+| lin gate lines swapped on the lin and        | LVS of the array                |
+| diversion switches in the layout             |                                 |
++----------------------------------------------+---------------------------------+
+| binary bits taken one cycle early            | row logic_bench                 |
++----------------------------------------------+---------------------------------+
+| bias filter resistor XRF drawn three times   | row bias_stability              |
+| long                                         |                                 |
++----------------------------------------------+---------------------------------+
 
 Rows that are not met, crossings that fail and the project's own figures
 that are not met stand in ``signoff/pending`` with their figures.

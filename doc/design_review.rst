@@ -124,27 +124,46 @@ to W5), made on the design that met every locked row at the three corners.
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
 +=====+===========================================+==========+=============================================+==========================================+
-| W1  | The cell stack's headroom moves from      | serious  | Open. The common-source node sits one       | To be covered by the ``cells`` bench,    |
-|     | device to device across the corners: the  |          | switch gate-source voltage under VDDA; a    | which is to print each stack device's    |
-|     | cascode is in triode at the slow corners  |          | level that tracks the stack's needs is not  | margin at the lowest output              |
-|     | and the switch at its knee at the fast    |          | designed yet                                |                                          |
-|     | ones, at the lowest output                |          |                                             |                                          |
+| W1  | The cell stack's headroom moves from      | serious  | Fixed. VBC comes from a diode of a fifth of | Rows stack_margin and stack_margin_typ   |
+|     | device to device across the corners: the  |          | a cascode unit, and VSWH is regulated from  | (cells), vswh_stability (bias_loop) and  |
+|     | cascode is in triode at the slow corners  |          | a four-unit replica so that the common-     | its fault vswh_miller_missing,           |
+|     | and the switch at its knee at the fast    |          | source node sits the cascode's saturation   | powerup_vswh, and make crossings         |
+|     | ones, at the lowest output                |          | voltage and a margin over the sources'      |                                          |
+|     |                                           |          | drains, saturating at VDDA where the supply |                                          |
+|     |                                           |          | is low; cascode 6u and switch 0.8u a unit.  |                                          |
+|     |                                           |          | The least margin is 23 mV at ss, 1.08 V, 85 |                                          |
+|     |                                           |          | C and 57 mV at tt (stack headroom note)     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| W2  | The linearization holds at its locked     | serious  | Open. The lin source's drain and the        | ``cells`` at every corner and crossing,  |
-|     | corner only: ratio 1.6 at ff_hot and 1.6  |          | cascode level are set by the I·R of XRV and | ``inl`` at the locked corners;           |
-|     | to 2.9 at the crossings                   |          | XRC; levels from replicas of the MSB stack  | ``crossed_lin_gain_hot`` and             |
-|     |                                           |          | are not designed yet                        | ``crossed_lin_gain_passives`` pending    |
+| W2  | The linearization holds at its locked     | serious  | Fixed in part. Each MSB cell carries two    | Locked inl_lin_gain (inl), rows          |
+|     | corner only: ratio 1.6 at ff_hot and 1.6  |          | lin units whose sources stay with their     | inl_lin_gain_hot_slow and                |
+|     | to 2.9 at the crossings                   |          | output and are diverted into the common-    | inl_lin_gain_hot_fast (cells) and their  |
+|     |                                           |          | source node, and VLH is regulated from a    | fault diversion_into_sources, make       |
+|     |                                           |          | replica lin unit; no level comes from a     | crossings                                |
+|     |                                           |          | resistor. The predicted ratio is 4.36 or    |                                          |
+|     |                                           |          | more at every corner and crossing. The lin  |                                          |
+|     |                                           |          | over MSB conductance stays within 15 % of   |                                          |
+|     |                                           |          | tt's at mid-swing and the supply, but falls |                                          |
+|     |                                           |          | to 0.74 to 0.83 of it at the lowest output  |                                          |
+|     |                                           |          | at ss_cold and the hot crossings with 1.08  |                                          |
+|     |                                           |          | V (linearization note, pending              |                                          |
+|     |                                           |          | lin_tracking)                               |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | W3  | The master mirror is a feedback loop      | serious  | None needed. The ``bias_loop`` bench cuts   | Locked row ``bias_stability`` at every   |
 |     | through the IREF pin whose stability is   |          | the loop at XMD's source; the worst margin  | corner (``bias_loop``), its fault        |
-|     | shown nowhere                             |          | is 51.0 deg at ss_cold in range B with 1 to | ``filter_resistor_long``, and the        |
-|     |                                           |          | 1.5 pF on the pin, 50.6 deg at the worst    | crossings (bias loop note)               |
-|     |                                           |          | crossing, so no damping was added           |                                          |
+|     | shown nowhere                             |          | is 50.4 deg at ss_cold in range B with 1 to | ``filter_resistor_long``, rows           |
+|     |                                           |          | 1.5 pF on the pin, 50.2 deg at the worst    | vswh_stability and vlh_stability, and    |
+|     |                                           |          | crossing, so no damping was added. The same | the crossings (bias loop note)           |
+|     |                                           |          | bench now also cuts the VSWH and VLH        |                                          |
+|     |                                           |          | regulators, each 60 deg or more             |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| W4  | The lin and extra currents hang on        | minor    | Open. Larger lin and copy devices, or a lin | ``mc``                                   |
-|     | minimum switches over sources in triode,  |          | source nearer saturation, are not designed  |                                          |
-|     | so their mismatch about doubles an MSB    |          | yet                                         |                                          |
-|     | step's variance                           |          |                                             |                                          |
+| W4  | The lin and extra currents hang on        | minor    | Fixed. One lin source carries the lin       | mc                                       |
+|     | minimum switches over sources in triode,  |          | current in both states, so its own spread   |                                          |
+|     | so their mismatch about doubles an MSB    |          | moves a constant offset only. What is left, |                                          |
+|     | step's variance                           |          | the lin and diversion switches' spread      |                                          |
+|     |                                           |          | moving the source's drain between the       |                                          |
+|     |                                           |          | states, adds 4.6 % to an MSB step's         |                                          |
+|     |                                           |          | variance in a 60-seed Monte Carlo of one    |                                          |
+|     |                                           |          | MSB cell at tt (scratch run, schematic)     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | W5  | The circuit's own dynamic linearity is    | minor    | Open. The sine bench prints power only; the | ``sine`` and ``model``, once they        |
 |     | never measured, and the drivers steer one |          | driver timing bench and the circuit's SFDR  | measure it                               |

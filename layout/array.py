@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -23,16 +24,17 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 BOUNDARY = (189, 0)
 
-LINE       = 300    # M2 to M4 tracks and M3 gate lines
-PITCH      = 800    # trunk pitch in the margin
-SLOT_PITCH = 1200   # gate line positions in the margin
-CUT        = 190    # via side
-RAIL       = 500    # M1 source and drain rails
-LEVEL      = 1000   # rail pitch below and above a row
-GAP        = 1500   # between devices in a row
-ROW_GAP    = 800
-TAP_L      = 1000   # substrate tie strip height
-SPARE      = 5000   # row width beyond the widest source row
+LINE        = 300      # M2 to M4 tracks and M3 gate lines
+PITCH       = 800      # trunk pitch in the margin
+SLOT_PITCH  = 1200     # gate line positions in the margin
+CUT         = 190      # via side
+RAIL        = 500      # M1 source and drain rails
+OUTPUT_RAIL = 300      # M1 rails of the output drains
+LEVEL       = 1000     # rail pitch below and above a row
+GAP         = 1500     # between devices in a row
+ROW_GAP     = 800
+TAP_L       = 1000     # substrate tie strip height
+SPARE       = 5000     # row width beyond the widest source row
 
 # device rows, from each device's origin and poly
 ROW_FLOOR     = 300   # below the lowest source rail, on top of ROW_GAP
@@ -54,14 +56,23 @@ FINGERS      = 16      # source fingers in one row
 CELLS_FOLDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "cells")
 TOP_CELL     = "array"
 
-GLOBAL = ["VSS", "VBN", "VBL", "VBC", "VLH", "OUTP", "OUTN"]
+GLOBAL = ["VSS", "VBN", "VBL", "VBC", "OUTP", "OUTN"]
 OUTPUTS = ["OUTP", "OUTN"]
 
-# channel lines: net, width, space below; the outputs run on Metal5, clear of each other and of the biases
-CHANNEL = [("VSS", 1000, 600), ("VBN", 500, 600), ("VBL", 500, 600), ("VBC", 500, 600), ("VLH", 500, 600),
-           ("OUTP", 2000, 3000), ("OUTN", 2000, 4000)]
+# channel lines under each tile row: net, width, space below
+CHANNEL = [("VSS", 1000, 600), ("VBN", 500, 600), ("VBL", 500, 600), ("VBC", 500, 600)]
 CHANNEL_TOP = 1000
-OUTPUT_BUS = 4000  # M4 joins of OUTP and OUTN at the right edge
+
+# output lines, shared by two facing tile rows, and their buses
+# Line widths follow the current each column adds, at the kit's 2 mA/um for
+# Metal4 and Metal5. The lines sit farther apart than Magic's 8 um sidewall
+# halo, so OUTP and OUTN see no coupling along their length.
+TILE_CURRENT = 0.27    # mA, one MSB cell and its lin unit at full scale
+JMAX         = 2.0     # mA/um, Metal2 to Metal5 above 0.3 um
+OUTPUT_MIN   = 400     # narrowest output line, for the drop's Via4
+OUTPUT_GAP   = 8500    # between OUTP and OUTN lines and buses
+ZONE_EDGE    = 500     # from the top tap to a line
+BUS_X        = 3000    # OUTP bus from the right dummy column's left edge
 
 
 # -----------------------------------------------------------------------------
@@ -143,9 +154,9 @@ def devices_of(subckt, instance_params, nets, prefix):
 
 
 def read_array(cells_folder):
-    subckts = read_subckts([os.path.join(cells_folder, f"{name}.spice") for name in ("array", "cell_msb", "cell_lin", "cell_bin")])
+    subckts = read_subckts([os.path.join(cells_folder, f"{name}.spice") for name in ("array", "cell_msb", "cell_bin")])
     top = subckts["array"]
-    groups = {"cell_msb": [], "cell_lin": [], "cell_bin": []}
+    groups = {"cell_msb": [], "cell_bin": []}
     for words in top.body:
         if words[0][0] in "Cc":
             continue
@@ -267,7 +278,7 @@ class Canvas:
 
 class Tile:
     """One cell of the grid: a margin of M4 slots and M2 trunks on the left,
-    rows of devices, and a channel of M3 lines on top."""
+    a channel of M3 lines at the bottom and rows of devices above it."""
 
     def __init__(self, canvas, name, slots, trunks, channel):
         self.canvas, self.cell = canvas, canvas.layout.create_cell(name)
@@ -275,9 +286,10 @@ class Tile:
         self.trunks = trunks        # net -> trunk index
         self.channel = channel      # nets of the channel lines
         self.spans = {}             # trunk net -> [low, high]
-        self.slot_points = {}       # slot net -> y of its via
-        self.drops = []             # output net, x, y of a drain rail that rises to the channel
+        self.slot_points = {}       # slot net -> y of each of its vias
+        self.drops = []             # output net, x, y of a drain rail that rises to its line
         self.top = 0
+        self.floor = 0              # bottom of the channel, at or below the rows
         self.width = 0
 
     def slot_x(self, index):
@@ -308,7 +320,7 @@ class Tile:
             x = self.slot_x(self.slots[net])
             self.canvas.via(self.cell, 3, x, y_mid)
             self.canvas.box(self.cell, METAL[4], x - LINE // 2, y_mid - 450, x + LINE // 2, y_mid + LINE // 2)
-            self.slot_points[net] = y_mid
+            self.slot_points.setdefault(net, []).append(y_mid)
         elif net in self.trunks:
             x = self.trunk_x(net)
             self.canvas.via(self.cell, 2, x, y_mid)
@@ -332,23 +344,37 @@ class Tile:
         floor = self.top + ROW_GAP + ROW_FLOOR
         y0 = floor + RAIL + (levels - 1) * LEVEL + RAIL_BELOW - poly_low
 
+        # An output rail never runs to the margin, so it sits just over its own
+        # device and is narrow, which keeps the drain strips short.
+        def rail_of(j):
+            device, strips = placed[j][0], placed[j][2]
+            if device.drain in OUTPUTS:
+                return y0 + max(strip.top for strip in strips) + RAIL_ABOVE, OUTPUT_RAIL
+            return y0 + strip_high + RAIL_ABOVE + j * LEVEL, RAIL
+
         for j, (device, pcell, strips, poly, activ, x) in enumerate(placed):
             cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(x, y0)))
             rail_low = y0 + poly_low - RAIL_BELOW - j * LEVEL - RAIL
-            rail_high = y0 + strip_high + RAIL_ABOVE + j * LEVEL
+            rail_high, rail = rail_of(j)
 
             # source and drain strips to their rails
             sources, drains = strips[0::2], strips[1::2]
             for strip in sources:
                 canvas.box(cell, METAL[1], x + strip.left, rail_low, x + strip.right, y0 + strip.bottom + STRIP_OVERLAP)
             for strip in drains:
-                canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - STRIP_OVERLAP, x + strip.right, rail_high + RAIL)
+                canvas.box(cell, METAL[1], x + strip.left, y0 + strip.top - STRIP_OVERLAP, x + strip.right, rail_high + rail)
             self.rail_to_trunk(device.source, x + sources[-1].right, rail_low, rail_low + RAIL)
-            if device.drain in OUTPUTS:
-                # output drains rise straight to the channel rather than through the margin
+            following = placed[j + 1] if j + 1 < len(placed) else None
+            if device.drain in OUTPUTS and following and following[0].drain == device.drain:
+                # rail on to the next, shorter device's first drain, which rises to meet it
+                next_x, next_drain = following[5], following[2][1]
+                canvas.box(cell, METAL[1], x + drains[0].left, rail_high, next_x + next_drain.right, rail_high + rail)
+                canvas.box(cell, METAL[1], next_x + next_drain.left, y0 + next_drain.top - STRIP_OVERLAP,
+                           next_x + next_drain.right, rail_high + rail)
+            elif device.drain in OUTPUTS:
                 x_drop = x + (drains[-1].left + drains[-1].right) // 2
-                canvas.box(cell, METAL[1], min(x + drains[0].left, x_drop - RAIL // 2), rail_high, x_drop + RAIL // 2, rail_high + RAIL)
-                canvas.via(cell, 1, x_drop, rail_high + RAIL // 2)
+                canvas.box(cell, METAL[1], min(x + drains[0].left, x_drop - RAIL // 2), rail_high, x_drop + RAIL // 2, rail_high + rail)
+                canvas.via(cell, 1, x_drop, rail_high + rail // 2)
                 self.drops.append((device.drain, x_drop, rail_high))
             else:
                 self.rail_to_trunk(device.drain, x + drains[-1].right, rail_high, rail_high + RAIL)
@@ -368,11 +394,15 @@ class Tile:
             canvas.via(cell, 2, gate_x, gate_low + LINE // 2)
             self.gate_to_margin(device.gate, gate_x + LINE // 2, gate_low)
 
-        self.top = y0 + strip_high + RAIL_ABOVE + (levels - 1) * LEVEL + RAIL
+        self.top = max(sum(rail_of(j)) for j in range(levels))
         self.width = max(self.width, right)
 
     def tap(self, width):
         """Substrate tie across the tile, on VSS."""
+        # Magic hangs the PCell's sub! label on any metal over the tap's centre,
+        # which would join a drop crossing there to VSS, so the tap is narrowed.
+        while any(abs(self.device_x + width // 2 - x) < 1000 for _, x, _ in self.drops):
+            width -= 2000
         canvas = self.canvas
         pcell = canvas.pcell("ptap1", {"w": f"{width / 1000:.4g}u", "l": f"{TAP_L / 1000:.4g}u"})
         y0 = self.top + ROW_GAP
@@ -380,19 +410,18 @@ class Tile:
         self.rail_to_trunk("VSS", self.device_x + 1000, y0 + 300, y0 + TAP_L - 300)
         self.top = y0 + TAP_L
 
-    def finish(self, width, height):
-        """Channel lines on top and trunks up to them."""
+    def finish(self, width, floor, targets):
+        """Channel lines from floor up, trunks down to them, and drops up to
+        the output lines, whose centres targets gives."""
         canvas, cell = self.canvas, self.cell
-        lines = channel_lines(height)
-        for net, (y, line) in lines.items():
+        for net, (y, line) in channel_lines(floor).items():
             if net in self.channel:
-                canvas.box(cell, METAL[5 if net in OUTPUTS else 3], 0, y, width, y + line)
+                canvas.box(cell, METAL[3], 0, y, width, y + line)
                 if net in self.trunks:
                     canvas.via(cell, 2, self.trunk_x(net), y + line // 2)
                     self.reach(net, y + line // 2)
         for net, x, y in self.drops:
-            y_line, line = lines[net]
-            y_via = y_line + line // 2
+            y_via = targets[net]
             canvas.box(cell, METAL[2], x - LINE // 2, y, x + LINE // 2, y_via + 250)
             for level in (2, 3, 4):
                 canvas.via(cell, level, x, y_via)
@@ -407,9 +436,9 @@ def channel_height():
     return sum(line + space for _, line, space in CHANNEL) + CHANNEL_TOP
 
 
-def channel_lines(height):
-    """net -> (bottom, width) of each channel line in a tile of this height."""
-    lines, y = {}, height - channel_height()
+def channel_lines(floor):
+    """net -> (bottom, width) of each channel line above floor."""
+    lines, y = {}, floor
     for net, line, space in CHANNEL:
         y += space
         lines[net] = (y, line)
@@ -439,9 +468,11 @@ def pack(devices, canvas, limit):
 
 
 def roles(devices):
-    """Sources (on VSS), switches (to an output) and the cascodes between."""
+    """Sources (on VSS), switches (to an output, grouped by output with the
+    widest fingers first) and the cascodes between."""
     sources = [device for device in devices if device.source == "VSS"]
-    switches = [device for device in devices if device.drain in ("OUTP", "OUTN")]
+    switches = sorted((device for device in devices if device.drain in OUTPUTS),
+                      key=lambda device: (OUTPUTS.index(device.drain), -device.width))
     cascodes = [device for device in devices if device not in sources and device not in switches]
     return sources, cascodes, switches
 
@@ -474,9 +505,9 @@ def draw_body(tile, devices, limit, tap_width):
 
 def build():
     ports, groups, subckts = read_array(CELLS_FOLDER)
-    msb, lin, binary = groups["cell_msb"], groups["cell_lin"], groups["cell_bin"]
-    if len(msb) != CELLS or len(lin) != CELLS:
-        raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB and {len(lin)} lin cells, not {CELLS}")
+    msb, binary = groups["cell_msb"], groups["cell_bin"]
+    if len(msb) != CELLS:
+        raise SystemExit(f"array.py: the netlist holds {len(msb)} MSB cells, not {CELLS}")
     rows, cols = ROWS, (CELLS + 1) // ROWS
     order, binary_place = centroid_order(rows, cols, CELLS)
     linear, quadratic = gradient_residue(order, rows, cols)
@@ -513,11 +544,10 @@ def build():
         bin_slots[nets["SWP"]] = bin_positions[2 * k]
         bin_slots[nets["SWN"]] = bin_positions[2 * k + 1]
 
-    for name, nets, _ in msb + lin:
+    for name, nets, _ in msb:
         if any(nets.get(port, port) != port for port in GLOBAL):
             raise SystemExit(f"array.py: {name} joins a shared net under another name")
-    msb_devices = devices_of(subckts["cell_msb"], {}, {port: port for port in subckts["cell_msb"].ports}, "msb") \
-        + devices_of(subckts["cell_lin"], {}, {port: port for port in subckts["cell_lin"].ports}, "lin")
+    msb_devices = devices_of(subckts["cell_msb"], {}, {port: port for port in subckts["cell_msb"].ports}, "msb")
     bin_devices = [device for _, _, devices in binary for device in devices]
     dummy_devices = [Device("dummy", "VSS", "VSS", "VSS", unit.width, unit.length, unit.fingers)]
 
@@ -528,8 +558,7 @@ def build():
         plan.append((("msb", r), msb_devices, kinds[("msb", r)], trunks, GLOBAL))
     bin_trunks = trunk_nets(bin_devices, bin_slots)
     plan.append((("bin",), bin_devices, bin_slots, bin_trunks, GLOBAL))
-    plan.append((("dummy", "left"), dummy_devices, {}, {"VSS": 0}, [net for net in GLOBAL if net not in OUTPUTS]))
-    plan.append((("dummy", "right"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
+    plan.append((("dummy", "side"), dummy_devices, {}, {"VSS": 0}, GLOBAL))
     plan.append((("dummy", "outer"), dummy_devices, {}, {"VSS": 0}, ["VSS"]))
     margin_trunks = max(len(trunks) for *_, trunks, _ in plan)
 
@@ -539,45 +568,86 @@ def build():
         draw_body(tile, devices, limit, limit - SPARE)
         tiles[key] = tile
 
-    # the dummy rows above and below are only as tall as their own sources
+    # rows and output zones
+    # Odd rows are mirrored, so each pair of rows faces one zone that holds
+    # both output lines. A tile short of the tallest keeps its top tap at the
+    # zone and leaves the slack above its channel, where only trunks run.
+    if rows % 2:
+        raise SystemExit(f"array.py: {rows} tile rows do not pair up around output zones")
     width = max(tile.width for tile in tiles.values()) + 1000
     outer = tiles[("dummy", "outer")]
-    height = max(tile.top for tile in tiles.values() if tile is not outer) + ROW_GAP + channel_height()
-    outer_height = outer.top + ROW_GAP + channel_height()
+    content = max(tile.top for tile in tiles.values() if tile is not outer)
+    row_height, outer_height = content + channel_height(), outer.top + channel_height()
     for tile in tiles.values():
-        tile.finish(width, outer_height if tile is outer else height)
-    row_y = {r: outer_height + r * height for r in range(rows)}
-    row_y[-1], row_y[rows] = 0, outer_height + rows * height
+        tile.floor = tile.top - (outer.top if tile is outer else content) - channel_height()
+
+    def line_width(tiles_fed):
+        return max(OUTPUT_MIN, 10 * math.ceil(tiles_fed * TILE_CURRENT / JMAX * 100))
+
+    line_max = line_width(2 * cols)
+    zone = 2 * ZONE_EDGE + 2 * line_max + OUTPUT_GAP
+    base, y = {-1: 0}, outer_height
+    for r in range(rows):
+        y += zone if r % 2 else 0
+        base[r] = y
+        y += row_height
+    base[rows] = y
+    mirrored = lambda r: 0 <= r < rows and r % 2 == 1
+
+    def array_y(r, tile, y):
+        if mirrored(r):
+            return base[r] + row_height + tile.floor - y
+        return base[r] - tile.floor + y
+
+    def centres(r):
+        low = base[r - r % 2] + row_height
+        return {"OUTP": low + ZONE_EDGE + line_max // 2, "OUTN": low + zone - ZONE_EDGE - line_max // 2}
 
     # grid with its ring of dummies
-    top = layout.create_cell(TOP_CELL)
     grid = {}
     for r in range(-1, rows + 1):
         for c in range(-1, cols + 1):
-            if 0 <= r < rows and 0 <= c < cols:
-                continue
-            side = "outer" if not 0 <= r < rows else "left" if c < 0 else "right"
-            grid[(r, c)] = tiles[("dummy", side)]
-    for index, place in enumerate(order):
+            if not (0 <= r < rows and 0 <= c < cols):
+                grid[(r, c)] = outer if not 0 <= r < rows else tiles[("dummy", "side")]
+    for place in order:
         grid[place] = tiles[("msb", place[0])]
     grid[binary_place] = tiles[("bin",)]
+    # drops of a tile end at its zone's line centres, in its own y
+    home = {tile: r for (r, c), tile in grid.items() if tile.drops}
+    for tile in tiles.values():
+        targets = {}
+        if tile in home:
+            r = home[tile]
+            origin = array_y(r, tile, 0)
+            targets = {net: origin - y if mirrored(r) else y - origin for net, y in centres(r).items()}
+        tile.finish(width, tile.floor, targets)
+
+    top = layout.create_cell(TOP_CELL)
     for (r, c), tile in grid.items():
-        top.insert(pya.CellInstArray(tile.cell.cell_index(), pya.Trans((c + 1) * width, row_y[r])))
+        x = (c + 1) * width
+        if mirrored(r):
+            trans = pya.Trans(pya.Trans.M0, x, base[r] + row_height + tile.floor)
+        else:
+            trans = pya.Trans(x, base[r] - tile.floor)
+        top.insert(pya.CellInstArray(tile.cell.cell_index(), trans))
 
     # switch gate lines out to the bottom and top edges
     bottom, ceiling = -3000, top.bbox().top + 3000
     labels = []
 
-    def gate_line(net, r, c, tile, slot, point):
+    # A lin gate line has a via on each of its two devices, so the line runs
+    # from the edge to the farther one.
+    def gate_line(net, r, c, tile, slot, points):
         x = (c + 1) * width + tile.slot_x(slot)
-        y = row_y[r] + point
+        ys = [array_y(r, tile, point) for point in points]
+        y = max(ys) if leaves_down(r) else min(ys)
         end = bottom if leaves_down(r) else ceiling
         canvas.box(top, METAL[4], x - LINE // 2, end, x + LINE // 2, y)
         labels.append((net, 4, x, end + (LINE if leaves_down(r) else -LINE)))
 
     for index, (r, c) in enumerate(order):
         tile = tiles[("msb", r)]
-        nets = {**msb[index][1], **lin[index][1]}
+        nets = msb[index][1]
         for role in slot_roles:
             gate_line(nets[role], r, c, tile, tile.slots[role], tile.slot_points[role])
     tile = tiles[("bin",)]
@@ -585,35 +655,43 @@ def build():
     for net, slot in tile.slots.items():
         gate_line(net, r, c, tile, slot, tile.slot_points[net])
 
-    # channel lines joined at the edges: supplies left, outputs right
-    total_w = (cols + 2) * width
-    offsets, outer_offsets = channel_lines(height), channel_lines(outer_height)
-    left_nets = [net for net in GLOBAL if net not in OUTPUTS]
-    for k, net in enumerate(left_nets):
+    # channel lines joined at the left edge
+    for k, net in enumerate(net for net, *_ in CHANNEL):
         x = -2000 - k * 2000
         row_range = range(-1, rows + 1) if net == "VSS" else range(rows)
         ys = []
         for row in row_range:
-            y_line, line = (offsets if 0 <= row < rows else outer_offsets)[net]
-            y_low = row_y[row] + y_line
-            canvas.box(top, METAL[3], x - 500, y_low, 0, y_low + line)
-            canvas.via(top, 3, x, y_low + line // 2)
-            ys.append(y_low + line // 2)
+            tile = grid[(row, -1)]
+            y_line, line = channel_lines(tile.floor)[net]
+            y_low, y_high = sorted((array_y(row, tile, y_line), array_y(row, tile, y_line + line)))
+            canvas.box(top, METAL[3], x - 500, y_low, 0, y_high)
+            canvas.via(top, 3, x, (y_low + y_high) // 2)
+            ys.append((y_low + y_high) // 2)
         canvas.box(top, METAL[4], x - 500, min(ys) - 500, x + 500, max(ys) + 500)
         labels.append((net, 4, x, min(ys)))
-    for k, net in enumerate(OUTPUTS):
-        x = total_w + 2000 + k * (OUTPUT_BUS + 2000) + OUTPUT_BUS // 2
-        y_line, line = offsets[net]
+
+    # output lines, wider where more columns feed them, and buses in the right column
+    bus_x = {net: (cols + 1) * width + BUS_X + k * (line_max + OUTPUT_GAP) + line_max // 2
+             for k, net in enumerate(OUTPUTS)}
+    for net in OUTPUTS:
         ys = []
-        for row in range(rows):
-            y_low = row_y[row] + y_line
-            canvas.box(top, METAL[5], total_w, y_low, x + OUTPUT_BUS // 2, y_low + line)
-            for dx in range(-OUTPUT_BUS // 2 + 400, OUTPUT_BUS // 2 - 300, 600):
-                for dy in range(400, line - 300, 600):
-                    canvas.via(top, 4, x + dx, y_low + dy)
-            ys.append(y_low)
-        canvas.box(top, METAL[4], x - OUTPUT_BUS // 2, min(ys), x + OUTPUT_BUS // 2, max(ys) + line)
-        labels.append((net, 4, x, min(ys) + line // 2))
+        for r in range(0, rows, 2):
+            y = centres(r)[net]
+            drops = [(c + 1) * width + x for c in range(cols) for row in (r, r + 1)
+                     for name, x, _ in grid[(row, c)].drops if name == net]
+            start, end = min(drops) - 500, bus_x[net] + line_max // 2
+            for c in range(cols + 1):
+                left, right = max(start, (c + 1) * width), min(end, (c + 2) * width)
+                half = line_width(2 * min(c + 1, cols)) // 2
+                if left < right:
+                    canvas.box(top, METAL[5], left, y - half, right, y + half)
+            for dx in range(-line_max // 2 + 300, line_max // 2 - 200, 500):
+                for dy in range(-line_max // 2 + 300, line_max // 2 - 200, 500):
+                    canvas.via(top, 4, bus_x[net] + dx, y + dy)
+            ys.append(y)
+        canvas.box(top, METAL[4], bus_x[net] - line_max // 2, min(ys) - line_max // 2,
+                   bus_x[net] + line_max // 2, max(ys) + line_max // 2)
+        labels.append((net, 4, bus_x[net], min(ys)))
 
     for net, level, x, y in labels:
         top.shapes(canvas.layer(LABEL[level])).insert(pya.Text(net, pya.Trans(x, y)))
@@ -623,8 +701,8 @@ def build():
     top.shapes(canvas.layer(BOUNDARY)).insert(top.bbox())
 
     box = top.dbbox()
-    print(f"tiles          = {cols} x {rows} with a ring of dummies, {width / 1000:.2f} x {height / 1000:.2f} um each,"
-          f" dummy rows {outer_height / 1000:.2f} um tall")
+    print(f"tiles          = {cols} x {rows} with a ring of dummies, {width / 1000:.2f} x {row_height / 1000:.2f} um each,"
+          f" dummy rows {outer_height / 1000:.2f} um tall, output zones {zone / 1000:.2f} um")
     print(f"array_w_um     = {box.width():.1f}")
     print(f"array_h_um     = {box.height():.1f}")
     print(f"area_um2       = {box.width() * box.height():.0f}")

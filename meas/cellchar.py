@@ -22,15 +22,14 @@ CAP_FREQ   = 100e6     # Hz
 
 BIN_UNITS  = tuple(2 ** bit for bit in range(BINARY_BITS))
 
-# Gate levels as the drivers hold them in DC, (on, off) by cell
+# Gate rails as the drivers hold them in DC with the cell steered to OUTP; the
+# off side swaps the outputs and keeps these rails
 GATES = {
-    "cell_msb": ("vdda", "vswl"),
-    "cell_lin": ("vlh", "vll"),
-    "cell_bin": ("vdda", "vswl"),
+    "cell_msb": {"SWP": "vswh", "SWN": "vswl", "LP": "vll", "LN": "vlh"},
+    "cell_bin": {"SWP": "vswh", "SWN": "vswl"},
 }
-SWITCH_PORTS = {"SWP", "LP"}
-OFF_PORTS    = {"SWN", "LN"}
-RAIL_PORTS   = {"VBN", "VBL", "VBC", "VLH", "VSWL", "VLL"}
+RAIL_PORTS = {"VBN", "VBL", "VBC", "VSWH", "VSWL", "VLH", "VLL"}
+MIRROR     = {"SWP": "SWN", "SWN": "SWP", "LP": "LN", "LN": "LP"}
 
 
 # ------------------------------------------------------------------------------
@@ -47,23 +46,44 @@ def subckt_ports(netlist, name):
     raise ValueError(f"{netlist} holds no .subckt {name}")
 
 
-def cell_nets(cell, ports, rails, outputs):
+def gate_rails(cell, steer="OUTP"):
+    """Rail of each switch gate of a cell steered to OUTP or OUTN."""
+    gates = GATES[cell]
+    if steer == "OUTP":
+        return dict(gates)
+    if steer == "OUTN":
+        return {port: gates[MIRROR[port]] for port in gates}
+    raise ValueError(f"a cell steers to OUTP or OUTN, not {steer!r}")
+
+
+def gate_label(cell):
+    return " ".join(f"{port}:{rail}" for port, rail in GATES[cell].items())
+
+
+def cell_nets(cell, ports, rails, outputs, steer="OUTP"):
+    gates = gate_rails(cell, steer)
     nets = []
     for port in ports:
         if port == "OUTP":
             nets.append(outputs[0])
         elif port == "OUTN":
             nets.append(outputs[1])
-        elif port in SWITCH_PORTS:
-            nets.append(rails[GATES[cell][0]])
-        elif port in OFF_PORTS:
-            nets.append(rails[GATES[cell][1]])
+        elif port in gates:
+            rail = gates[port]
+            if rail not in rails:
+                raise ValueError(f"the bias block has no {rail.upper()} port for {port} of {cell}")
+            nets.append(rails[rail])
         elif port in RAIL_PORTS:
+            if port.lower() not in rails:
+                raise ValueError(f"the bias block has no {port} port for {cell}")
             nets.append(rails[port.lower()])
         elif port == "VSS":
             nets.append("0")
         else:
             raise ValueError(f"the bench has no net for port {port} of {cell}")
+    missing = sorted(set(gates) - set(ports))
+    if missing:
+        raise ValueError(f"{cell} lacks the switch ports {', '.join(missing)}")
     return nets
 
 
@@ -91,7 +111,7 @@ def bias_block(netlist, lin, range_a):
 
 def variants(bin_units):
     """(cell, units, tag stem) of each simulated cell; the binary unit keeps the plain stem."""
-    found = [("cell_msb", None, "msb"), ("cell_lin", None, "lin")]
+    found = [("cell_msb", None, "msb")]
     for units in bin_units:
         found.append(("cell_bin", units, "bin" if units == 1 else f"bin{units}"))
     return found
@@ -203,6 +223,83 @@ def cap_deck(header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
 
 
 # ------------------------------------------------------------------------------
+# Stack margins at the lowest output
+# ------------------------------------------------------------------------------
+
+# Instances of the margin deck: cell, output it steers to, and the devices
+# read, as (figure name, device). xmsb and xbin are on toward OUTP at the
+# lowest output, as at full scale. xlin steers to OUTN, so its lin switch
+# joins its lin source to OUTP at the lowest output.
+STACKS = {
+    "msb": ("cell_msb", "OUTP", (("msb_source", "XMS"), ("msb_cascode", "XMC"), ("msb_switch", "XMP"),
+                                 ("msb_diversion", "XDP"), ("msb_lin_source", "XSP"))),
+    "lin": ("cell_msb", "OUTN", (("lin_switch", "XLP"), ("lin_source", "XSP"))),
+    "bin": ("cell_bin", "OUTP", (("bin_source", "XMS"), ("bin_cascode", "XMC"), ("bin_switch", "XMP"))),
+}
+STACK_MARGINS = ("msb_source", "msb_cascode", "msb_switch", "bin_source", "bin_cascode", "bin_switch")
+
+
+def margin_names():
+    """(figure name, instance path) of every device whose margin the deck reads."""
+    return [(name, f"x{stem}.{device.lower()}")
+            for stem, (_, _, devices) in STACKS.items() for name, device in devices]
+
+
+def margin_deck(header, netlist, vdd):
+    """Bias block and the STACKS instances, OUTP at the lowest output and OUTN at the supply.
+
+    The margin of a device is vds - vdss of the PSP model at the operating
+    point. The kit's MOS are subcircuits around an N instance, so the deck
+    reads @n.<instance>.<device>.nsg13_lv_nmos.
+    """
+    ports = cell_ports(netlist)
+    low = vdd - nodesolve.LOW_DROP
+    lines = ["maelin cells: stack margins at the lowest output",
+             f".include {header}", f".include {netlist}", "",
+             "VA     vdda   0  {vdd}",
+             "VRA    ra     0  {vddd}",
+             "VLE1   le_on  0  {vddd}",
+             f"VLOW   low    0  {low:.4f}", ""]
+    bias_lines, rails = bias_block(netlist, "on", True)
+    lines += bias_lines
+    for stem, (cell, steer, _) in STACKS.items():
+        nets = cell_nets(cell, ports[cell], rails, ("low", "vdda"), steer)
+        extra = " units=1" if cell == "cell_bin" else ""
+        lines.append(f"X{stem} {' '.join(nets)} {cell}{extra}")
+
+    names = margin_names()
+    lets = [f"let m_{name} = @n.{path}.nsg13_lv_nmos[vds] - @n.{path}.nsg13_lv_nmos[vdss]"
+            for name, path in names]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op", *lets,
+              "wrdata cells_margin.txt " + " ".join(f"m_{name}" for name, _ in names),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stack_margins(folder, header, netlist, vdd):
+    """vds - vdss of each device of the margin deck, in V, keyed by figure name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = run(folder, "cells_margin", margin_deck(header, netlist, vdd), "cells_margin.txt")
+
+    # An operating point's wrdata leads with the plot's scale, whatever ngspice names it
+    if not output.is_file():
+        raise ValueError(f"{output}: no such wrdata file")
+    first = output.read_text().split(maxsplit=1)
+    if not first:
+        raise ValueError(f"{output}: empty wrdata file")
+    names = [name for name, _ in margin_names()]
+    data = read_wrdata(output, [first[0]] + [f"m_{name}" for name in names])
+    margins = {}
+    for name in names:
+        values = data[f"m_{name}"]
+        if values.size != 1 or not np.isfinite(values[0]):
+            raise ValueError(f"{output}: m_{name} is {values.tolist()}, expected one operating point")
+        margins[name] = float(values[0])
+    return margins
+
+
+# ------------------------------------------------------------------------------
 # Runs and tables
 # ------------------------------------------------------------------------------
 
@@ -245,7 +342,7 @@ def characterize_iv(folder, header, netlist, vdd, corner, temp, range_a=True,
         path = folder / table_file(cell, units, side, lin)
         nodesolve.write_table(path, volts, others, data[vector].reshape(others.size, volts.size),
                               cell=cell, side=side, linearization=lin,
-                              gate=GATES[cell][0 if side == "on" else 1],
+                              gates=gate_label(cell),
                               corner=corner, vdd=f"{vdd:g}", temp=temp, units=units or 1,
                               range="A" if range_a else "B")
         written[cell, units, side, lin] = path
@@ -254,6 +351,8 @@ def characterize_iv(folder, header, netlist, vdd, corner, temp, range_a=True,
 
 def characterize_cap(folder, header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
     """Output capacitance of each cell and side against its drain voltage, linearization on.
+
+    The MSB cell's tables hold its two lin units, as its I(V) tables do.
 
     Returns {(cell, units, side): farads at cap_volts(vdd)} and the voltages.
     """

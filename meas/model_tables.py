@@ -16,11 +16,11 @@ GRID_TOL   = 1e-7      # V, rounding allowed in a uniform axis
 IDEAL_FS   = 8e-3      # A, range A
 IDEAL_VDD  = 1.2       # V
 MSB_UNITS  = 32
-LIN_SHARE  = 0.035     # lin current over the MSB cell's 33.2 units
+LIN_SHARE  = 0.035     # one lin current, as a share of 33.2 units
 
-# Tables in file order: name, cell, units
+# Tables in file order: name, cell, units. The MSB tables hold the cell's two
+# lin units, so msb_off carries the lin current that is joined to the output.
 TABLES = (("msb_on", "cell_msb", None), ("msb_off", "cell_msb", None),
-          ("lin_on", "cell_lin", None), ("lin_off", "cell_lin", None),
           *((f"bin{bit}_{side}", "cell_bin", 2**bit) for bit in range(BINARY_BITS) for side in ("on", "off")))
 HEADER = ("corner", "range", "vdd", "wire_capacitance", "volts", "others")
 
@@ -88,7 +88,12 @@ def from_characterization(path, iv_folder, caps, cap_volts, corner, range_name, 
 
 
 def ideal(path):
-    """Ideal cells: exact 8 mA range A units, no output conductance, no cell capacitance."""
+    """Ideal cells: exact 8 mA range A units, no output conductance, no cell capacitance.
+
+    Each MSB cell puts one lin current on each output whichever way it
+    steers, so msb_on holds 32 units plus one lin current and msb_off one
+    lin current.
+    """
     vdd = IDEAL_VDD
     count = int(round((vdd + cellchar.SWEEP_OVER - cellchar.SWEEP_LOW) / cellchar.SWEEP_STEP)) + 1
     volts = cellchar.SWEEP_LOW + cellchar.SWEEP_STEP * np.arange(count)
@@ -96,7 +101,7 @@ def ideal(path):
         int(round(cellchar.HELD_DROP / cellchar.HELD_STEP)) + 1)
     unit = IDEAL_FS / 1023
     lin = LIN_SHARE * (MSB_UNITS + 1.2) * unit
-    amps = {"msb_on": MSB_UNITS * unit + lin, "msb_off": 0.0, "lin_on": lin, "lin_off": 0.0}
+    amps = {"msb_on": MSB_UNITS * unit + lin, "msb_off": lin}
     for bit in range(5):
         amps[f"bin{bit}_on"], amps[f"bin{bit}_off"] = 2**bit * unit, 0.0
     shape = (others.size, volts.size)

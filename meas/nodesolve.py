@@ -20,7 +20,7 @@ LOW_DROP   = 0.414     # V under the supply, the lowest output in range A
 FIT_POINTS = 9         # table points in each conductance fit
 GRID_TOL   = 1e-9      # V, rounding allowed between repeated sweep values
 
-CELLS      = ("cell_msb", "cell_lin", "cell_bin")
+CELLS      = ("cell_msb", "cell_bin")
 SIDES      = ("on", "off")
 LIN_STATES = ("on", "off")
 REQUIRED   = ("cell", "side", "linearization", "vdd", "points")
@@ -182,14 +182,6 @@ def read_tables(folder):
     return tables
 
 
-def scaled(table, scale, v_ref):
-    """The table with its slope against its own voltage scaled, its current at v_ref kept."""
-    table.current(v_ref, table.others[0])
-    pivot = np.array([np.interp(v_ref, table.volts, row) for row in table.amps])[:, None]
-    return Table(table.volts, table.others, pivot + scale * (table.amps - pivot),
-                 dict(table.header), f"{table.name} x{scale:g}")
-
-
 # ------------------------------------------------------------------------------
 # Node solve
 # ------------------------------------------------------------------------------
@@ -199,67 +191,61 @@ def vdd_of(tables):
 
 
 def steering(codes):
-    """Cells that each code steers to OUTP, as (msb cells, lin cells, binary units)."""
+    """Cells that each code steers to OUTP, as (MSB cells, binary units)."""
     codes = np.asarray(codes)
-    msb = codes >> BINARY_BITS
-    return msb, MSB_CELLS - msb, codes & (2**BINARY_BITS - 1)
+    return codes >> BINARY_BITS, codes & (2**BINARY_BITS - 1)
 
 
 class Array:
-    """The 31 MSB, 31 lin and 31 binary units at one output, from one set of tables."""
+    """The 31 MSB cells, each with its two lin units, and 31 binary units at one output."""
 
-    def __init__(self, tables, lin, lin_scale=1.0):
+    def __init__(self, tables, lin):
         self.vdd = vdd_of(tables)
         self.msb = {side: tables["cell_msb", side, lin] for side in SIDES}
-        self.lin = {side: tables["cell_lin", side, lin] for side in SIDES}
         self.units = {side: tables["cell_bin", side, lin] for side in SIDES}
-        if lin_scale != 1.0:
-            v_ref = self.vdd - MID_DROP
-            self.lin = {side: scaled(self.lin[side], lin_scale, v_ref) for side in SIDES}
-        every = [*self.msb.values(), *self.lin.values(), *self.units.values()]
+        every = [*self.msb.values(), *self.units.values()]
         self.low = max(table.volts[0] for table in every)
         self.high = min(min(table.volts[-1] for table in every), self.vdd)
 
-    def sunk(self, v, other, msb_on, lin_on, units_on):
+    def sunk(self, v, other, msb_on, units_on):
         units_total = 2**BINARY_BITS - 1
         return (msb_on * self.msb["on"].current(v, other)
                 + (MSB_CELLS - msb_on) * self.msb["off"].current(v, other)
-                + lin_on * self.lin["on"].current(v, other)
-                + (MSB_CELLS - lin_on) * self.lin["off"].current(v, other)
                 + units_on * self.units["on"].current(v, other)
                 + (units_total - units_on) * self.units["off"].current(v, other))
 
-    def solve(self, other, msb_on, lin_on, units_on, tolerance=1e-12):
+    def solve(self, other, msb_on, units_on, tolerance=1e-12):
         """Output voltage for each code with the other output given, by bisection."""
         below = np.full(np.shape(msb_on), self.low)
         above = np.full(np.shape(msb_on), self.high)
-        if np.any((self.vdd - below) / LOAD_OHM < self.sunk(below, other, msb_on, lin_on, units_on)):
+        if np.any((self.vdd - below) / LOAD_OHM < self.sunk(below, other, msb_on, units_on)):
             raise ValueError(f"an output would sit below the tables' lowest voltage, {self.low:.4f} V")
-        if np.any((self.vdd - above) / LOAD_OHM > self.sunk(above, other, msb_on, lin_on, units_on)):
+        if np.any((self.vdd - above) / LOAD_OHM > self.sunk(above, other, msb_on, units_on)):
             raise ValueError(f"an output would sit above {self.high:.4f} V, the tables' top or the supply")
         while np.max(above - below) > tolerance:
             middle = 0.5 * (below + above)
-            rising = (self.vdd - middle) / LOAD_OHM > self.sunk(middle, other, msb_on, lin_on, units_on)
+            rising = (self.vdd - middle) / LOAD_OHM > self.sunk(middle, other, msb_on, units_on)
             below = np.where(rising, middle, below)
             above = np.where(rising, above, middle)
         return 0.5 * (below + above)
 
 
-def solve_codes(tables, lin, lin_scale=1.0, tolerance=1e-11, passes=50):
+def solve_codes(tables, lin, tolerance=1e-11, passes=50):
     """V(OUTP) and V(OUTN) for codes 0..1023.
 
     Each cell's currents depend a little on the other output's voltage, through
     the common-source node and the off switch's leakage, so the two outputs are
-    solved in turn until neither moves. With linearization off the lin cells
-    still steer, but their tables were taken with LIN_EN low.
+    solved in turn until neither moves. An MSB cell's off-side table holds the
+    lin unit that its lin switch joins to that output; with linearization off
+    the tables were taken with LIN_EN low and the lin sources carry nothing.
     """
-    array = Array(tables, lin, lin_scale)
-    msb, cells, units = steering(np.arange(CODES))
+    array = Array(tables, lin)
+    msb, units = steering(np.arange(CODES))
     outn = np.full(CODES, array.vdd - MID_DROP)
     outp = outn.copy()
     for _ in range(passes):
-        new_outp = array.solve(outn, msb, cells, units)
-        new_outn = array.solve(new_outp, MSB_CELLS - msb, MSB_CELLS - cells, 2**BINARY_BITS - 1 - units)
+        new_outp = array.solve(outn, msb, units)
+        new_outn = array.solve(new_outp, MSB_CELLS - msb, 2**BINARY_BITS - 1 - units)
         moved = max(np.max(np.abs(new_outp - outp)), np.max(np.abs(new_outn - outn)))
         outp, outn = new_outp, new_outn
         if moved < tolerance:
@@ -267,57 +253,43 @@ def solve_codes(tables, lin, lin_scale=1.0, tolerance=1e-11, passes=50):
     raise ValueError(f"outputs still moved {moved:.3g} V after {passes} passes of the node solve")
 
 
-def single_ended(tables, lin, lin_scale=1.0):
+def single_ended(tables, lin):
     """Predicted single-ended INL in LSB, linearization on or off."""
-    outp, outn = solve_codes(tables, lin, lin_scale)
+    outp, outn = solve_codes(tables, lin)
     linearity.check_sweep(np.arange(CODES), outp, outn)
     return linearity.single_ended_inl(outp, outn)
 
 
-def predict(tables, lin_scale=1.0):
+def predict(tables):
     """Predicted single-ended INL in LSB, linearization on and off, and their ratio."""
-    inl_on = single_ended(tables, "on", lin_scale)
+    inl_on = single_ended(tables, "on")
     inl_off = single_ended(tables, "off")
     ratio = inl_off / inl_on if inl_on > 0 else math.inf
     return {"inl_on": inl_on, "inl_off": inl_off, "ratio": ratio}
 
 
 # ------------------------------------------------------------------------------
-# Lin scale sweep
+# Command line
 # ------------------------------------------------------------------------------
-
-def parse_scales(text):
-    try:
-        scales = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"--lin-scale wants numbers like 1,1.5,2, got {text!r}") from None
-    if any(not math.isfinite(scale) or scale < 0 for scale in scales):
-        raise argparse.ArgumentTypeError(f"--lin-scale wants scales of 0 or more, got {text!r}")
-    return scales
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.nodesolve",
                                      description="Predicted single-ended INL from the cells bench's tables.")
     parser.add_argument("folder", help="run folder of the cells bench")
-    parser.add_argument("--lin-scale", type=parse_scales, default=[1.0],
-                        help="lin cell conductance scales, comma separated")
     args = parser.parse_args(argv)
 
     try:
         tables = read_tables(args.folder)
-        off = single_ended(tables, "off")
-        rows = [(scale, single_ended(tables, "on", scale)) for scale in args.lin_scale]
+        prediction = predict(tables)
     except ValueError as error:
         print(f"nodesolve: {error}", file=sys.stderr)
         return 1
 
     corner = tables["cell_msb", "on", "on"].header.get("corner", "?")
-    print(f"corner {corner}, vdd {vdd_of(tables):.3f} V, INL off {off:.4f} LSB")
-    print(f"{'scale':>6}  {'inl_on_lsb':>10}  {'ratio':>7}")
-    for scale, inl_on in rows:
-        ratio = off / inl_on if inl_on > 0 else math.inf
-        print(f"{scale:6.2f}  {inl_on:10.4f}  {ratio:7.2f}")
+    print(f"corner {corner}, vdd {vdd_of(tables):.3f} V")
+    print(f"inl_on_lsb  = {prediction['inl_on']:.4f}")
+    print(f"inl_off_lsb = {prediction['inl_off']:.4f}")
+    print(f"ratio       = {prediction['ratio']:.2f}")
     return 0
 
 

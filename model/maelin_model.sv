@@ -23,7 +23,7 @@ module maelin_model #(parameter string TABLES = "") (
   localparam real FIRST_PERIOD = 2500.0;    // ps, until two latch edges are seen
   localparam int  MSB_CELLS    = 31;
   localparam int  GROUPS       = 32;        // 0 to 31 cells or binary codes at an output
-  localparam int  CELL_TABLES  = 14;
+  localparam int  CELL_TABLES  = 12;
   localparam int  MAX_VOLTS    = 256;
   localparam int  MAX_OTHERS   = 32;
   localparam int  MAX_POINTS   = MAX_VOLTS * MAX_OTHERS;
@@ -43,9 +43,9 @@ module maelin_model #(parameter string TABLES = "") (
   real cell_siemens[CELL_TABLES][MAX_POINTS];
   real cell_farads [CELL_TABLES][MAX_VOLTS];
 
-  // Grouped cells. unary_*[m] holds the 31 MSB and 31 lin cells with m MSB
-  // cells steered to the output; binary_*[b] the five binary cells with code b
-  // steered to it. The other output sees index 31 - m and 31 - b.
+  // Grouped cells. unary_*[m] holds the 31 MSB cells, lin units included,
+  // with m of them steered to the output; binary_*[b] the five binary cells
+  // with code b steered to it. The other output sees index 31 - m and 31 - b.
   real unary_amps    [GROUPS][MAX_POINTS];
   real unary_siemens [GROUPS][MAX_POINTS];
   real unary_farads  [GROUPS][MAX_VOLTS];
@@ -59,8 +59,7 @@ module maelin_model #(parameter string TABLES = "") (
     sides[1] = "off";
     case (t / 2)
       0:       return {"msb_", sides[t % 2]};
-      1:       return {"lin_", sides[t % 2]};
-      default: return $sformatf("bin%0d_%0s", t / 2 - 2, sides[t % 2]);
+      default: return $sformatf("bin%0d_%0s", t / 2 - 1, sides[t % 2]);
     endcase
   endfunction
 
@@ -133,7 +132,7 @@ module maelin_model #(parameter string TABLES = "") (
 
   // table index of bit k of the binary cells, on or off
   function automatic int binary_table(input int bit_index, input bit on);
-    return 4 + 2 * bit_index + (on ? 0 : 1);
+    return 2 + 2 * bit_index + (on ? 0 : 1);
   endfunction
 
   task automatic group_cells();
@@ -143,14 +142,11 @@ module maelin_model #(parameter string TABLES = "") (
     count = volt_count * other_count;
     for (int m = 0; m < GROUPS; m++) begin
       for (int p = 0; p < count; p++) begin
-        unary_amps[m][p]    = m * cell_amps[0][p] + (MSB_CELLS - m) * cell_amps[1][p]
-                            + (MSB_CELLS - m) * cell_amps[2][p] + m * cell_amps[3][p];
-        unary_siemens[m][p] = m * cell_siemens[0][p] + (MSB_CELLS - m) * cell_siemens[1][p]
-                            + (MSB_CELLS - m) * cell_siemens[2][p] + m * cell_siemens[3][p];
+        unary_amps[m][p]    = m * cell_amps[0][p] + (MSB_CELLS - m) * cell_amps[1][p];
+        unary_siemens[m][p] = m * cell_siemens[0][p] + (MSB_CELLS - m) * cell_siemens[1][p];
       end
       for (int p = 0; p < volt_count; p++)
-        unary_farads[m][p] = m * cell_farads[0][p] + (MSB_CELLS - m) * cell_farads[1][p]
-                           + (MSB_CELLS - m) * cell_farads[2][p] + m * cell_farads[3][p];
+        unary_farads[m][p] = m * cell_farads[0][p] + (MSB_CELLS - m) * cell_farads[1][p];
     end
 
     for (int b = 0; b < GROUPS; b++) begin

@@ -52,21 +52,24 @@ def spectra(folder, out, corner):
 
 
 def conductance(folders, out):
-    """MSB and lin cell conductance against output voltage, range A, at each corner."""
+    """MSB cell conductance on both sides against output voltage, range A, at each corner.
+
+    The off side is the lin unit that the cell's lin switch joins to the output.
+    """
     figure, axis = plt.subplots(figsize=(7, 4))
     for index, folder in enumerate(folders):
         tables = folder / "range_a"
-        msb = nodesolve.read_table(tables / nodesolve.table_name("cell_msb", "on", "on"))
-        lin = nodesolve.read_table(tables / nodesolve.table_name("cell_lin", "on", "on"))
-        vdd, corner = msb.header["vdd"], msb.header.get("corner", folder.name)
+        on = nodesolve.read_table(tables / nodesolve.table_name("cell_msb", "on", "on"))
+        off = nodesolve.read_table(tables / nodesolve.table_name("cell_msb", "off", "on"))
+        vdd, corner = on.header["vdd"], on.header.get("corner", folder.name)
         volts = np.linspace(vdd - nodesolve.LOW_DROP, vdd, 40)
         mid = vdd - nodesolve.MID_DROP
-        for table, style, name in ((msb, "-", "MSB"), (lin, "--", "lin")):
+        for table, style, name in ((on, "-", "on side"), (off, "--", "off side")):
             siemens = [table.conductance(v, mid) * 1e6 for v in volts]
             axis.plot(vdd - volts, siemens, style, color=f"C{index % 10}", label=f"{name}, {corner}")
     axis.set_xlabel("drop under the supply (V)")
     axis.set_ylabel("output conductance (uS)")
-    axis.set_title("cell tables of the model bench, range A, linearization on", fontsize=10)
+    axis.set_title("MSB cell tables of the model bench, range A, linearization on", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

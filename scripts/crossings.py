@@ -22,14 +22,32 @@ CORNERS = {
 
 BENCHES = ["fullscale", "cells", "settle", "func", "bias_loop"]
 
+# the cells bench also runs at the locked corners, for its figures against tt
+LOCKED = {
+    "tt":      "tt, 1.2 V, 27 C",
+    "ss_cold": "ss, 1.08 V, -20 C, passives wcs",
+    "ff_hot":  "ff, 1.32 V, 85 C, passives bcs",
+}
+
+# figure, label, limit kind, limit, where; g ratios are read against tt's
+CELL_FIGURES = [
+    ("g_ratio_low",         "lin/MSB conductance, lowest output, of tt's", "band", 0.15, ""),
+    ("g_ratio_mid",         "lin/MSB conductance, mid-swing, of tt's",     "band", 0.15, ""),
+    ("g_ratio_high",        "lin/MSB conductance, supply, of tt's",        "band", 0.15, ""),
+    ("ratio_pred",          "INL ratio, node solve",                        "min",  4.0,  ""),
+    ("inl_on_pred_lsb",     "INL on, node solve (LSB)",                     "max",  0.1,  " (design aim)"),
+    ("lin_extra_err_pct",   "lin source, its two states (%)",               "max",  2.0,  " (design aim)"),
+    ("margin_stack_min_mv", "least stack margin (mV)",                      "min",  20.0, ""),
+]
+
 # figure, bench, limit kind, limit, label, where the limit holds
 FIGURES = [
     ("range_a_outp_ma",   "fullscale", None,  None, "range A full scale (mA)",    ""),
     ("range_b_err_pct",   "fullscale", "max", 3.0,  "range_b (%)",                ""),
-    ("lin_extra_err_pct", "cells",     "max", 2.0,  "lin against extra unit (%)", " (design aim)"),
     ("inl_on_pred_lsb",   "cells",     "max", 0.5,  "INL on, node solve (LSB)",   " (inl_se)"),
     ("inl_off_pred_lsb",  "cells",     None,  None, "INL off, node solve (LSB)",  ""),
     ("ratio_pred",        "cells",     "min", 4.0,  "INL ratio, node solve",      " (row at ss_cold)"),
+
     ("settle_ns",         "settle",    "max", 2.5,  "settle_fs (ns)",             ""),
     ("ramp_err_lsb",      "func",      "max", 1.0,  "func (LSB)",                 ""),
     ("phase_margin_deg",  "bias_loop", "min", 45.0, "bias loop margin (deg)",     ""),
@@ -49,11 +67,24 @@ def figures_of(folder, names):
     return found
 
 
-def run(corner, out, jobs):
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner,
+def run(corner, out, jobs, benches=BENCHES):
+    """True when every bench ran and gave its figures.
+
+    signoff sim judges every row of the configuration at the corner it runs,
+    also a row held at tt only, and exits 1 when one is missed. A missed row
+    is the table's business; a bench that gave no value is a failed run.
+    """
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
                "--out", str(out / corner), "-j", str(jobs)]
     print(" ".join(command), flush=True)
-    return subprocess.run(command).returncode
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    print(result.stderr, end="", file=sys.stderr, flush=True)
+    if result.returncode == 0:
+        return True
+    broken = [line for line in result.stdout.splitlines()
+              if line.startswith("row ") and ", missed " not in line and ", met " not in line]
+    return not broken and "row " in result.stdout
 
 
 def cell_text(value, kind, limit):
@@ -81,6 +112,33 @@ def table(out):
     return header, rows, missing
 
 
+def cell_table(out):
+    """The cells bench at the locked corners and the crossings, g ratios against tt."""
+    corners = [*LOCKED, *CORNERS]
+    found = {corner: figures_of(out / corner / "spec" / "cells" / corner, [name for name, *_ in CELL_FIGURES])
+             for corner in corners}
+    rows, missing = [], False
+    for name, label, kind, limit, where in CELL_FIGURES:
+        if kind == "band":
+            bound = f"within {limit:.0%} of tt"
+        else:
+            bound = f"{'at most' if kind == 'max' else 'at least'} {limit:g}{where}"
+        cells = []
+        for corner in corners:
+            value = found[corner].get(name)
+            typical = found["tt"].get(name)
+            if value is None or (kind == "band" and not typical):
+                missing = True
+                cells.append("no figure")
+            elif kind == "band":
+                share = value / typical
+                cells.append(f"{share:.3f}" + (" (outside)" if abs(share - 1) > limit else ""))
+            else:
+                cells.append(cell_text(value, kind, limit))
+        rows.append([label, bound, *cells])
+    return ["Figure", "Limit", *corners], rows, missing
+
+
 def rst_grid(header, rows):
     widths = [max(len(str(line[i])) for line in [header, *rows]) for i in range(len(header))]
     rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
@@ -105,15 +163,21 @@ def main():
 
     failed = []
     if not args.only_table:
+        for corner in LOCKED:
+            if not run(corner, args.out, args.jobs, ["cells"]):
+                failed.append(corner)
         for corner in CORNERS:
-            if run(corner, args.out, args.jobs) != 0:
+            if not run(corner, args.out, args.jobs):
                 failed.append(corner)
 
     header, rows, missing = table(args.out)
-    legend = "\n".join(f"- ``{name}``: {about}" for name, about in CORNERS.items())
+    cell_header, cell_rows, cell_missing = cell_table(args.out)
+    missing |= cell_missing
+    legend = "\n".join(f"- ``{name}``: {about}" for name, about in {**LOCKED, **CORNERS}.items())
     args.table.write_text(
         ".. Generated by scripts/crossings.py (make crossings); do not edit.\n\n"
-        f"{legend}\n\n{rst_grid(header, rows)}")
+        f"{legend}\n\nThe short benches at the seven crossings:\n\n{rst_grid(header, rows)}\n"
+        f"The cells bench at the locked corners and the crossings:\n\n{rst_grid(cell_header, cell_rows)}")
     print(f"wrote {args.table}")
 
     if failed or missing:

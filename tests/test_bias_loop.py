@@ -27,8 +27,8 @@ def two_pole(frequency, dc_gain, first, second):
 def test_cut_moves_only_the_level_shift_source():
     text = bias_loop.broken_bias(CASES / "bias_small.spice")
     lines = text.splitlines()
-    assert lines[0] == ".subckt bias_broken IREF VBN VDDA VSS loop_a vbm"
-    assert lines[-1] == ".ends bias_broken"
+    assert lines[0] == ".subckt bias_broken_master IREF VBN VDDA VSS loop_a vbm"
+    assert lines[-1] == ".ends bias_broken_master"
     assert "XMD IREF IREF loop_a VSS sg13_lv_nmos w=5u l=0.3u" in lines
     assert "XM0  nm vbm VSS VSS sg13_lv_nmos w=10u l=4u" in lines
     assert not any(line.startswith("XMD  A") for line in lines)
@@ -41,9 +41,42 @@ def test_cut_without_level_shift_fails(tmp_path):
         bias_loop.broken_bias(netlist)
 
 
+def test_regulator_cut_moves_only_the_replica_switch_source(tmp_path):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias VSWH VDDA VSS\n"
+                       "XRK csr vbc nsr VSS sg13_lv_nmos w=5u l=0.3u m=4\n"
+                       "XRQ VDDA VSWH csr VSS sg13_lv_nmos w=1u l=0.13u m=4\n"
+                       "XA1 dsw csr tsw VDDA sg13_lv_pmos w=20u l=0.5u\n"
+                       ".ends bias\n")
+    lines = bias_loop.broken_bias(netlist, "vswh").splitlines()
+    assert lines[0] == ".subckt bias_broken_vswh VSWH VDDA VSS loop_a csr"
+    assert "XRQ VDDA VSWH loop_a VSS sg13_lv_nmos w=1u l=0.13u m=4" in lines
+    assert "XRK csr vbc nsr VSS sg13_lv_nmos w=5u l=0.3u m=4" in lines
+    assert "XA1 dsw csr tsw VDDA sg13_lv_pmos w=20u l=0.5u" in lines
+
+
+def test_cut_of_a_port_fails(tmp_path):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias csr VDDA VSS\nXRQ VDDA VSWH csr VSS nmos\n.ends bias\n")
+    with pytest.raises(ValueError, match="port"):
+        bias_loop.broken_bias(netlist, "vswh")
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+
+def test_saturated_regulator_reads_as_no_loop():
+    frequency = np.logspace(3, 9, 121)
+    gain = two_pole(frequency, 0.5, 1e5, 1e7)
+    assert bias_loop.regulator_figures(frequency, gain) is None
+
+
+def test_regulator_in_regulation_gets_its_margin():
+    frequency = np.logspace(3, 9, 121)
+    gain = two_pole(frequency, 1000.0, 1e4, 1e8)
+    assert bias_loop.regulator_figures(frequency, gain) == bias_loop.figures(frequency, gain)
+
 
 def test_margin_of_a_two_pole_loop():
     frequency = np.logspace(3, 10, 1401)

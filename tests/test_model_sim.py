@@ -46,9 +46,10 @@ def test_ideal_cells_held_codes(bench):
     outp, outn = model_record.read_record(out_file, held)
     outp, outn = model_record.held_sweep(outp, outn, count=len(codes))
 
-    # Every code sinks its own units plus the 31 lin currents at each output
+    # Every code sinks its own units plus the 31 lin currents at each output,
+    # one from each MSB cell whichever way it steers
     _, tables = model_tables.read(bench[2])
-    lin = tables["lin_on"][0][0, 0]
+    lin = tables["msb_off"][0][0, 0]
     codes = np.array(codes)
     assert np.allclose(outp, VDD - LOAD * (codes * UNIT + 31 * lin), atol=1e-9)
     assert np.allclose(outn, VDD - LOAD * ((1023 - codes) * UNIT + 31 * lin), atol=1e-9)
@@ -78,7 +79,18 @@ def test_missing_table_file_fails(bench):
 
 def test_garbled_table_file_fails(bench, tmp_path):
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(bench[2].read_text().replace("table lin_on", "table lin_no"))
+    garbled.write_text(bench[2].read_text().replace("table msb_off", "table msb_of"))
     result, _ = run(bench, [0, 1], tables=garbled)
     assert result.returncode != 0
-    assert "lin_on" in result.stdout + result.stderr
+    assert "msb_off" in result.stdout + result.stderr
+
+
+def test_table_file_with_lin_tables_fails(bench, tmp_path):
+    # a file in the former order, lin_on after msb_off
+    text = bench[2].read_text()
+    block = text[text.index("table msb_off"):text.index("table bin0_on")]
+    old = tmp_path / "old.txt"
+    old.write_text(text.replace("table bin0_on", block.replace("msb_off", "lin_on") + "table bin0_on", 1))
+    result, _ = run(bench, [0, 1], tables=old)
+    assert result.returncode != 0
+    assert "bin0_on" in result.stdout + result.stderr

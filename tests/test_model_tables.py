@@ -21,7 +21,9 @@ def test_ideal_tables(ideal):
     header, tables = model_tables.read(ideal)
     assert header["range"] == "A" and header["vdd"] == 1.2
     assert header["volts"] == (135, 0.55, 0.005) and header["others"] == (25, 0.72, 0.02)
-    lin = tables["lin_on"][0][0, 0]
+    assert list(tables) == [name for name, *_ in model_tables.TABLES]
+    assert not any(name.startswith("lin") for name in tables)
+    lin = tables["msb_off"][0][0, 0]
     assert tables["msb_on"][0][0, 0] == pytest.approx(32 * UNIT + lin)
     assert lin == pytest.approx(9.08e-6, rel=0.01)
     for bit in range(5):
@@ -33,7 +35,7 @@ def test_ideal_tables(ideal):
 
 def test_full_scale_of_ideal_tables(ideal):
     _, tables = model_tables.read(ideal)
-    msb = 31 * (tables["msb_on"][0][0, 0] - tables["lin_on"][0][0, 0])
+    msb = 31 * (tables["msb_on"][0][0, 0] - tables["msb_off"][0][0, 0])
     binary = sum(tables[f"bin{bit}_on"][0][0, 0] for bit in range(5))
     assert msb + binary == pytest.approx(8e-3)
 
@@ -70,6 +72,14 @@ def test_tables_out_of_order(ideal):
     text = ideal.read_text().replace("table msb_off", "table msb_of")
     ideal.write_text(text)
     with pytest.raises(ValueError, match="msb_off"):
+        model_tables.read(ideal)
+
+
+def test_lin_tables_refused(ideal):
+    text = ideal.read_text()
+    block = text[text.index("table msb_off"):text.index("table bin0_on")]
+    ideal.write_text(text.replace("table bin0_on", block.replace("msb_off", "lin_on") + "table bin0_on", 1))
+    with pytest.raises(ValueError, match="bin0_on"):
         model_tables.read(ideal)
 
 

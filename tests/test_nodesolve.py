@@ -26,12 +26,15 @@ def generator():
 CELLS = generator()
 
 
-def hand_solve(coefficients, lin_on=True, lin_scale=1.0):
-    """V(OUTP) and V(OUTN) of straight-line cells from the 2 x 2 node equations of each code."""
+def hand_solve(coefficients, lin_on=True):
+    """V(OUTP) and V(OUTN) of straight-line cells from the 2 x 2 node equations of each code.
+
+    Every MSB cell puts one lin current on each output: diverted behind its
+    switch on the side it steers to, through its lin switch on the other.
+    """
     r, vdd, mid = nodesolve.LOAD_OHM, CELLS.VDD, CELLS.MID
     unit, off = coefficients["unit"], coefficients["off"]
     lin_i0, lin_g = coefficients["lin"] if lin_on else (0.0, 0.0)
-    lin_g *= lin_scale
     extra = CELLS.LIN_A if lin_on else 0.0
     msb = CODES >> 5
     units = CODES & 31
@@ -102,36 +105,43 @@ def test_solve_matches_hand_solve_with_coupling():
     assert np.max(np.abs(hand_solve(plain)[0] - hand_p)) > 1e-6
 
 
-@pytest.mark.parametrize("scale", [1.0, 2.0, 3.0])
-def test_lin_scale_against_hand_solve(scale):
-    tables = nodesolve.read_tables(TABLES / "lin_half")
-    outp, outn = nodesolve.solve_codes(tables, "on", lin_scale=scale)
-    hand_p, hand_n = hand_solve(CELLS.SETS["lin_half"], lin_scale=scale)
-    np.testing.assert_allclose(outp, hand_p, atol=1e-9)
-    np.testing.assert_allclose(outn, hand_n, atol=1e-9)
+@pytest.mark.parametrize("name", ["lin_half", "lin_matched", "lin_over"])
+def test_lin_units_against_hand_solve(name):
+    tables = nodesolve.read_tables(TABLES / name)
+    for lin in ("on", "off"):
+        outp, outn = nodesolve.solve_codes(tables, lin)
+        hand_p, hand_n = hand_solve(CELLS.SETS[name], lin_on=lin == "on")
+        np.testing.assert_allclose(outp, hand_p, atol=1e-9)
+        np.testing.assert_allclose(outn, hand_n, atol=1e-9)
 
 
-def test_lin_scale_that_matches_the_msb_cell_nulls_the_bow():
-    # At scale 2 a lin cell has an MSB cell's 1 uS. What is left is the binary units'
-    # bow and an MSB step 0.2 uA light, because the lin current is held at the
-    # middle output and the MSB current at the supply: 0.024 LSB of sawtooth
-    tables = nodesolve.read_tables(TABLES / "lin_half")
-    matched = nodesolve.predict(tables, lin_scale=2.0)
+def test_lin_unit_that_matches_the_msb_stack_nulls_the_bow():
+    # In lin_matched a lin unit has the MSB stack's 1 uS. What is left is the binary
+    # units' bow and an MSB step 0.2 uA light, because the lin current is held at
+    # the middle output and the MSB current at the supply: 0.024 LSB of sawtooth
+    matched = nodesolve.predict(nodesolve.read_tables(TABLES / "lin_matched"))
     assert matched["inl_off"] == pytest.approx(0.41, abs=0.01)
     assert matched["inl_on"] < 0.03
     assert matched["ratio"] > 13
-    for scale in (1.0, 3.0):
-        assert nodesolve.predict(tables, lin_scale=scale)["inl_on"] > 0.1
+    for name in ("lin_half", "lin_over"):
+        prediction = nodesolve.predict(nodesolve.read_tables(TABLES / name))
+        assert prediction["inl_off"] == pytest.approx(0.41, abs=0.01)
+        assert prediction["inl_on"] > 0.1
 
 
-def test_scaled_table_keeps_reference_current():
-    table = nodesolve.read_tables(TABLES / "lin_half")["cell_lin", "on", "on"]
-    v_ref = CELLS.MID
-    doubled = nodesolve.scaled(table, 2.0, v_ref)
-    others = table.others
-    np.testing.assert_allclose(doubled.current(v_ref, others), table.current(v_ref, others), rtol=1e-12)
-    assert doubled.conductance(1.0, v_ref) == pytest.approx(2 * table.conductance(1.0, v_ref), rel=1e-9)
-    assert table.conductance(1.0, v_ref) == pytest.approx(0.5e-6, rel=1e-9)
+def test_off_side_carries_the_lin_unit():
+    # The off side's change with LIN_EN is the lin unit, the on side's the diverted current
+    tables = nodesolve.read_tables(TABLES / "lin_half")
+    mid = CELLS.MID
+    joined = {lin: tables["cell_msb", "off", lin] for lin in ("on", "off")}
+    diverted = {lin: tables["cell_msb", "on", lin] for lin in ("on", "off")}
+    g_lin = joined["on"].conductance(1.0, mid) - joined["off"].conductance(1.0, mid)
+    assert g_lin == pytest.approx(0.5e-6, rel=1e-9)
+    assert diverted["on"].conductance(1.0, mid) == pytest.approx(diverted["off"].conductance(1.0, mid))
+    i_lin = joined["on"].current(mid, mid) - joined["off"].current(mid, mid)
+    i_extra = diverted["on"].current(mid, mid) - diverted["off"].current(mid, mid)
+    assert i_lin == pytest.approx(CELLS.LIN_A, rel=1e-9)
+    assert i_extra == pytest.approx(CELLS.LIN_A, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -189,18 +199,18 @@ def test_tables_of_two_supplies_fail(tmp_path):
 def test_table_under_wrong_name_fails(tmp_path):
     for path in (TABLES / "ideal").iterdir():
         (tmp_path / path.name).write_text(path.read_text())
-    on = tmp_path / nodesolve.table_name("cell_lin", "on", "on")
-    off = tmp_path / nodesolve.table_name("cell_lin", "off", "on")
+    on = tmp_path / nodesolve.table_name("cell_msb", "on", "on")
+    off = tmp_path / nodesolve.table_name("cell_msb", "off", "on")
     on.write_text(off.read_text())
     with pytest.raises(ValueError, match="header names"):
         nodesolve.read_tables(tmp_path)
 
 
 def test_command_line(capsys):
-    assert nodesolve.main([str(TABLES / "lin_half"), "--lin-scale", "1,2"]) == 0
-    rows = capsys.readouterr().out.splitlines()[2:]
-    scales = [float(row.split()[0]) for row in rows]
-    inl = [float(row.split()[1]) for row in rows]
-    assert scales == [1.0, 2.0]
-    assert inl[1] < inl[0]
+    assert nodesolve.main([str(TABLES / "lin_matched")]) == 0
+    rows = capsys.readouterr().out.splitlines()[1:]
+    figures = {row.split("=")[0].strip(): float(row.split("=")[1]) for row in rows}
+    assert set(figures) == {"inl_on_lsb", "inl_off_lsb", "ratio"}
+    assert figures["inl_on_lsb"] < 0.03
+    assert figures["inl_off_lsb"] == pytest.approx(0.41, abs=0.01)
     assert nodesolve.main([str(TABLES / "broken")]) == 1

@@ -1,6 +1,6 @@
-==============================================
-Note: bias loop, the master mirror's loop gain
-==============================================
+======================================================
+Note: bias loops, the master mirror and the regulators
+======================================================
 
 The loop
 ========
@@ -44,26 +44,27 @@ Figures
 
 The table below gives the bench's figures at the locked corners
 (one run of ``signoff sim signoff/maelin.toml bias_loop`` at each corner on
-commit ecc3613, transistor level with the array extracted). The worst point
+commit DESIGN_COMMIT, transistor level with the array extracted). The worst point
 is range B with 1 to 1.5 pF on the pin.
 
 +-------------------------------------+--------+---------+--------+
 | Figure                              | tt     | ss_cold | ff_hot |
 +=====================================+========+=========+========+
-| phase margin, range A (deg)         | 67.4   | 63.3    | 74.1   |
+| phase margin, range A (deg)         | 67.0   | 62.9    | 72.9   |
 +-------------------------------------+--------+---------+--------+
-| phase margin, range B (deg)         | 54.4   | 51.0    | 59.8   |
+| phase margin, range B (deg)         | 53.8   | 50.4    | 59.2   |
 +-------------------------------------+--------+---------+--------+
-| unity gain at the worst point (MHz) | 21.5   | 21.1    | 17.7   |
+| unity gain at the worst point (MHz) | 20.8   | 24.0    | 17.0   |
 +-------------------------------------+--------+---------+--------+
-| highest unity gain (MHz)            | 34.7   | 39.9    | 28.1   |
+| highest unity gain (MHz)            | 32.8   | 37.0    | 26.5   |
 +-------------------------------------+--------+---------+--------+
-| closed-loop peaking (dB)            | 1.42   | 1.90    | 0.69   |
+| closed-loop peaking (dB)            | 1.54   | 2.08    | 0.77   |
 +-------------------------------------+--------+---------+--------+
 
 The margin is least when cold, where the master's transconductance is
-highest. The worst of the seven crossings (``make crossings``, crossed
-corners note) is 50.6 degrees at ss with 1.32 V and -20 C. Two scratch runs
+highest. On the design before the level regulators, the worst of the seven
+crossings (``make crossings``, crossed corners note) was 50.6 degrees at ss
+with 1.32 V and -20 C; the crossed corners note gives the present figures. Two scratch runs
 of an earlier form of the bench, with the same pin loads but one ngspice run
 for each and 40 points a decade, gave 53.0 degrees at ff with 1.32 V and -20 C and 51.7 at tt with -20 C,
 both in range B. The loop meets the row's 45 degrees everywhere with 5
@@ -73,3 +74,39 @@ A scratch transient of the unbroken bias at ss with 1.32 V and -20 C
 stepped IREF by 1 % and read vbm. It overshot by 12 % in range A and 23 %
 in range B with 1.5 pF on the pin, and by 0 % and 7 % with 0.1 pF, which
 agrees with the margins above for a loop of two poles.
+
+The level regulators
+====================
+
+VSWH and VLH are regulated (stack headroom note, linearization note), each
+a loop from a replica through a PMOS-input amplifier and a PMOS pass device
+to the rail, and back through the replica's switch, whose gate is the rail.
+The bench cuts the VSWH loop at the source of the replica switch XRQ and the
+VLH loop at that of the replica lin switch XRLP, and measures each the same
+way in both ranges. Neither loop passes the IREF pin, so each takes only the
+pin's two ends, 0.1 and 2 pF; their figures are the same at both.
+
+Each rail is a high-impedance node with 340 pF on it, so the pass device's
+gate and the rail would be two low poles. A Miller capacitor of 30 pF from
+the gate to the rail splits them. Where the supply is too low for VSWH's
+level, at ss with 1.08 V, the amplifier saturates and the loop gain falls
+(19 dB at ss_cold in range A); a loop whose gain stays under one at every
+frequency is reported as saturated, with its margin read as 180 degrees.
+The table below gives the figures of the same runs.
+
++--------------------------------------+--------+---------+--------+
+| Figure                               | tt     | ss_cold | ff_hot |
++======================================+========+=========+========+
+| VSWH loop, worst margin (deg)        | 62.5   | 74.5    | 64.7   |
++--------------------------------------+--------+---------+--------+
+| VSWH loop, highest unity gain (MHz)  | 0.96   | 0.69    | 0.97   |
++--------------------------------------+--------+---------+--------+
+| VLH loop, worst margin (deg)         | 60.0   | 63.1    | 80.0   |
++--------------------------------------+--------+---------+--------+
+| VLH loop, highest unity gain (MHz)   | 0.77   | 0.73    | 0.66   |
++--------------------------------------+--------+---------+--------+
+
+Range B is the worse in each, where the VBN-fed loads halve and the rail's
+pole moves in. The rows ``vswh_stability`` and ``vlh_stability`` hold 45
+degrees at every corner, and the planted fault ``vswh_miller_missing``
+leaves 18, 24 and 36 degrees at tt, ss_cold and ff_hot.

@@ -13,12 +13,15 @@ the crossings as corners to the whole DAC's configuration. The benches are
 ``fullscale`` (bias and ranges), ``cells`` (one cell of each kind at the
 bias block's levels, with the node solve of the array), ``settle`` (drivers,
 clock buffer and array), ``func`` (the whole DAC with its logic) and
-``bias_loop`` (the master mirror's loop gain). The
+``bias_loop`` (the bias block's loops; the table gives the master
+mirror's). The
 figures below are from the transistor-level circuit with the array taken
-from its extracted layout, in one run of ``make crossings`` on the tree of
-this note. The INL figures are the
-node solve's predictions from the cell tables, which agreed with the
-whole-DAC ``inl`` bench within 0.003 LSB at the locked corners.
+from its extracted layout, in one run of ``make crossings`` on commit
+DESIGN_COMMIT, which also runs the ``cells`` bench at the three locked
+corners for the conductance against tt's. The INL figures are the
+node solve's predictions from the cell tables, which agree with the
+whole-DAC ``inl`` bench within 0.0005 LSB at ss with 1.08 V and 85 C
+(section 2).
 
 .. include:: crossings_table.rst
 
@@ -27,46 +30,41 @@ whole-DAC ``inl`` bench within 0.003 LSB at the locked corners.
 
 Every row that holds at every corner holds at all seven crossings: range_b,
 settle_fs, func, bias_stability and the predicted single-ended INL with
-linearization on. The bias loop's margin is least at ss with 1.32 V and
--20 C (bias loop note).
-The logic's supply apart from the analog supply, in either direction, moves
-nothing that the rows read.
+linearization on, which is at most 0.042 LSB. The predicted linearization
+gain is 4.36 or more at every corner and crossing, least at ff_hot and at ff
+with slow passives (4.36), and 4.94 and 5.04 at the two hot crossings with
+1.08 V, which the rows ``inl_lin_gain_hot_slow`` and ``inl_lin_gain_hot_fast``
+hold in CI. Single-ended INL with linearization off is worst at those two
+crossings (0.206 and 0.209 LSB). The least stack margin at the lowest output
+is 23 mV, at ss with 1.08 V and 85 C, where VSWH sits at the supply. The
+passive crossings read exactly as their device corners in the ``cells``
+bench, because no level of the bias depends on a resistor. The bias loop's
+margin is least at ss with 1.32 V and -20 C (bias loop note). The logic's
+supply apart from the analog supply, in either direction, moves nothing that
+the rows read.
 
-The linearization loses most of its effect at the crossings, as it already
-does at ff_hot (ratio 1.62 on the whole DAC). The inl_lin_gain row is
-judged at ss_cold only, where linearization off is worst of the locked
-corners, but two crossings break that assumption:
+The lin over MSB conductance stays within 15 % of its tt value at mid-swing
+and at the supply everywhere. At the lowest output it falls to 0.83 of it at
+ss_cold and to 0.74 to 0.78 at the two hot crossings with 1.08 V, where the
+MSB switch nears its knee and the lin switch does not (linearization note).
+That shortfall is listed in ``signoff/pending``.
 
-- At ss with 1.08 V and 85 C the INL with linearization off is 0.437 LSB,
-  worse than at ss_cold (0.283 LSB), and the ratio there is 2.5.
-- At ss_cold's supply and temperature with the passives at their fast corner
-  (``ss_res_fast``), the row's own corner with only the passives crossed, the
-  ratio is 2.95 against the limit of 4.
+A whole-DAC ``inl`` run at ss with 1.08 V and 85 C (``signoff sim
+signoff/maelin.toml inl --corner ss_cold --at temp=85``, extracted array,
+17.1 core-minutes for both sweeps) reads 0.0413 LSB with linearization on,
+0.2058 LSB off and a ratio of 4.98, against the node solve's 0.0417, 0.2062
+and 4.94.
 
-The cause of the passive miss was found in the cell tables and in the bias
-block's operating point (a ``.op`` of the bias with one lin cell, same
-corners). The MSB sources' drain level is a fixed current from the
-reference through the poly resistor XRC, and the lin switch's off level VLL
-one through XRW. With the passives at their fast corner the source drains
-drop from 0.224 to 0.188 V, VBC from 0.750 to 0.711 V and VLL from 0.201 to
-0.172 V, while the lin source's drain moves by only 2 mV. The MSB cell's
-conductance falls by 12 to 21 % over the swing and the lin cell's rises by 5
-to 8 %, so their ratio goes from 1.31 to 1.75 at the lowest output, past the
-multiple that the node solve finds best. The hot crossings show a second
-weakness, already seen at ff_hot: once hot, the lin cell's conductance does
-not follow the MSB cell's steep rise near the lowest output (0.85 and 0.54
-of it at ss and ff with 1.08 V and 85 C).
+3. Before
+=========
 
-3. Mend
-=======
-
-The mend at the cause is a cascode level that follows the devices instead
-of a resistor, for example a cascode gate set by a diode of a fraction of
-the unit's width, as in a wide-swing mirror, which places the source drains
-a fixed part of the overdrive above saturation. A device in triode at VBN
-in place of XRC cannot reach the 0.22 V needed, since its drain stays below
-the overdrive. The change moves the bias block's range B behaviour and the
-MSB cell's conductance at every corner, so it needs a design pass of its own
-through the ``cells`` and ``fullscale`` benches at every corner and crossing.
-That pass was not made, and the crossings of the linearization stay listed
-in ``signoff/pending``.
+On the design before the level regulators, the predicted ratio was 2.5 at ss
+with 1.08 V and 85 C, 1.7 at ff with 1.08 V and 85 C, 1.6 at ff with slow
+passives and 2.95 at ss_cold with fast passives. The MSB sources' drain
+level was a fixed current through the poly resistor XRC and the lin source's
+through XRV, so the passives' corner moved the MSB cell's conductance by 12 to
+21 % while the lin cell's moved the other way, and once hot the lin cell did
+not follow the MSB cell's rise near the lowest output, where the cascode or
+the switch had left saturation. The stack headroom note and the
+linearization note give the mend: VBC from a diode, VSWH and VLH from
+replicas, and lin units whose sources stay with their outputs.

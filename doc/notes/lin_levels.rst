@@ -15,3 +15,10 @@ Fix
 
 The lin source drain is set to 0.12 V (VLH 0.94 V at tt), VLL to 0.21 V, and
 both lin rails get 0.62 mA followers with 70 pF.
+
+Later
+=====
+
+The lin cell and XRV are gone. The lin units now sit in the MSB cell, VLH is
+regulated from a replica lin unit, and VLL hangs one PMOS threshold under it
+(linearization note).

@@ -28,14 +28,15 @@ filter and adds no harmonic. Before the first edge the model solves code 0 in
 DC by the same step with C / h left out.
 
 Identical cells are grouped to keep Icarus fast. When the tables are read,
-the 31 MSB cells and 31 lin cells are summed for each count m of MSB cells
-steered to an output (a lin cell steers to the output that its MSB cell
-leaves), and the five binary cells for each binary code b. OUTP then reads the
+the 31 MSB cells, each with its two lin units, are summed for each count m
+of MSB cells steered to an output, and the five binary cells for each binary
+code b. OUTP then reads the
 group of m and b, and OUTN that of 31 - m and 31 - b.
 
-The table of a range holds 14 cell tables in a fixed order: the MSB and lin
-cells on and off, and each binary cell on and off with its own number of
-units. Each cell table gives the current and conductance on a grid of own
+The table of a range holds 12 cell tables in a fixed order: the MSB cell on
+and off, and each binary cell on and off with its own number of units. The
+MSB cell's tables hold its lin units, so its off side carries the lin current
+and conductance of the unit whose lin switch is on. Each cell table gives the current and conductance on a grid of own
 voltage (5 mV steps from 0.55 V to 20 mV over the supply) and other-output
 voltage (20 mV steps over the lowest 0.48 V under the supply), and the
 capacitance against own voltage. ``python3 -m meas.model_tables ideal FILE``
@@ -72,8 +73,8 @@ clock that speeds up can't slip an edge past the model.
 ``meas/cellchar.py`` builds and runs the cell decks for both the ``cells``
 bench and the ``model`` bench. The cells hang on one copy of the bias block
 at the corner (one for each LIN_EN state), with their switch gates at the
-levels that the drivers hold in DC (VDDA and VSWL for the MSB and binary
-cells, VLH and VLL for the lin cells). The I(V) tables come from one nested
+levels that the drivers hold in DC (VSWH and VSWL for the MSB and binary
+switches, VLL and VLH on LP and LN of an MSB cell steered to OUTP). The I(V) tables come from one nested
 DC sweep of the swept and the other output. The output capacitance comes
 from one AC point at 100 MHz, with one copy of each cell and side at each
 drain voltage (12 to 17 voltages about 50 mV apart, by corner) and the
@@ -187,27 +188,20 @@ from the run folders.
 5. Planted fault
 ================
 
-``tests/faults/msb_extra_width.patch`` enters the source of each MSB cell's
-extra unit ten times too wide (116u for 11.6u). The extra unit then
-carries about 26 uA against the lin cell's 9 uA at tt, and every MSB step
-grows by about 2 LSB in range A. The ``cells`` bench's node solve predicted
-a single-ended INL of 1.97 LSB with it. One
-run of the model bench at tt on a patched copy gave the figures below, and
-the row ``sfdr_fs17`` is missed.
+``tests/faults/msb_extra_width.patch`` entered the source of each MSB cell's
+extra unit ten times too wide (116u for 11.6u). The extra unit then carried
+about 26 uA against the lin cell's 9 uA at tt, every MSB step grew by about
+2 LSB in range A, and one run of the model bench at tt on a patched copy gave
+66.63 / 59.78 dBc near fs/17 (range A / B), so ``sfdr_fs17`` was missed. The
+extra unit went with the lin cell when the lin units moved into the MSB cell
+(linearization note), and the patch went with it. The slips tried on the new
+cell, a diversion switch tied to the wrong gate line and the diversion
+switches draining into the sources' node, left ``sfdr_fs17`` at 78.4 to 80.2
+dBc at the three corners, since they move each MSB step by at most a few
+percent of a unit. The second is kept as a fault of the ``cells`` bench's row
+``inl_lin_gain_hot_slow``.
 
-+----------------------------------------------+-----------------+
-| Figure at tt, fault applied                  | Value           |
-+==============================================+=================+
-| SFDR near fs/17, range A / B (dBc), model    | 66.63 / 59.78   |
-+----------------------------------------------+-----------------+
-| sfdr_fs17_dbc, at least 66                   | 59.78, missed   |
-+----------------------------------------------+-----------------+
-| SFDR near fs/3, range A / B (dBc), model     | 65.95 / 59.10   |
-+----------------------------------------------+-----------------+
-| peak single-ended INL, model / transistors   | 1.968 / 1.969   |
-+----------------------------------------------+-----------------+
-
-Four other slips were tried first, each on a copy at tt with the ``cells``
+For the extra unit's fault, four other slips were tried first, each on a copy at tt with the ``cells``
 bench and, where it gave a figure, a model record near fs/17 in both ranges.
 They are listed in the table below and are not used.
 

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # make_cell_tables.py  Writes the node solve's test tables
 # ------------------------------------------------------------------------------
-# Writes cell_tables/ next to this script: sets of twelve tables in the cells
+# Writes cell_tables/ next to this script: sets of eight tables in the cells
 # bench's format, made of straight lines with the coefficients below, and
 # broken single tables. Rerun after changing a value. tests/test_nodesolve.py
 # imports this script for the coefficients of its hand solves.
@@ -22,19 +22,24 @@ LIN_A    = 9.1e-6
 VOLTS    = np.round(np.arange(0.5, 1.3001, 0.05), 6)
 OTHERS   = np.round(np.arange(0.7, 1.2001, 0.1), 6)
 MID      = VDD - 0.2
+MSB_G    = 1e-6               # S, 32 units of the sloped sets
 
-# Straight-line cells, current = i0 + g * (v - VDD) + x * (other - VDD) for the
-# MSB and binary cells and i0 + g * (v - MID) for the lin cells
+# Straight-line parts, current = i0 + g * (v - VDD) + x * (other - VDD) for the
+# units and i0 + g * (v - MID) for the lin unit. The MSB cell is 32 units on
+# its on side and 32 off units on its off side; with linearization on, its
+# on side adds the diverted lin current LIN_A and its off side the lin unit.
 SETS = {
     # zero conductance everywhere
     "ideal": {"unit": (UNIT_A, 0.0, 0.0), "lin": (LIN_A, 0.0), "off": (0.0, 0.0, 0.0)},
     # 1 uS an MSB cell and no lin conductance, a bow of about 0.41 LSB
-    "slope": {"unit": (UNIT_A, 1e-6 / 32, 0.0), "lin": (LIN_A, 0.0), "off": (0.0, 0.0, 0.0)},
-    "slope_negative": {"unit": (UNIT_A, -1e-6 / 32, 0.0), "lin": (LIN_A, 0.0), "off": (0.0, 0.0, 0.0)},
-    # lin cells at half the MSB cell's conductance
-    "lin_half": {"unit": (UNIT_A, 1e-6 / 32, 0.0), "lin": (LIN_A, 0.5e-6), "off": (0.0, 0.0, 0.0)},
+    "slope": {"unit": (UNIT_A, MSB_G / 32, 0.0), "lin": (LIN_A, 0.0), "off": (0.0, 0.0, 0.0)},
+    "slope_negative": {"unit": (UNIT_A, -MSB_G / 32, 0.0), "lin": (LIN_A, 0.0), "off": (0.0, 0.0, 0.0)},
+    # lin units at half, once and one and a half times the MSB stack's conductance
+    "lin_half": {"unit": (UNIT_A, MSB_G / 32, 0.0), "lin": (LIN_A, 0.5 * MSB_G), "off": (0.0, 0.0, 0.0)},
+    "lin_matched": {"unit": (UNIT_A, MSB_G / 32, 0.0), "lin": (LIN_A, MSB_G), "off": (0.0, 0.0, 0.0)},
+    "lin_over": {"unit": (UNIT_A, MSB_G / 32, 0.0), "lin": (LIN_A, 1.5 * MSB_G), "off": (0.0, 0.0, 0.0)},
     # on and off currents that follow the other output, as leakage does
-    "coupled": {"unit": (UNIT_A, 1e-6 / 32, 0.2e-6 / 32), "lin": (LIN_A, 0.0),
+    "coupled": {"unit": (UNIT_A, MSB_G / 32, 0.2e-6 / 32), "lin": (LIN_A, 0.0),
                 "off": (0.05e-6 / 32, 0.1e-6 / 32, -0.3e-6 / 32)},
 }
 
@@ -46,17 +51,18 @@ def straight(i0, g, x, anchor):
 def write_set(name, coefficients):
     folder = HERE / "cell_tables" / name
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
     unit, (lin_i0, lin_g), off = coefficients["unit"], coefficients["lin"], coefficients["off"]
     for lin in nodesolve.LIN_STATES:
-        extra = LIN_A if lin == "on" else 0.0
+        on = lin == "on"
+        diverted = LIN_A if on else 0.0
+        joined = straight(lin_i0 if on else 0.0, lin_g if on else 0.0, 0.0, MID)
         currents = {
-            ("cell_msb", "on"): 32 * straight(*unit, VDD) + extra,
-            ("cell_msb", "off"): 32 * straight(*off, VDD),
+            ("cell_msb", "on"): 32 * straight(*unit, VDD) + diverted,
+            ("cell_msb", "off"): 32 * straight(*off, VDD) + joined,
             ("cell_bin", "on"): straight(*unit, VDD),
             ("cell_bin", "off"): straight(*off, VDD),
-            ("cell_lin", "on"): straight(lin_i0 if lin == "on" else 0.0, lin_g if lin == "on" else 0.0,
-                                         0.0, MID),
-            ("cell_lin", "off"): straight(0.0, 0.0, 0.0, MID),
         }
         for (cell, side), amps in currents.items():
             nodesolve.write_table(folder / nodesolve.table_name(cell, side, lin), VOLTS, OTHERS, amps,

@@ -107,7 +107,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: `bias`, `clkbuf`, `drv`, `drv_msb`, `cell_msb`, `cell_lin`, `cell_bin`, and the generated `array` and `maelin` |
+| `cells/` | one block a file: `bias`, `clkbuf`, `drv`, `drv_msb`, `cell_msb`, `cell_bin`, and the generated `array` and `maelin` |
 | `rtl/` | `maelin_logic.sv`: input register, thermometer decoder, retiming register |
 | `model/` | `maelin_model.sv`, the real-number model of the array and its loads, and its plot script |
 | `tb/` | Icarus bench of the logic around the model, with the reset test |
