@@ -122,7 +122,7 @@ its extraction (capacitance only), with the parallel units merged.
 ------------------
 
 The static currents below are from one run of the ``budget`` bench
-(``signoff sim signoff/maelin.toml budget --corner tt`` on commit DESIGN_COMMIT) at mid-scale code,
+(``signoff sim signoff/maelin.toml budget --corner tt`` on commit 6ce2d13) at mid-scale code,
 with the array extracted. The output current is the sum of both loads, so
 it holds the full scale and the lin currents.
 
@@ -151,82 +151,97 @@ as they switch.
 -----------
 
 The table below gives every row of the specification with its figure from
-a clean-clone run of ``.ci/run`` on this design (commit
-a1a4749), that is ``signoff run signoff/maelin.toml``. The Source column says where each figure comes from: the
-transistor-level circuit with the array extracted from its layout
-(extracted), the real-number model fed by cell tables of the same corner
-(model), or the logic's own bench and flow (logic). All rows are for range A
-with linearization on and no mismatch, unless the row says otherwise.
+a clean-clone run of ``.ci/run`` on this design (commit 6ce2d13), that is
+``signoff run signoff/maelin.toml``, and the array's row from
+``signoff run signoff/array.toml`` in the same run. The Source column says
+where each figure comes from: the transistor-level circuit with the array
+extracted from its layout (extracted), the node solve of the ``cells``
+bench's schematic cell tables (cells), the real-number model fed by cell
+tables of the same corner (model), or the logic's own bench and flow
+(logic). All rows are for range A with linearization on and no mismatch,
+unless the row says otherwise.
 
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| Parameter                                 | Limit            | tt     | ss_cold     | ff_hot      | Source    |
-+===========================================+==================+========+=============+=============+===========+
-| ramp error, whole DAC with decoder (LSB)  | 1.0 max          | 0.054  | 0.124       | 0.153       | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| 128-code ramp error (LSB)                 | 1.0 max          | 0.033  |             |             | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| single-ended INL, linearization on (LSB)  | 0.5 max          | 0.014  | 0.024       | 0.135       | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| single-ended INL, linearization off (LSB) |                  | 0.163  | 0.278       | 0.219       | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| linearization gain, off over on           | 4 min at ss_cold | 11.7   | 11.6        | 1.62        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| differential INL (LSB)                    |                  | 0.004  | 0.003       | 0.075       | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| differential INL, worst of 20 seeds (LSB) | 1.0 max          | 0.540  |             |             | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full-scale settling to 1 LSB (ns)         | 2.5 max          | 1.57   | 1.65        | 1.46        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full scale, range A (mA)                  |                  | 8.03   | 7.97        | 8.06        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| range B against half of range A (%)       | 3 max            | 0.24   | 0.16        | 0.52        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| supply power at 400 MS/s, sine (mW)       | 25 max           | 14.13  |             |             | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| of which the logic (mW)                   |                  | 0.54   |             |             | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| SFDR near fs/17, worse range (dBc)        | 66 min           | 80.2   | 80.2        | 74.0        | model     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| SFDR near fs/3, worse range (dBc)         | 60 min (stretch) | 78.9   | 77.2        | 72.3        | model     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| model INL against transistors (LSB)       | 0.1 max          | 0.0004 | 0.0022      | 0.0018      | model     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| logic bench failures, reset test included | 0                | 0      |             |             | logic     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| worst setup slack, slow and fast (ns)     | 0 min            | 0.346  |             |             | logic     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| worst hold slack, slow and fast (ns)      | 0 min            | 0.100  |             |             | logic     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| flow violations                           | 0                | 0      |             |             | logic     |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| bias master mirror, phase margin (deg)    | 45 min           | 54.4   | 51.0        | 59.8        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VBN after power-up (us)                   | 20 max (own)     | 7.5    | 7.2         | 7.3         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VBL after power-up (us)                   | 20 max (own)     | 7.5    | 7.2         | 7.3         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VBC after power-up (us)                   | 20 max (own)     | 8.9    | 8.9         | 8.4         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VSWL after power-up (us)                  | 20 max (own)     | 6.2    | 6.8         | 5.3         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VLH after power-up (us)                   | 20 max (own)     | 7.5    | 7.3         | 7.1         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| VLL after power-up (us)                   | 20 max (own)     | 9.4    | 9.6         | 8.6         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full scale after power-up (us)            | 20 max (own)     | 13.3   | 13.8        | 12.4        | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full scale after RANGE_A changes (us)     | 20 max (own)     | 10.1   | 10.6        | 9.4         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| full scale after LIN_EN changes (us)      | 20 max (own)     | 8.1    | 8.7         | 7.4         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
-| array output capacitance at 1 GHz (fF)    |                  | 954    | 956         | 965         | extracted |
-+-------------------------------------------+------------------+--------+-------------+-------------+-----------+
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| Parameter                                 | Limit                  | tt     | ss_cold     | ff_hot      | Source    |
++===========================================+========================+========+=============+=============+===========+
+| ramp error, whole DAC with decoder (LSB)  | 1.0 max                | 0.133  | 0.148       | 0.121       | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| 128-code ramp error (LSB)                 | 1.0 max                | 0.136  |             |             | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| single-ended INL, linearization on (LSB)  | 0.5 max                | 0.013  | 0.022       | 0.035       | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| single-ended INL, linearization off (LSB) |                        | 0.155  | 0.147       | 0.152       | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| linearization gain, off over on           | 4 min at ss_cold       | 12.4   | 6.84        | 4.34        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| differential INL (LSB)                    |                        | 0.003  | 0.006       | 0.009       | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| differential INL, worst of 20 seeds (LSB) | 1.0 max                | 0.555  |             |             | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| full-scale settling to 1 LSB (ns)         | 2.5 max                | 1.00   | 1.27        | 0.76        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| full scale, range A (mA)                  |                        | 8.00   | 7.96        | 8.02        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| range B against half of range A (%)       | 3 max                  | 0.04   | 0.10        | 0.33        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| supply power at 400 MS/s, sine (mW)       | 25 max                 | 13.06  |             |             | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| of which the logic (mW)                   |                        | 0.54   |             |             | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| SFDR near fs/17, worse range (dBc)        | 66 min                 | 78.9   | 78.3        | 78.8        | model     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| SFDR near fs/3, worse range (dBc)         | 60 min (stretch)       | 72.9   | 72.6        | 72.6        | model     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| model INL against transistors (LSB)       | 0.1 max                | 0.0004 | 0.0000      | 0.0001      | model     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| logic bench failures, reset test included | 0                      | 0      |             |             | logic     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| worst setup slack, slow and fast (ns)     | 0 min                  | 0.346  |             |             | logic     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| worst hold slack, slow and fast (ns)      | 0 min                  | 0.100  |             |             | logic     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| flow violations                           | 0                      | 0      |             |             | logic     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| bias master mirror, phase margin (deg)    | 45 min                 | 53.8   | 50.4        | 59.2        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VSWH regulator, phase margin (deg)        | 45 min (own)           | 62.5   | 74.5        | 64.7        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VLH regulator, phase margin (deg)         | 45 min (own)           | 60.0   | 63.1        | 80.0        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| least stack margin, lowest output (mV)    | 20 min, 50 at tt (own) | 57     | 51          | 60          | cells     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| gain at ss, 1.08 V, 85 C, node solve      | 4 min (own)            |        | 4.94        |             | cells     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| gain at ff, 1.08 V, 85 C, node solve      | 4 min (own)            |        |             | 5.04        | cells     |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VBN after power-up (us)                   | 20 max (own)           | 5.8    | 6.7         | 2.4         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VBL after power-up (us)                   | 20 max (own)           | 4.6    | 5.3         | 1.5         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VBC after power-up (us)                   | 20 max (own)           | 5.7    | 6.8         | 2.2         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VSWH after power-up (us)                  | 20 max (own)           | 5.4    | 7.6         | 2.2         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VSWL after power-up (us)                  | 20 max (own)           | 6.3    | 9.0         | 2.4         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VLH after power-up (us)                   | 20 max (own)           | 4.5    | 5.6         | 2.0         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| VLL after power-up (us)                   | 20 max (own)           | 4.9    | 6.4         | 2.5         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| full scale after power-up (us)            | 20 max (own)           | 12.5   | 14.2        | 8.4         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| full scale after RANGE_A changes (us)     | 20 max (own)           | 11.4   | 12.0        | 11.1        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| full scale after LIN_EN changes (us)      | 20 max (own)           | 7.8    | 8.7         | 6.6         | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
+| array output capacitance at 1 GHz (fF)    | 1200 max (own)         | 1080   | 1082        | 1075        | extracted |
++-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
 
-Linearization off is worst at ss_cold among the locked corners, which is
-where the linearization gain is judged. At ff_hot the lin cell does not
-follow the MSB cell's steep conductance rise near the lowest output, so the
-gain stays low there, while the INL with linearization on stays far within
-its limit.
+The linearization gain is judged at ss_cold among the locked corners, and
+the project's own rows hold it at the two hot crossings with 1.08 V, where
+linearization off is worst of every point. It is least at ff_hot (4.34),
+where the lin units give slightly too much conductance, while the INL with
+linearization on stays at 0.035 LSB.
 
 4.2 Cell characterization
 -------------------------
@@ -237,7 +252,7 @@ nodes from their I(V) tables. The MSB conductance is the on side's with
 linearization off, and the lin conductance the off side's with it on less
 that with it off. The table below gives its figures at each corner, from one
 run of ``signoff sim signoff/crossings.toml cells`` at each corner in ``make
-crossings`` on commit DESIGN_COMMIT (schematic cells).
+crossings`` on commit 6ce2d13 (schematic cells).
 
 +------------------------------------------+-------+---------+--------+
 | Figure                                   | tt    | ss_cold | ff_hot |
@@ -275,11 +290,11 @@ from the cell tables of the ``model`` bench (range A, linearization on).
 The figures below show the single-ended INL of OUTP against code at tt with
 linearization on and off, in range A (``inl`` bench of the same CI run) and
 in range B (one run of ``signoff sim signoff/maelin.toml inl --corner tt
---at range_sel=0`` on the same design), both with the array extracted.
+--at range_sel=0`` on commit 6ce2d13), both with the array extracted.
 What is left with linearization on is a sawtooth of the binary cells within
-each MSB segment. In range B the lin cells carry half their range A current
-while the MSB cells' conductance falls by more, so the INL falls from 0.079
-to 0.052 LSB only, a gain of 1.52. No row judges range B's INL.
+each MSB segment. In range B the lin units carry half their range A current
+along with the MSB cells, and the INL falls from 0.080 to 0.021 LSB, a gain
+of 3.74. No row judges range B's INL.
 
 .. image:: plots/inl_range_a_tt.png
 
@@ -295,7 +310,7 @@ bench characterizes at the corner, with the 50 ohm load and 1 pF. The
 figures below give its differential output spectra at tt in both ranges,
 for a coherent tone of 4,096 conversions at -0.5 dBFS near fs/17 and near
 fs/3, from one run of ``signoff sim signoff/maelin.toml model --corner tt``
-on commit DESIGN_COMMIT. Near fs/17 the SFDR is 78.9 dBc, 1.3 dB under the
+on commit 6ce2d13. Near fs/17 the SFDR is 78.9 dBc, 1.3 dB under the
 80.2 dBc floor that a 10-bit tone's quantization sets. The model leaves out charge injection, clock
 feedthrough, skew between drivers and the bias rails' response, so its SFDR
 bounds the circuit's from above.
@@ -339,7 +354,7 @@ carries IREF onto the master's gate, and the master pulls IREF back. The
 ``bias_loop`` bench cuts the loop at XMD's source and measures its gain in
 both ranges with 0.1 to 2 pF and 1 MOhm on the pin (bias loop note). The
 table below gives its figures from one run of ``signoff sim
-signoff/maelin.toml bias_loop`` at each corner on commit DESIGN_COMMIT
+signoff/maelin.toml bias_loop`` at each corner on commit 6ce2d13
 (transistor level, extracted array). Range B, whose doubled master raises
 the unity gain, with 1 to 1.5 pF on the pin is the worst point, and its
 margin is the row of section 4.1. The same bench cuts the VSWH and VLH
@@ -370,10 +385,10 @@ off and on. The time of each rail, of the full scale and of each mode
 change is a row of section 4.1. Every time is limited by the 5 kOhm filter
 resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
 
-The full scale overshoots during power-up, to 1.6 to 1.8 times its final
-value, because VBC comes up late. A change to range B first moves the full
-scale the wrong way by about 23 LSB for 0.3 us, and LIN_EN rising by 44 to
-89 LSB for up to 2 us. The differential output carries a change of the
+The full scale overshoots during power-up, by 30 %, 39 % and 3 % at tt,
+ss_cold and ff_hot, because VBC comes up late. A change to range B first
+moves the full scale the wrong way by 20 to 23 LSB for under 0.2 us, and
+LIN_EN falling overshoots by 26 to 41 LSB (mode change note). The differential output carries a change of the
 full scale in proportion to the code's distance from mid-scale, so a mode
 pin is changed only while the line idles at mid-scale. A run of the whole
 DAC playing a tone through a change to range A follows the block bench's

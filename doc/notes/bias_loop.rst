@@ -44,7 +44,7 @@ Figures
 
 The table below gives the bench's figures at the locked corners
 (one run of ``signoff sim signoff/maelin.toml bias_loop`` at each corner on
-commit DESIGN_COMMIT, transistor level with the array extracted). The worst point
+commit 6ce2d13, transistor level with the array extracted). The worst point
 is range B with 1 to 1.5 pF on the pin.
 
 +-------------------------------------+--------+---------+--------+

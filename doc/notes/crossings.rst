@@ -17,7 +17,7 @@ clock buffer and array), ``func`` (the whole DAC with its logic) and
 mirror's). The
 figures below are from the transistor-level circuit with the array taken
 from its extracted layout, in one run of ``make crossings`` on commit
-DESIGN_COMMIT, which also runs the ``cells`` bench at the three locked
+6ce2d13, which also runs the ``cells`` bench at the three locked
 corners for the conductance against tt's. The INL figures are the
 node solve's predictions from the cell tables, which agree with the
 whole-DAC ``inl`` bench within 0.0005 LSB at ss with 1.08 V and 85 C

@@ -74,9 +74,20 @@ is the floor.
 | 3. resistor drive and the VLL shunt     | 11,341, 4     | 78,590, 133   | 10,725, 4     |
 +-----------------------------------------+---------------+---------------+---------------+
 
-One sweep takes about 1.6 minutes of one core at tt and ff_hot and about 10
+One sweep took about 1.6 minutes of one core at tt and ff_hot and about 10
 at ss_cold, against the 3-minute budget, so ``dc_sweep_time`` stays open. At
 ss_cold the fallback count moves by tens with small changes of the circuit.
+
+With the level regulators and the lin units in the MSB cells, the CI run of
+commit 6ce2d13 took 4.2, 36.9 and 6.3 core-minutes for both sweeps of the
+``inl`` bench at tt, ss_cold and ff_hot, so one sweep at ss_cold now takes
+about 18 minutes, and 17.1 core-minutes for both at ss with 1.08 V and
+85 C. At ss_cold 359 of the 1,024 codes of the sweep with linearization on
+fall back to gmin stepping (32 at tt, 58 at ff_hot), with singular-matrix
+warnings at an MSB cell's source node. Replacing either regulator's pass device by an ideal source at its
+level, in a scratch run of one piece of 64 codes, left the fallbacks
+unchanged (25, 31 and 28), so the regulators are not the cause; the cause is
+not found yet.
 
 The resistor drive moved no output by more than 0.0005 LSB at any corner,
 on or off, except four outputs at ss_cold with linearization on (0.0022 to

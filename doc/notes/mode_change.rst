@@ -93,3 +93,32 @@ and no glitch at the sample instants, so the block bench's 10.1 us holds
 for the whole DAC. A fitted exponential (2.06 us from 0.5 us on) gives
 11.5 us to 1 LSB, which is an upper bound, because the local time constant
 is still falling at the end of the run.
+
+4. With the level regulators
+============================
+
+The figures above are of the design before VSWH and VLH were regulated and
+the lin units moved into the MSB cells (stack headroom note). On this design
+the CI run of commit 6ce2d13 (``powerup`` at each corner, transistor level
+with the array extracted) reads the times below, all within 20 us. The
+slowest rail is VSWL at tt and ss_cold, which hangs under VSWH and so waits
+for its regulator, and VLL at ff_hot.
+
++--------------------------------+--------+---------+--------+
+| Time (us)                      | tt     | ss_cold | ff_hot |
++================================+========+=========+========+
+| slowest bias rail to 1 %       | 6.3    | 9.0     | 2.5    |
++--------------------------------+--------+---------+--------+
+| full scale after power-up      | 12.5   | 14.2    | 8.4    |
++--------------------------------+--------+---------+--------+
+| RANGE_A change, worse way      | 11.4   | 12.0    | 11.1   |
++--------------------------------+--------+---------+--------+
+| LIN_EN change, worse way       | 7.8    | 8.7     | 6.6    |
++--------------------------------+--------+---------+--------+
+
+The full scale now overshoots by 30 %, 39 % and 3 % during power-up at tt,
+ss_cold and ff_hot, against 1.6 to 1.8 times before. The change to range B
+still kicks the wrong way by 20 to 23 LSB for under 0.2 us. LIN_EN rising no
+longer kicks (2 LSB at most), and LIN_EN falling overshoots by 26 to 41 LSB.
+The rule of section 2 stands: a mode pin is changed only while the line
+idles at mid-scale.

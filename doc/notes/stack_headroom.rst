@@ -95,7 +95,7 @@ With 70 pF on VSWH the ``settle`` bench read 2.60 ns at ss_cold against
 2.5 ns. A full-scale step draws about 1 pC of switch gate charge from VSWH,
 which dipped 11 mV. Every common-source node and every lin source's drain
 moved with it and recovered over 2 ns, which left a tail of 1 to 2 LSB. With
-330 pF the dip is under 3 mV and the error stays under 1.3 LSB 1.1 ns after
-the edge and under 0.5 LSB from 1.4 ns. Both runs were the ``settle`` deck at
-ss_cold with more nodes saved, on the array extracted from its layout at the
-time.
+330 pF the dip is under 3 mV and the tail is gone. Both runs were the
+``settle`` deck at ss_cold with more nodes saved, on the array extracted from
+its layout at the time. With the final array the CI run of commit 6ce2d13
+reads 1.00, 1.27 and 0.76 ns at tt, ss_cold and ff_hot.

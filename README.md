@@ -4,64 +4,70 @@ maelin is a 10-bit, 400 MS/s current-steering transmit DAC for the line driver
 of a wireline transceiver, on IHP SG13G2 with the 1.2 V sg13_lv devices. It is
 segmented 5 + 5: 31 unary MSB cells and 5 binary cells, each a cascoded NMOS
 source with a differential switch, sinking 8 mA (range A) or 4 mA (range B)
-from two outputs loaded by 50 ohm to the supply and 1 pF. A linearization DAC
-of 31 small cells, each switched opposite to its MSB cell, holds the
-conductance at each output nearly independent of code (Zeng and Chen, "Output
-Impedance Linearization Technique for Current-Steering DACs", section III).
+from two outputs loaded by 50 ohm to the supply and 1 pF. Two small lin units
+in each MSB cell, switched opposite to it, hold the conductance at each output
+nearly independent of code (Zeng and Chen, "Output Impedance Linearization
+Technique for Current-Steering DACs", section III).
 
 ```
  D[9:0] --> logic (SystemVerilog) --T[30:0], B[4:0]--> 36 latched drivers --> array --> OUTP, OUTN
  CLK -----> register edge (rise)       CLK --> clkbuf --> latch edge (fall)     |     50 ohm to VDDA, 1 pF
- IREF, RANGE_A, LIN_EN --> bias --VBN, VBL, VBC, VSWL, VLH, VLL-------------------'
+ IREF, RANGE_A, LIN_EN --> bias --VBN, VBL, VBC, VSWH, VSWL, VLH, VLL-------------'
 ```
 
 ## 1. Results
 
 The table below gives each row of the specification with its figure from a
-clean-clone run of `.ci/run` on this design (commit a1a4749), that is
+clean-clone run of `.ci/run` on this design (commit 6ce2d13), that is
 `signoff run signoff/maelin.toml`. The Source column says where each figure
 comes from: the transistor-level circuit with the array extracted from its
 drawn layout (extracted), the real-number model fed by cell tables of the
-same corner (model), or the logic's own Icarus bench and OpenROAD flow
-(logic). Rows are for range A with linearization on and no mismatch unless
-they say otherwise.
+same corner (model), the node solve of the cells bench's schematic cell
+tables (cells), or the logic's own Icarus bench and OpenROAD flow (logic).
+Rows are for range A with linearization on and no mismatch unless they say
+otherwise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.054 | 0.124 | 0.153 | `func` | extracted | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | 0.033 | | | `typ` | extracted | met |
-| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.014 | 0.024 | 0.135 | `inl` | extracted | met |
-| inl_se_off_lsb: the same, linearization off | printed | 0.163 | 0.278 | 0.219 | `inl` | extracted | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | 11.7 | 11.6 | 1.62 | `inl` | extracted | met at ss_cold |
-| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.003 | 0.075 | `inl` | extracted | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.540 | | | `mc` | extracted | met; the stretch row's 0.5 LSB missed at seed 7, listed |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.57 | 1.65 | 1.46 | `settle` | extracted | met |
-| range_b: range B against half of A | at most 3 % | 0.24 | 0.16 | 0.52 | `fullscale` | extracted | met |
-| power at 400 MS/s | at most 25 mW | 14.13 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
-| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 80.2 | 80.2 | 74.0 | `model` | model | met |
-| sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 78.9 | 77.2 | 72.3 | `model` | model | met |
-| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0022 | 0.0018 | `model_inl` | model and extracted | met |
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.133 | 0.148 | 0.121 | `func` | extracted | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | 0.136 | | | `typ` | extracted | met |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.013 | 0.022 | 0.035 | `inl` | extracted | met |
+| inl_se_off_lsb: the same, linearization off | printed | 0.155 | 0.147 | 0.152 | `inl` | extracted | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 12.4 | 6.84 | 4.34 | `inl` | extracted | met at ss_cold |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.003 | 0.006 | 0.009 | `inl` | extracted | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.555 | | | `mc` | extracted | met; the stretch row's 0.5 LSB missed at seed 15, listed |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.00 | 1.27 | 0.76 | `settle` | extracted | met |
+| range_b: range B against half of A | at most 3 % | 0.04 | 0.10 | 0.33 | `fullscale` | extracted | met |
+| power at 400 MS/s | at most 25 mW | 13.06 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
+| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 78.9 | 78.3 | 78.8 | `model` | model | met |
+| sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 72.9 | 72.6 | 72.6 | `model` | model | met |
+| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0000 | 0.0001 | `model_inl` | model and extracted | met |
 | logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
 | logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
-| bias_stability: master mirror's phase margin | at least 45 deg | 54.4 | 51.0 | 59.8 | `bias_loop` | extracted | met |
-| powerup_vbn to powerup_vll (own): each bias rail to 1 %, the slowest (VLL) shown | at most 20 us | 9.4 | 9.6 | 8.6 | `powerup` | extracted | met |
-| powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 13.3 | 13.8 | 12.4 | `powerup` | extracted | met |
-| mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 10.1 | 10.6 | 9.4 | `powerup` | extracted | met |
-| mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 8.1 | 8.7 | 7.4 | `powerup` | extracted | met |
+| bias_stability: master mirror's phase margin | at least 45 deg | 53.8 | 50.4 | 59.2 | `bias_loop` | extracted | met |
+| vswh_stability (own): VSWH regulator's phase margin | at least 45 deg | 62.5 | 74.5 | 64.7 | `bias_loop` | extracted | met |
+| vlh_stability (own): VLH regulator's phase margin | at least 45 deg | 60.0 | 63.1 | 80.0 | `bias_loop` | extracted | met |
+| stack_margin (own): least vds - vdss of the stacks at the lowest output | at least 20 mV (50 at tt) | 57 | 51 | 60 | `cells` | cells | met |
+| inl_lin_gain_hot_slow (own): ratio at ss, 1.08 V, 85 C | at least 4 | | 4.94 | | `cells` | cells | met |
+| inl_lin_gain_hot_fast (own): ratio at ff, 1.08 V, 85 C | at least 4 | | | 5.04 | `cells` | cells | met |
+| powerup_vbn to powerup_vll (own): each bias rail to 1 %, the slowest shown | at most 20 us | 6.3 | 9.0 | 2.5 | `powerup` | extracted | met |
+| powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 12.5 | 14.2 | 8.4 | `powerup` | extracted | met |
+| mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 11.4 | 12.0 | 11.1 | `powerup` | extracted | met |
+| mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 7.8 | 8.7 | 6.6 | `powerup` | extracted | met |
 
 The datasheet (`doc/datasheet.rst`) gives the rest: the circuit, the
-current budget, the cell characterization, the bias loop, power-up and mode
+current budget, the cell characterization, the bias loops, power-up and mode
 changes, the crossed corners and the planted faults. In the CI run above
-`signoff/maelin.toml` ended SIGNOFF PASS, with every row met and all four
+`signoff/maelin.toml` ended SIGNOFF PASS, with every row met and all five
 of its planted faults caught, and `signoff/array.toml` ended SIGNOFF PASS.
-`make check` took 23.1 minutes on 8 cores, and the whole of `.ci/run` used
-140.3 core-minutes (139.0 user, 1.2 system), benches, layout checks, flow
-and tests together. The project's own open items (the crossed corners of
-the linearization, the DC sweep's time and shunt, the stretch mismatch row
-and the logic block's density markers) stand in `signoff/pending` with
-their figures and reasons.
+`make check` took 25.5 minutes on 8 cores, and the whole of `.ci/run` used
+159.0 core-minutes (158.1 user, 1.0 system), benches, layout checks, flow
+and tests together. The project's own open items (the lin conductance's
+tracking at the lowest output, the DC sweep's time and shunt, the stretch
+mismatch row and the logic block's density markers) stand in
+`signoff/pending` with their figures and reasons.
 
 ## 2. Use
 
