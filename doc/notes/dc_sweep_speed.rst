@@ -84,10 +84,15 @@ commit 6ce2d13 took 4.2, 36.9 and 6.3 core-minutes for both sweeps of the
 about 18 minutes, and 17.1 core-minutes for both at ss with 1.08 V and
 85 C. At ss_cold 359 of the 1,024 codes of the sweep with linearization on
 fall back to gmin stepping (32 at tt, 58 at ff_hot), with singular-matrix
-warnings at an MSB cell's source node. Replacing either regulator's pass device by an ideal source at its
-level, in a scratch run of one piece of 64 codes, left the fallbacks
-unchanged (25, 31 and 28), so the regulators are not the cause; the cause is
-not found yet.
+warnings at an MSB cell's source node. Scratch runs of one piece of 64 codes (768 to 831, 25 fallbacks, 80 s)
+left the fallbacks between 23 and 31 when either regulator's pass device, VBC,
+VBN, VSWL or VLL was replaced by an ideal source, when the lin devices were
+removed, when the drivers' lin stage or the master's cascode went back to
+their earlier sizes, and with ``itl2`` at 200 or ``gmin`` at 1e-11 and
+1e-10. Narrowing the array's cascodes from 6u back to 1.25u in the extracted
+netlist, which moves the operating point and is no design, cut them to 4 and
+the time to 23 s. The wide cascode's node (the sources' drain, where ngspice
+reports the singular matrix) is therefore the lead, not yet followed.
 
 The resistor drive moved no output by more than 0.0005 LSB at any corner,
 on or off, except four outputs at ss_cold with linearization on (0.0022 to
