@@ -20,8 +20,8 @@ divide it.
   gate-source voltage of a wide 0.3u follower at one unit's current, about
   the cascode's saturation voltage and a margin over the sources' drains. A
   PMOS-input amplifier drives a 1500u PMOS pass device. Where the supply is
-  too low for the level (ss with 1.08 V), the amplifier saturates and VSWH
-  sits within about 20 mV of VDDA. The common-source node thus sits where the
+  too low for the level (ss with 1.08 V and 85 C), the amplifier saturates
+  and VSWH sits 3 mV under VDDA. The common-source node thus sits where the
   source and cascode need it, and the switch takes what remains.
 
 VSWL hangs one PMOS threshold under VSWH, and VSWH carries 330 pF. The
@@ -30,9 +30,9 @@ replica switch's source (row ``vswh_stability``).
 
 The margins (vds - vdss of the PSP model) at the lowest output come from
 the ``cells`` bench's operating point, one cell of each kind with OUTP at the
-lowest output, schematic. The table below gives the least of the MSB stack
-and, for comparison, the margins of the design before this change at the
-same points.
+lowest output, schematic. The table below gives the MSB stack's margins
+and, for comparison, those of the design before this change at the same
+points.
 
 +------------------------+------------------------------+------------------------------+
 | Point                  | Before: source, cascode,     | Now: source, cascode,        |
@@ -44,9 +44,9 @@ same points.
 +------------------------+------------------------------+------------------------------+
 | ff_hot                 | 30, 282, -3                  | 60, 75, 247                  |
 +------------------------+------------------------------+------------------------------+
-| ss, 1.08 V, 85 C       | 12, -35, 100                 | 48, 23, 73                   |
+| ss, 1.08 V, 85 C       | 11, -35, 96                  | 48, 23, 73                   |
 +------------------------+------------------------------+------------------------------+
-| ff, 1.08 V, 85 C       | 4, 85, -21                   | 51, 50, 33                   |
+| ff, 1.08 V, 85 C       | 4, 84, -25                   | 51, 50, 33                   |
 +------------------------+------------------------------+------------------------------+
 
 The "before" figures are the ``cells`` bench's margins on the landed design
