@@ -23,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import ngspice
+from meas import cellchar, ngspice
 
 CELL      = "bias"
 PIN_RES   = 1e6                           # Ohm, IREF pin to ground
@@ -93,14 +93,11 @@ def broken_name(loop):
 
 def port_nets(netlist, name, nets):
     """Nets of one instance in the order of the subcircuit's ports."""
-    header, _ = subckt_lines(netlist, name)
     found = []
-    for port in header[2:]:
-        if "=" in port:
-            continue
-        key = re.sub(r"\d+$", "", port.upper())
+    for port in cellchar.subckt_ports(netlist, name):
+        key = re.sub(r"\d+$", "", port)
         index = int(port[len(key):]) if port[len(key):] else None
-        net = nets.get(port.upper(), nets.get(key))
+        net = nets.get(port, nets.get(key))
         if callable(net):
             net = net(index)
         if net is None:
@@ -127,8 +124,7 @@ def array_line(netlist):
 def deck(header, netlist, broken, loop, range_a, caps, outputs):
     """One operating point, then both injections at each pin capacitance."""
     bias_nets = {"IREF": "iref", "RANGE_A": "ra", "LIN_EN": "le", "VDDA": "vdda", "VSS": "0"}
-    ports = [name for name in subckt_lines(netlist, CELL)[0][2:] if "=" not in name]
-    nets = [bias_nets.get(port.upper(), port.lower()) for port in ports]
+    nets = [bias_nets.get(port, port.lower()) for port in cellchar.subckt_ports(netlist, CELL)]
     lines = [f"maelin bias loop {loop}, range {range_a}",
              f".include {header}",
              f".include {netlist}",

@@ -47,7 +47,6 @@ FIGURES = [
     ("inl_on_pred_lsb",   "cells",     "max", 0.5,  "INL on, node solve (LSB)",   " (inl_se)"),
     ("inl_off_pred_lsb",  "cells",     None,  None, "INL off, node solve (LSB)",  ""),
     ("ratio_pred",        "cells",     "min", 4.0,  "INL ratio, node solve",      " (row at ss_cold)"),
-
     ("settle_ns",         "settle",    "max", 2.5,  "settle_fs (ns)",             ""),
     ("ramp_err_lsb",      "func",      "max", 1.0,  "func (LSB)",                 ""),
     ("phase_margin_deg",  "bias_loop", "min", 45.0, "bias loop margin (deg)",     ""),
