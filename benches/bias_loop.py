@@ -8,8 +8,8 @@ The master mirror's loop runs from IREF through XMD to vbm, through XM0 (and
 XM0B in range B) and the cascodes back to IREF, and is cut at XMD's source.
 The VSWH regulator's loop runs from the replica's common-source node csr
 through the amplifier and the pass device to VSWH and back through the
-replica switch XRQ, and is cut at XRQ's source; the VLH regulator's is cut
-at its replica lin switch XRLP's source. Each loop is measured in a copy of
+replica switches, and is cut at the amplifier's input gate XA1; the VLH
+regulator's is cut at its amplifier's input gate XB1. Each loop is measured in a copy of
 the bias block by Middlebrook's two injections, a series voltage and a shunt
 current, which keep the loading on both sides of the cut. The array hangs on
 the rails at mid-scale, since its gates load vbm through XRF and its switch
@@ -35,11 +35,12 @@ SETTING   = "ac dec 20 1k 3g"
 # The regulators' loops do not pass the pin, so they take only its two ends
 REGULATOR_CAPS = (PIN_CAPS[0], PIN_CAPS[-1])
 
-# loop: device cut, its terminal (1 drain, 2 gate, 3 source) and the node it leaves
+# loop: device cut, its terminal (1 drain, 2 gate, 3 source), the node it
+# leaves, and whether that terminal drives the node or is driven by it
 LOOPS = {
-    "master": ("XMD", 3, "vbm"),
-    "vswh":   ("XRQ", 3, "csr"),
-    "vlh":    ("XRLP", 3, "pr"),
+    "master": ("XMD", 3, "vbm", "drives"),
+    "vswh":   ("XA1", 2, "csr", "driven"),
+    "vlh":    ("XB1", 2, "pr", "driven"),
 }
 
 
@@ -63,8 +64,12 @@ def subckt_lines(netlist, name):
 
 
 def broken_bias(netlist, loop="master"):
-    """The bias subcircuit with the loop's cut terminal on its own port, beside the node."""
-    device, terminal, node = LOOPS[loop]
+    """The bias subcircuit with the loop's cut terminal on its own port, beside the node.
+
+    The deck injects from its net loop_b into loop_a, so loop_a must be the
+    driving side: the cut terminal where it drives the node, else the node.
+    """
+    device, terminal, node, side = LOOPS[loop]
     header, body = subckt_lines(netlist, CELL)
     cut = 0
     for k, line in enumerate(body):
@@ -79,7 +84,8 @@ def broken_bias(netlist, loop="master"):
         raise ValueError(f"{netlist}: found {cut} devices {device} in {CELL}, expected one")
     if node.upper() in (word.upper() for word in header[2:]):
         raise ValueError(f"{node} is a port of {CELL}, so the cut can't give it a port of its own")
-    return "\n".join([f".subckt {broken_name(loop)} {' '.join(header[2:])} loop_a {node}", *body,
+    ends = f"loop_a {node}" if side == "drives" else f"{node} loop_a"
+    return "\n".join([f".subckt {broken_name(loop)} {' '.join(header[2:])} {ends}", *body,
                       f".ends {broken_name(loop)}"])
 
 

@@ -68,6 +68,31 @@ def margin_figures(margins):
     return figures + [("margin_stack_min_mv", least * 1e3)]
 
 
+def regulator_figures(point, vdd):
+    """Regulation errors and amplifier margins of both loops, in mV.
+
+    Each loop's error is its replica node less its reference, signed for each
+    bias block and as the largest magnitude over both ranges, which the rows
+    hold. The headroom is how far VSWH sits under the supply in range A, and
+    tells a loop saturated at the supply from one in regulation.
+    """
+    figures = []
+    for loop, (_, _, devices) in cellchar.REGULATORS.items():
+        errors = [point[f"r_{loop}_{tag}"] for tag, _, _ in cellchar.BIAS_BLOCKS]
+        figures += [(f"reg_{loop}_{tag}_mv", point[f"r_{loop}_{tag}"] * 1e3) for tag, _, _ in cellchar.BIAS_BLOCKS]
+        figures.append((f"reg_{loop}_mv", max(abs(error) for error in errors[:2]) * 1e3))
+        margins = {device: min(point[f"a_{loop}_{tag}_{device.lower()}"] for tag in ("a", "b"))
+                   for device, _ in devices}
+        weakest = min(margins, key=margins.get)
+        print(f"{loop} amplifier: least margin {margins[weakest] * 1e3:.1f} mV at {weakest}, both ranges")
+        figures.append((f"amp_margin_{loop}_mv", margins[weakest] * 1e3))
+    figures.append(("amp_margin_min_mv", min(value for name, value in figures if name.startswith("amp_margin"))))
+    figures.append(("vswh_headroom_mv", (vdd - point["v_vswh_a"]) * 1e3))
+    figures.append(("vlh_lin_off_shift_mv", (point["v_vlh_aoff"] - point["v_vlh_a"]) * 1e3))
+    figures.append(("vll_lin_off_mv", point["v_vll_aoff"] * 1e3))
+    return figures
+
+
 def main():
     try:
         folder, vdd, corner, temp, header, netlist = ngspice.signoff_environment()
@@ -79,7 +104,9 @@ def main():
         cellchar.characterize_iv(folder, header, netlist, vdd, corner, temp)
         tables = nodesolve.read_tables(folder)
         figures = measure(tables, vdd)
-        figures += margin_figures(cellchar.stack_margins(folder, header, netlist, vdd))
+        point = cellchar.operating_point(folder, header, netlist, vdd)
+        figures += margin_figures(cellchar.stack_margins(point))
+        figures += regulator_figures(point, vdd)
     except ValueError as error:
         fail(str(error))
 

@@ -95,17 +95,22 @@ def cell_ports(netlist):
     return ports
 
 
-def bias_block(netlist, lin, range_a):
-    """Bias instance lines and its rail nets, LIN_EN and RANGE_A tied as asked."""
+def bias_block(netlist, lin, range_a, tag=None):
+    """Bias instance lines and its rail nets, LIN_EN and RANGE_A tied as asked.
+
+    The instance is XBIAS_<lin> and its nets l<lin>_<port>, or XBIAS_<tag> and
+    <tag>_<port> where a deck holds more than one block of a LIN_EN state.
+    """
+    name, stem = (tag, tag) if tag else (lin, f"l{lin}")
     bias_ports = subckt_ports(netlist, "bias")
-    rails = {name.lower(): f"l{lin}_{name.lower()}" for name in bias_ports}
+    rails = {port.lower(): f"{stem}_{port.lower()}" for port in bias_ports}
     rails["vdda"] = "vdda"
-    fixed = {"IREF": f"l{lin}_iref", "RANGE_A": "ra" if range_a else "0",
+    fixed = {"IREF": f"{stem}_iref", "RANGE_A": "ra" if range_a else "0",
              "LIN_EN": "le_on" if lin == "on" else "0", "VDDA": "vdda", "VSS": "0"}
     nets = [fixed.get(port, rails[port.lower()]) for port in bias_ports]
     lines = [f"* bias, LIN_EN {'high' if lin == 'on' else 'low'}, range {'A' if range_a else 'B'}",
-             f"IREF_{lin} vdda l{lin}_iref {IREF_A:g}",
-             f"XBIAS_{lin} {' '.join(nets)} bias", ""]
+             f"IREF_{name} vdda {stem}_iref {IREF_A:g}",
+             f"XBIAS_{name} {' '.join(nets)} bias", ""]
     return lines, rails
 
 
@@ -223,7 +228,7 @@ def cap_deck(header, netlist, vdd, range_a=True, bin_units=BIN_UNITS):
 
 
 # ------------------------------------------------------------------------------
-# Stack margins at the lowest output
+# Stack margins and bias levels at the lowest output
 # ------------------------------------------------------------------------------
 
 # Instances of the margin deck: cell, output it steers to, and the devices
@@ -237,6 +242,22 @@ STACKS = {
     "bin": ("cell_bin", "OUTP", (("bin_source", "XMS"), ("bin_cascode", "XMC"), ("bin_switch", "XMP"))),
 }
 STACK_MARGINS = ("msb_source", "msb_cascode", "msb_switch", "bin_source", "bin_cascode", "bin_switch")
+MSB_MARGINS   = ("msb_source", "msb_cascode", "msb_switch")
+
+# Bias blocks of the margin deck: tag, LIN_EN state, range A. The cells hang
+# on the first.
+BIAS_BLOCKS = (("a", "on", True), ("b", "on", False), ("aoff", "off", True))
+
+# Level regulators: the replica node held, its reference, and the amplifier
+# devices with their kind
+REGULATORS = {
+    "vswh": ("csr", "refn", (("XAT", "p"), ("XA1", "p"), ("XA2", "p"), ("XA3", "n"), ("XA4", "n"),
+                             ("XA5", "n"), ("XA6", "n"), ("XA7", "p"), ("XA8", "p"))),
+    "vlh":  ("pr", "refp", (("XBT", "p"), ("XB1", "p"), ("XB2", "p"), ("XB3", "n"), ("XB4", "n"),
+                            ("XB5", "n"), ("XB6", "n"), ("XB7", "p"), ("XB8", "p"))),
+}
+LEVELS = ("vbc", "vswh", "vswl", "vlh", "vll", "vbl")
+MODEL  = {"n": "nsg13_lv_nmos", "p": "nsg13_lv_pmos"}
 
 
 def margin_names():
@@ -245,8 +266,28 @@ def margin_names():
             for stem, (_, _, devices) in STACKS.items() for name, device in devices]
 
 
+def margin_lets():
+    """(vector, expression) of every quantity that the margin deck writes.
+
+    m_ are the stack devices' vds - vdss, r_ each regulator's replica node
+    less its reference, a_ the amplifier devices' |vds| - |vdss|, and v_ the
+    bias levels, for each bias block of BIAS_BLOCKS.
+    """
+    lets = [(f"m_{name}", f"@n.{path}.nsg13_lv_nmos[vds] - @n.{path}.nsg13_lv_nmos[vdss]")
+            for name, path in margin_names()]
+    for tag, _, _ in BIAS_BLOCKS:
+        block = f"xbias_{tag}"
+        for loop, (node, reference, devices) in REGULATORS.items():
+            lets.append((f"r_{loop}_{tag}", f"v({block}.{node}) - v({block}.{reference})"))
+            for device, kind in devices:
+                path = f"@n.{block}.{device.lower()}.{MODEL[kind]}"
+                lets.append((f"a_{loop}_{tag}_{device.lower()}", f"abs({path}[vds]) - abs({path}[vdss])"))
+        lets += [(f"v_{level}_{tag}", f"v({tag}_{level})") for level in LEVELS]
+    return lets
+
+
 def margin_deck(header, netlist, vdd):
-    """Bias block and the STACKS instances, OUTP at the lowest output and OUTN at the supply.
+    """Bias blocks and the STACKS instances, OUTP at the lowest output and OUTN at the supply.
 
     The margin of a device is vds - vdss of the PSP model at the operating
     point. The kit's MOS are subcircuits around an N instance, so the deck
@@ -254,30 +295,32 @@ def margin_deck(header, netlist, vdd):
     """
     ports = cell_ports(netlist)
     low = vdd - nodesolve.LOW_DROP
-    lines = ["maelin cells: stack margins at the lowest output",
+    lines = ["maelin cells: stack margins and bias levels at the lowest output",
              f".include {header}", f".include {netlist}", "",
              "VA     vdda   0  {vdd}",
              "VRA    ra     0  {vddd}",
              "VLE1   le_on  0  {vddd}",
              f"VLOW   low    0  {low:.4f}", ""]
-    bias_lines, rails = bias_block(netlist, "on", True)
-    lines += bias_lines
+    rails = None
+    for tag, lin, range_a in BIAS_BLOCKS:
+        bias_lines, block_rails = bias_block(netlist, lin, range_a, tag)
+        lines += bias_lines
+        rails = rails or block_rails
     for stem, (cell, steer, _) in STACKS.items():
         nets = cell_nets(cell, ports[cell], rails, ("low", "vdda"), steer)
         extra = " units=1" if cell == "cell_bin" else ""
         lines.append(f"X{stem} {' '.join(nets)} {cell}{extra}")
 
-    names = margin_names()
-    lets = [f"let m_{name} = @n.{path}.nsg13_lv_nmos[vds] - @n.{path}.nsg13_lv_nmos[vdss]"
-            for name, path in names]
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op", *lets,
-              "wrdata cells_margin.txt " + " ".join(f"m_{name}" for name, _ in names),
+    lets = margin_lets()
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              *(f"let {name} = {expression}" for name, expression in lets),
+              "wrdata cells_margin.txt " + " ".join(name for name, _ in lets),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def stack_margins(folder, header, netlist, vdd):
-    """vds - vdss of each device of the margin deck, in V, keyed by figure name."""
+def operating_point(folder, header, netlist, vdd):
+    """Every quantity of the margin deck in V, keyed by its vector name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = run(folder, "cells_margin", margin_deck(header, netlist, vdd), "cells_margin.txt")
@@ -288,15 +331,20 @@ def stack_margins(folder, header, netlist, vdd):
     first = output.read_text().split(maxsplit=1)
     if not first:
         raise ValueError(f"{output}: empty wrdata file")
-    names = [name for name, _ in margin_names()]
-    data = read_wrdata(output, [first[0]] + [f"m_{name}" for name in names])
-    margins = {}
+    names = [name for name, _ in margin_lets()]
+    data = read_wrdata(output, [first[0]] + names)
+    found = {}
     for name in names:
-        values = data[f"m_{name}"]
+        values = data[name]
         if values.size != 1 or not np.isfinite(values[0]):
-            raise ValueError(f"{output}: m_{name} is {values.tolist()}, expected one operating point")
-        margins[name] = float(values[0])
-    return margins
+            raise ValueError(f"{output}: {name} is {values.tolist()}, expected one operating point")
+        found[name] = float(values[0])
+    return found
+
+
+def stack_margins(point):
+    """vds - vdss of each stack device of an operating point, keyed by figure name."""
+    return {name: point[f"m_{name}"] for name, _ in margin_names()}
 
 
 # ------------------------------------------------------------------------------

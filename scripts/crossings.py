@@ -38,6 +38,10 @@ CELL_FIGURES = [
     ("inl_on_pred_lsb",     "INL on, node solve (LSB)",                     "max",  0.1,  " (design aim)"),
     ("lin_extra_err_pct",   "lin source, its two states (%)",               "max",  2.0,  " (design aim)"),
     ("margin_stack_min_mv", "least stack margin (mV)",                      "min",  20.0, ""),
+    ("reg_vswh_mv",         "VSWH regulation, csr - refn (mV)",             "max",  10.0, " in regulation"),
+    ("reg_vlh_mv",          "VLH regulation, pr - refp (mV)",               "max",  10.0, ""),
+    ("amp_margin_min_mv",   "least amplifier margin (mV)",                  "min",  20.0, " in regulation"),
+    ("vswh_headroom_mv",    "VSWH under the supply, range A (mV)",          None,   None, ""),
 ]
 
 # figure, bench, limit kind, limit, label, where the limit holds
@@ -120,6 +124,8 @@ def cell_table(out):
     for name, label, kind, limit, where in CELL_FIGURES:
         if kind == "band":
             bound = f"within {limit:.0%} of tt"
+        elif kind is None:
+            bound = ""
         else:
             bound = f"{'at most' if kind == 'max' else 'at least'} {limit:g}{where}"
         cells = []

@@ -41,23 +41,23 @@ def test_cut_without_level_shift_fails(tmp_path):
         bias_loop.broken_bias(netlist)
 
 
-def test_regulator_cut_moves_only_the_replica_switch_source(tmp_path):
+def test_regulator_cut_moves_only_the_amplifier_input(tmp_path):
     netlist = tmp_path / "bias.spice"
     netlist.write_text(".subckt bias VSWH VDDA VSS\n"
                        "XRK csr vbc nsr VSS sg13_lv_nmos w=5u l=0.3u m=4\n"
-                       "XRQ VDDA VSWH csr VSS sg13_lv_nmos w=1u l=0.13u m=4\n"
-                       "XA1 dsw csr tsw VDDA sg13_lv_pmos w=20u l=0.5u\n"
+                       "XRQ1 VDDA VSWH csr VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       "XA1 da csr tsw tsw sg13_lv_pmos w=20u l=0.5u\n"
                        ".ends bias\n")
     lines = bias_loop.broken_bias(netlist, "vswh").splitlines()
-    assert lines[0] == ".subckt bias_broken_vswh VSWH VDDA VSS loop_a csr"
-    assert "XRQ VDDA VSWH loop_a VSS sg13_lv_nmos w=1u l=0.13u m=4" in lines
+    assert lines[0] == ".subckt bias_broken_vswh VSWH VDDA VSS csr loop_a"
+    assert "XA1 da loop_a tsw tsw sg13_lv_pmos w=20u l=0.5u" in lines
+    assert "XRQ1 VDDA VSWH csr VSS sg13_lv_nmos w=1u l=0.13u" in lines
     assert "XRK csr vbc nsr VSS sg13_lv_nmos w=5u l=0.3u m=4" in lines
-    assert "XA1 dsw csr tsw VDDA sg13_lv_pmos w=20u l=0.5u" in lines
 
 
 def test_cut_of_a_port_fails(tmp_path):
     netlist = tmp_path / "bias.spice"
-    netlist.write_text(".subckt bias csr VDDA VSS\nXRQ VDDA VSWH csr VSS nmos\n.ends bias\n")
+    netlist.write_text(".subckt bias csr VDDA VSS\nXA1 da csr tsw tsw pmos\n.ends bias\n")
     with pytest.raises(ValueError, match="port"):
         bias_loop.broken_bias(netlist, "vswh")
 

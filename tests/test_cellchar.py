@@ -87,9 +87,9 @@ def test_margin_deck_names_every_device(netlist):
     binary = dict(zip(ports["cell_bin"], instance(deck, "Xbin")))
     for nets in (msb, lin, binary):
         assert (nets["OUTP"], nets["OUTN"]) == ("low", "vdda")
-    assert (msb["SWP"], msb["SWN"], msb["LP"], msb["LN"]) == ("lon_vswh", "lon_vswl", "lon_vll", "lon_vlh")
-    assert (lin["SWP"], lin["SWN"], lin["LP"], lin["LN"]) == ("lon_vswl", "lon_vswh", "lon_vlh", "lon_vll")
-    assert (binary["SWP"], binary["SWN"]) == ("lon_vswh", "lon_vswl")
+    assert (msb["SWP"], msb["SWN"], msb["LP"], msb["LN"]) == ("a_vswh", "a_vswl", "a_vll", "a_vlh")
+    assert (lin["SWP"], lin["SWN"], lin["LP"], lin["LN"]) == ("a_vswl", "a_vswh", "a_vlh", "a_vll")
+    assert (binary["SWP"], binary["SWN"]) == ("a_vswh", "a_vswl")
     assert instance(deck, "Xbin")[-1] == "units=1"
 
     # Every device read, and each one is in its cell
@@ -101,8 +101,22 @@ def test_margin_deck_names_every_device(netlist):
                     in deck)
             assert device in devices(netlist, cell)
     written = next(line for line in deck.splitlines() if line.startswith("wrdata"))
-    assert written.split()[2:] == [f"m_{name}" for name in NAMES]
+    assert written.split()[2:2 + len(NAMES)] == [f"m_{name}" for name in NAMES]
     assert set(cellchar.STACK_MARGINS) <= set(NAMES)
+
+    # Three bias blocks, each read for both regulators and every level
+    ports = cellchar.subckt_ports(netlist, "bias")
+    for tag, lin, range_a in cellchar.BIAS_BLOCKS:
+        nets = dict(zip(ports, instance(deck, f"XBIAS_{tag}")[:-1]))
+        assert (nets["RANGE_A"], nets["LIN_EN"]) == ("ra" if range_a else "0", "le_on" if lin == "on" else "0")
+        assert f"let r_vswh_{tag} = v(xbias_{tag}.csr) - v(xbias_{tag}.refn)" in deck
+        assert f"let r_vlh_{tag} = v(xbias_{tag}.pr) - v(xbias_{tag}.refp)" in deck
+        assert f"let v_vbc_{tag} = v({tag}_vbc)" in deck
+    for loop, (_, _, parts) in cellchar.REGULATORS.items():
+        for device, kind in parts:
+            path = f"@n.xbias_a.{device.lower()}.nsg13_lv_{'pmos' if kind == 'p' else 'nmos'}"
+            assert f"let a_{loop}_a_{device.lower()} = abs({path}[vds]) - abs({path}[vdss])" in deck
+            assert device in devices(netlist, "bias")
 
 
 # ------------------------------------------------------------------------------
@@ -121,30 +135,40 @@ def fake_run(text):
     return run
 
 
-def wrdata(values):
-    header = " vdda " + " ".join(f"m_{name}" for name in NAMES)
-    return header + "\n " + " ".join(values) + "\n"
+def wrdata(values, names=None):
+    names = names or [name for name, _ in cellchar.margin_lets()]
+    return " vdda " + " ".join(names) + "\n " + " ".join(values) + "\n"
+
+
+def point_values(count):
+    return [f"{0.05 + 0.001 * index:.6e}" for index in range(count)]
 
 
 def test_margins_read_back(tmp_path, netlist, monkeypatch):
-    values = [f"{0.05 + 0.01 * index:.6e}" for index in range(len(NAMES))]
-    monkeypatch.setattr(cellchar, "run", fake_run(wrdata(["1.2"] + values)))
-    margins = cellchar.stack_margins(tmp_path, "header.spice", netlist, VDD)
+    names = [name for name, _ in cellchar.margin_lets()]
+    monkeypatch.setattr(cellchar, "run", fake_run(wrdata(["1.2"] + point_values(len(names)))))
+    point = cellchar.operating_point(tmp_path, "header.spice", netlist, VDD)
+    assert list(point) == names
+    margins = cellchar.stack_margins(point)
     assert list(margins) == list(NAMES)
     assert margins["msb_source"] == pytest.approx(0.05)
-    assert margins["bin_switch"] == pytest.approx(0.14)
+    assert margins["bin_switch"] == pytest.approx(0.059)
+    assert point["r_vswh_a"] == pytest.approx(0.05 + 0.001 * names.index("r_vswh_a"))
+
+
+COUNT = len(cellchar.margin_lets())
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "no such wrdata"),
     ("", "empty"),
-    (wrdata(["1.2"] + ["5e-02"] * 9 + ["5x-02"]), "non-numeric"),
-    (wrdata(["1.2"] + ["5e-02"] * 9), "fields"),
-    (wrdata(["1.2"] + ["5e-02"] * 9 + ["nan"]), "one operating point"),
-    (wrdata(["1.2"] + ["5e-02"] * 10).replace("m_lin_switch", "m_lin_swtch"), "header"),
-    (wrdata(["1.2"] + ["5e-02"] * 10).splitlines()[0] + "\n", "no data"),
+    (wrdata(["1.2"] + ["5e-02"] * (COUNT - 1) + ["5x-02"]), "non-numeric"),
+    (wrdata(["1.2"] + ["5e-02"] * (COUNT - 1)), "fields"),
+    (wrdata(["1.2"] + ["5e-02"] * (COUNT - 1) + ["nan"]), "one operating point"),
+    (wrdata(["1.2"] + ["5e-02"] * COUNT).replace("m_lin_switch", "m_lin_swtch"), "header"),
+    (wrdata(["1.2"] + ["5e-02"] * COUNT).splitlines()[0] + "\n", "no data"),
 ])
 def test_bad_margin_file_fails(tmp_path, netlist, monkeypatch, text, message):
     monkeypatch.setattr(cellchar, "run", fake_run(text))
     with pytest.raises(ValueError, match=message):
-        cellchar.stack_margins(tmp_path, "header.spice", netlist, VDD)
+        cellchar.operating_point(tmp_path, "header.spice", netlist, VDD)
