@@ -7,7 +7,8 @@
 The margin deck of the cells bench runs twice: with the sample's mismatch
 (signoff's header) and without it, from the same header with the kit's
 mismatch libraries swapped for their plain sections. A run without mismatch
-reads every offset as zero.
+reads every offset as zero. VSWH follows VBC and VLH follows VBL by design,
+so each is also printed less the level that it follows.
 """
 import re
 import sys
@@ -19,6 +20,8 @@ from meas import cellchar, ngspice   # noqa: E402
 # level, vector of the operating point
 OFFSETS = (("vbc", "v_vbc_a"), ("vswh", "v_vswh_a"), ("csr_refn", "r_vswh_a"),
            ("vlh", "v_vlh_a"), ("pr_refp", "r_vlh_a"), ("vbl", "v_vbl_a"))
+# a regulated level less the level that it follows by design
+OWN_OFFSETS = (("vswh_own", "v_vswh_a", "v_vbc_a"), ("vlh_own", "v_vlh_a", "v_vbl_a"))
 BIN_MARGINS = ("bin_source", "bin_cascode", "bin_switch")
 
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
@@ -32,6 +35,8 @@ def nominal_header(text):
 def figures(sample, nominal):
     """Offsets in mV, then the least MSB and binary stack margins of the sample."""
     found = [(f"{level}_offset_mv", (sample[name] - nominal[name]) * 1e3) for level, name in OFFSETS]
+    found += [(f"{level}_offset_mv", (sample[name] - sample[follows] - nominal[name] + nominal[follows]) * 1e3)
+              for level, name, follows in OWN_OFFSETS]
     margins = cellchar.stack_margins(sample)
     found.append(("margin_msb_min_mv", min(margins[name] for name in cellchar.MSB_MARGINS) * 1e3))
     found.append(("margin_bin_min_mv", min(margins[name] for name in BIN_MARGINS) * 1e3))

@@ -83,17 +83,27 @@ IREF feeds a cascode master of 12 source and 12 cascode units at the array's
 current density. Its gate is shifted one threshold below IREF, so the master's
 source drain sits where the array's do. Range B switches in a copy of the
 master with its own cascode, which halves every array and lin current and
-keeps the cascode density equal to the array's. VBC comes from a diode of
-about a fifth of a cascode unit, and carries 33 pF of MOS capacitance. VSWH
-and VLH are regulated: a replica of four MSB units and a replica of two lin
-units hold their common-source node and lin source drain at levels taken
-from VBC and VBL by wide followers, through PMOS-input amplifiers and PMOS
-pass devices with Miller capacitors. VSWL and VLL are PMOS diodes under VSWH
-and VLH carrying 0.6 mA each. VSWH and the lin rails carry 330 pF of MOS
-decoupling and VSWL 70 pF. No level depends on a resistor. The bias has three
-loops, the master mirror closed through the IREF pin by the level shift and
-the two regulators, whose phase margins the ``bias_loop`` bench gives
-(section 4.7).
+keeps the cascode density equal to the array's. VBC comes from eight diodes
+at about 22 times the cascode unit's density, fed 528 uA, and carries 33 pF
+of MOS capacitance. VSWH and VLH are regulated: a replica of 32 MSB units
+and a replica of 32 lin switches hold their common-source node and lin
+switch source at levels taken from VBC and VBL by wide followers. Each loop
+has a PMOS-input amplifier whose mirrored push-pull output reaches within
+about 0.1 V of either rail, and a PMOS pass device with a Miller capacitor.
+VSWL and VLL are PMOS diodes under VSWH and VLH carrying 0.6 mA each. VSWH
+and the lin rails carry 330 pF of MOS decoupling and VSWL 70 pF. No level
+depends on a resistor, and every level that the whole array shares is set
+by devices of enough area that its own spread is near 2 mV (level
+regulators note). The VLH replica is fed from VBN, so VLH and VLL keep
+their levels with LIN_EN low. The bias has three loops, the master mirror
+closed through the IREF pin by the level shift and the two regulators,
+whose phase margins the ``bias_loop`` bench gives (section 4.7).
+
+Both regulators hold their node within 1.8 mV of its reference, with every
+amplifier device 68 mV or more from its knee, at the locked corners and the
+crossings (section 4.8). At ss with 1.08 V and 85 C the VSWH pass device is
+fully on by design: VSWH sits 3.5 mV under VDDA, the replica's node 30.5 mV
+under its reference, and the stack keeps 22.7 mV.
 
 3.4 Drivers and logic
 ---------------------
@@ -397,7 +407,7 @@ recovery within 0.2 % (mode change note).
 5. Verification
 ===============
 
-Six faults are planted, each a patch that CI applies to a copy, and the
+Seven faults are planted, each a patch that CI applies to a copy, and the
 table below gives the check that must catch each.
 
 +----------------------------------------------+---------------------------------+
@@ -418,6 +428,9 @@ table below gives the check that must catch each.
 +----------------------------------------------+---------------------------------+
 | bias filter resistor XRF drawn three times   | row bias_stability              |
 | long                                         |                                 |
++----------------------------------------------+---------------------------------+
+| VBC from one 1.15u/0.3u diode, the earlier   | row margin_mc_hot_slow          |
+| design, at nearly the same level             | (margins, 20 samples)           |
 +----------------------------------------------+---------------------------------+
 
 Rows that are not met, crossings that fail and the project's own figures

@@ -169,3 +169,53 @@ to W5), made on the design that met every locked row at the three corners.
 |     | never measured, and the drivers steer one |          | driver timing bench and the circuit's SFDR  | measure it                               |
 |     | direction a stage earlier than the other  |          | are not built yet                           |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+
+4. Review of the regulated design
+=================================
+
+The table below holds the findings of the review of the regulated design
+(X1 to X6), made on the design that met every row at the three corners and
+the seven crossings.
+
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
++=====+===========================================+==========+=============================================+==========================================+
+| X1  | The off-level rails' sinks halve in range | serious  | Open. Not addressed by this change; VSWL    | Nothing yet. Open                        |
+|     | B while the switch gate charge does not,  |          | and VLL still hang under VSWH and VLH as    |                                          |
+|     | so VSWL and VLL rise under a full-scale   |          | diodes with sinks from VBN                  |                                          |
+|     | alternating pattern (VSWL 70 to 140 mV in |          |                                             |                                          |
+|     | 200 ns)                                   |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| X2  | The regulators' amplifiers leave          | serious  | Fixed. Each amplifier is a PMOS pair in 10u | Rows vswh_regulation, vlh_regulation and |
+|     | regulation at ff_hot (csr 24 to 27 mV and |          | fingers mirrored to a push-pull output that | regulator_margin (cells, every corner),  |
+|     | pr 47 to 77 mV off their references, XA2  |          | reaches within about 0.1 V of either rail;  | vswh_stability and vlh_stability         |
+|     | and XB2 in triode) and saturate at ss,    |          | the VSWH pair sits on its own well. Every   | (bias_loop), the crossings table (make   |
+|     | 1.08 V, 85 C                              |          | amplifier device keeps 68 mV or more and    | crossings)                               |
+|     |                                           |          | each loop holds its node within 1.8 mV at   |                                          |
+|     |                                           |          | the locked corners and the crossings where  |                                          |
+|     |                                           |          | the supply allows. At ss with 1.08 V and 85 |                                          |
+|     |                                           |          | C the VSWH pass device is fully on by       |                                          |
+|     |                                           |          | design, VSWH sits 3.5 mV under VDDA and the |                                          |
+|     |                                           |          | stack keeps 22.7 mV (level regulators note) |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| X3  | Single small devices set the stack's      | serious  | Fixed. VBC from eight diodes at 528 uA,     | Rows margin_mc_hot_slow and              |
+|     | levels: VBC from one 1.15u/0.3u diode     |          | 32-unit replicas with 16 separate switch    | margin_mc_hot_fast (margins, 20 samples  |
+|     | (6.6 mV) and VSWH from one replica switch |          | devices, VBL from 16 units, the VLH replica | each) and the planted fault              |
+|     | draw (6 mV), and the margins are judged   |          | fed from VBN, larger amplifier pairs and    | vbc_diode_small                          |
+|     | without mismatch                          |          | mirrors. Over 20 samples VBC, VBL, csr -    |                                          |
+|     |                                           |          | refn and pr - refp spread 0.7 to 1.4 mV;    |                                          |
+|     |                                           |          | VSWH and VLH 2.7 to 2.9 mV, holding VBC's   |                                          |
+|     |                                           |          | and VBL's by design (pending level_sigma).  |                                          |
+|     |                                           |          | The MSB stack keeps 16.4 mV at ss and 30.6  |                                          |
+|     |                                           |          | mV at ff, 1.08 V, 85 C                      |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| X4  | The ramp error tripled with the regulated | minor    | Open. Not traced yet                        | func and typ, once traced. Open          |
+|     | rails (func 0.12 to 0.15 LSB against a DC |          |                                             |                                          |
+|     | INL of 0.01 to 0.04)                      |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| X5  | The stretch mismatch row is missed at one | minor    | Open. A unit of twice the gate area is      | mc. Open (pending mc_stretch)            |
+|     | seed (0.555 LSB at seed 15)               |          | planned                                     |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
+| X6  | Each output's capacitance follows the     | minor    | Open. Not measured by a bench yet           | Nothing yet. Open                        |
+|     | code and sets its single-ended spectrum   |          |                                             |                                          |
++-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+

@@ -21,8 +21,14 @@ COLUMNS = ["v-sweep", "v(outp)", "v(outn)"]
 TIMEOUT = 3600     # s, one piece
 SETTING = ".option gmin=1e-12 klu rshunt=1e9"
 
+# A step where Newton and all of ngspice's fallbacks fail stops the sweep.
+# The rest of the piece then restarts at that step, with four times the
+# Newton iterations a step, at most this many times a piece.
+RESTART_SETTING = SETTING + " itl2=200"
+RESTARTS = 2
 
-def deck(header, netlist, start, stop, output, lin_on=True, range_sel=None):
+
+def deck(header, netlist, start, stop, output, lin_on=True, range_sel=None, setting=SETTING):
     """One piece: sweep steps start to stop, linearization on or off.
 
     dc_setup.inc sets range_sel=1 for decks run by hand, so a range given
@@ -36,7 +42,7 @@ def deck(header, netlist, start, stop, output, lin_on=True, range_sel=None):
         lines.append(f".param range_sel={range_sel}")
     lines += ["",
               "* KLU with 1 nS on every node (DC sweep note)",
-              SETTING,
+              setting,
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
@@ -82,16 +88,58 @@ def merge(outputs, path):
     return Path(path)
 
 
-def submit(pool, folder, header, netlist, name, pieces, lin_on=True, range_sel=None):
-    """Start the pieces of one sweep in pool; the runs write folder/name_K.txt.
+def last_step(path):
+    """The last step written to a piece's wrdata file, or None where it holds none."""
+    if not Path(path).is_file():
+        return None
+    lines = [line for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+    if not lines:
+        return None
+    return int(round(float(lines[-1].split()[0])))
 
-    Each piece is checked for ngspice errors by ngspice.run, and merge
-    checks where each starts; a piece cut short leaves the merged sweep
-    short, which linearity.check_sweep rejects when the figures are read.
+
+def run_piece(folder, header, netlist, name, start, stop, lin_on=True, range_sel=None):
+    """One piece of a sweep into folder/name.txt, restarted where a step fails.
+
+    A run that stops short keeps the steps it wrote, and the rest of the
+    piece runs again from the failed step with RESTART_SETTING. Each restart
+    is printed. A piece that still fails after RESTARTS restarts raises.
     """
-    return [pool.submit(ngspice.run, folder, f"{name}_{piece}",
-                        deck(header, netlist, start, stop, f"{name}_{piece}.txt", lin_on, range_sel),
-                        f"{name}_{piece}.txt", ngspice.SWEEP_ERROR_LINE, TIMEOUT)
+    folder = Path(folder)
+    outputs, first, setting = [], start, SETTING
+    for attempt in range(RESTARTS + 1):
+        tag = name if attempt == 0 else f"{name}_restart{attempt}"
+        output = f"{tag}.txt"
+        text = deck(header, netlist, first, stop, output, lin_on, range_sel, setting)
+        try:
+            outputs.append(ngspice.run(folder, tag, text, output, ngspice.SWEEP_ERROR_LINE, TIMEOUT))
+        except ValueError as error:
+            if attempt == RESTARTS:
+                raise
+            done = last_step(folder / output)
+            if done is not None:
+                outputs.append(folder / output)
+                first = done + 1
+            setting = RESTART_SETTING
+            print(f"{name}: step {first} failed ({error}); steps {first} to {stop} run again "
+                  f"with {RESTART_SETTING.split()[-1]}", flush=True)
+            continue
+        if len(outputs) == 1:
+            return outputs[0]
+        return merge(outputs, folder / f"{name}_joined.txt")
+    raise ValueError(f"{name}: no run of steps {first} to {stop}")
+
+
+def submit(pool, folder, header, netlist, name, pieces, lin_on=True, range_sel=None):
+    """Start the pieces of one sweep in pool; each result is the path of its piece.
+
+    Each piece is checked for ngspice errors by ngspice.run and restarted
+    where a step fails (run_piece), and merge checks where each starts; a
+    piece cut short leaves the merged sweep short, which
+    linearity.check_sweep rejects when the figures are read.
+    """
+    return [pool.submit(run_piece, Path(folder), header, netlist, f"{name}_{piece}", start, stop,
+                        lin_on, range_sel)
             for piece, (start, stop) in enumerate(bounds(pieces))]
 
 

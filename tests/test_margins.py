@@ -49,6 +49,8 @@ def test_offsets_against_nominal_and_least_margins():
     found = dict(margins.figures(point(0.002, 0.0151), point()))
     for level, _ in margins.OFFSETS:
         assert found[f"{level}_offset_mv"] == pytest.approx(2.0)
+    for level, _, _ in margins.OWN_OFFSETS:
+        assert found[f"{level}_offset_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["margin_msb_min_mv"] == pytest.approx(15.1)
     assert found["margin_bin_min_mv"] == pytest.approx(12.0)
 

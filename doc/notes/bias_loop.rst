@@ -78,20 +78,22 @@ agrees with the margins above for a loop of two poles.
 The level regulators
 ====================
 
-VSWH and VLH are regulated (stack headroom note, linearization note), each
-a loop from a replica through a PMOS-input amplifier and a PMOS pass device
-to the rail, and back through the replica's switch, whose gate is the rail.
-The bench cuts the VSWH loop at the source of the replica switch XRQ and the
-VLH loop at that of the replica lin switch XRLP, and measures each the same
-way in both ranges. Neither loop passes the IREF pin, so each takes only the
-pin's two ends, 0.1 and 2 pF; their figures are the same at both.
+VSWH and VLH are regulated (level regulators note), each a loop from a
+replica through a PMOS-input amplifier and a PMOS pass device to the rail,
+and back through the replica's switches, whose gates are the rail. The
+replica switches are 16 separate devices, so the bench cuts each loop at
+its amplifier's input gate (XA1 for VSWH, XB1 for VLH), the node csr or pr
+being the driving side, and measures each the same way in both ranges.
+Neither loop passes the IREF pin, so each takes only the pin's two ends,
+0.1 and 2 pF; their figures are the same at both.
 
 Each rail is a high-impedance node with 340 pF on it, so the pass device's
 gate and the rail would be two low poles. A Miller capacitor of 30 pF from
 the gate to the rail splits them. Where the supply is too low for VSWH's
-level, at ss with 1.08 V, the amplifier saturates and the loop gain falls
-(19 dB at ss_cold in range A); a loop whose gain stays under one at every
-frequency is reported as saturated, with its margin read as 180 degrees.
+level, at ss with 1.08 V and 85 C, the amplifier saturates; at ss_cold the
+pass device nears triode and the loop gain falls to about 20 dB in range A.
+A loop whose gain stays under one at every frequency is reported as
+saturated, with its margin read as 180 degrees.
 The table below gives the figures of the same runs.
 
 +--------------------------------------+--------+---------+--------+

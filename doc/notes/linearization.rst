@@ -34,12 +34,14 @@ switch is 1.5 times wider than the lin switch: its drain sits at cs, 0.4 to
 0.8 V under the lin switch's, and the wider device needs that much less
 gate-source voltage, so the lin source's drain is the same in both states.
 
-The levels come from replicas. The lin sources' gate VBL is a diode of the
-lin source's size at one unit's current, gated by LIN_EN. VLH is regulated so
-that a replica of two lin units (source on VBL, lin switch on VLH) holds its
-drain at refp, VBL less the gate-source voltage of a wide 0.3u follower at
-one unit's current. That puts the lin source a margin over its knee, as the
-cascode is over its own. VLL hangs one PMOS threshold under VLH.
+The levels come from replicas. The lin sources' gate VBL comes from 16
+diodes of the lin source's size, each at one unit's current, gated by
+LIN_EN. VLH is regulated so that a replica of 32 lin switches, fed 32 units'
+current from VBN, holds their sources at refp, the ungated VBL less the
+gate-source voltage of a wide 0.3u follower at one unit's current. That puts
+the lin source a margin over its knee, as the cascode is over its own. VLL
+hangs one PMOS threshold under VLH. The levels' sizes and spread are in the
+level regulators note.
 
 Results
 =======

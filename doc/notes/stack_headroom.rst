@@ -10,23 +10,27 @@ Every MSB and binary unit is a 10u/4u source, a 6u/0.3u cascode on VBC and a
 range A) the three devices share what is left over the ground. Two levels
 divide it.
 
-- VBC comes from a diode-connected NMOS of about a fifth of the cascode
-  unit's width (XNC, 1.15u/0.3u) at the replica current. The sources' drains
+- VBC comes from diode-connected NMOS at about 22 times the cascode unit's
+  density (XNC, first one 1.15u/0.3u device at 33 uA, now eight devices of
+  two 1.2u fingers at 528 uA, level regulators note). The sources' drains
   then sit a cascode overdrive over their own saturation voltage, and follow
   it when hot. No resistor sets the level, so the passives' corner does not
   move it.
 - VSWH, the switch high level, is regulated. A replica of four units (XRS,
-  XRK, XRQ) has its common-source node held at refn, which is VBC less the
-  gate-source voltage of a wide 0.3u follower at one unit's current, about
-  the cascode's saturation voltage and a margin over the sources' drains. A
-  PMOS-input amplifier drives a 1500u PMOS pass device. Where the supply is
-  too low for the level (ss with 1.08 V and 85 C), the amplifier saturates
-  and VSWH sits 3 mV under VDDA. The common-source node thus sits where the
-  source and cascode need it, and the switch takes what remains.
+  XRK, XRQ; now 32 units) has its common-source node held at refn, which
+  is VBC less the gate-source voltage of a wide 0.3u follower at one unit's
+  current, about the cascode's saturation voltage and a margin over the
+  sources' drains. A PMOS-input amplifier drives a 1500u PMOS pass device
+  (now 600u). Where the supply is too low for the level (ss with 1.08 V and
+  85 C), the amplifier saturates and VSWH sits 3 mV under VDDA. The
+  common-source node thus sits where the source and cascode need it, and
+  the switch takes what remains.
 
 VSWL hangs one PMOS threshold under VSWH, and VSWH carries 330 pF. The
 regulator is a second loop in the bias block, and ``bias_loop`` cuts it at the
-replica switch's source (row ``vswh_stability``).
+replica switch's source (row ``vswh_stability``). The amplifier and the
+levels' matching were redone afterwards (level regulators note); the
+margins below are of the design at the time.
 
 The margins (vds - vdss of the PSP model) at the lowest output come from
 the ``cells`` bench's operating point, one cell of each kind with OUTP at the
