@@ -50,8 +50,10 @@ def main():
     plain_header = plain / "header.spice"
     plain_header.write_text(nominal_header(Path(header).read_text()))
 
-    sample = cellchar.operating_point(folder, header, netlist, vdd)
-    nominal = cellchar.operating_point(plain, plain_header, netlist, vdd)
+    # range A with linearization on, the block that the cells hang on
+    blocks = cellchar.BIAS_BLOCKS[:1]
+    sample = cellchar.operating_point(folder, header, netlist, vdd, blocks)
+    nominal = cellchar.operating_point(plain, plain_header, netlist, vdd, blocks)
     for name, value in figures(sample, nominal):
         print(f"{name} = {value:.6g}")
 

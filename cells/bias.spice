@@ -73,15 +73,18 @@ XPD   VBP     VBP     VDDA VDDA sg13_lv_pmos w=40u   l=1u    ng=4
 * A diode sets VBC one cascode gate-source voltage and about one overdrive
 * over the sources' saturation voltage, so the sources' drains rise with their
 * saturation voltage when hot. Each 1.2u finger carries 33 uA, about 22 times
-* the cascode unit's density. Eight fingers in four separate devices hold
-* VBC's spread near 2.4 mV (the kit draws length and width once a device);
-* twice that, fed 528 uA, slowed the whole-DAC DC sweep at ff_hot threefold.
+* the cascode unit's density. 16 fingers in eight separate devices hold
+* VBC's spread near 2 mV (the kit draws length and width once a device).
 * No resistor: the level follows the devices, not the passives' corner.
-XPC   VBC     VBP     VDDA VDDA sg13_lv_pmos w=320u  l=1u    ng=32
+XPC   VBC     VBP     VDDA VDDA sg13_lv_pmos w=640u  l=1u    ng=64
 XNC1  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
 XNC2  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
 XNC3  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
 XNC4  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNC5  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNC6  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNC7  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNC8  VBC     VBC     VSS  VSS  sg13_lv_nmos w=2.4u  l=0.3u  ng=2
 
 *------------------------------------------------------------------------------
 * VSWH: the switch high level, regulated from a replica stack

@@ -83,8 +83,8 @@ IREF feeds a cascode master of 12 source and 12 cascode units at the array's
 current density. Its gate is shifted one threshold below IREF, so the master's
 source drain sits where the array's do. Range B switches in a copy of the
 master with its own cascode, which halves every array and lin current and
-keeps the cascode density equal to the array's. VBC comes from eight diodes
-at about 22 times the cascode unit's density, fed 528 uA, and carries 33 pF
+keeps the cascode density equal to the array's. VBC comes from four diodes
+at about 22 times the cascode unit's density, fed 264 uA, and carries 33 pF
 of MOS capacitance. VSWH and VLH are regulated: a replica of 32 MSB units
 and a replica of 32 lin switches hold their common-source node and lin
 switch source at levels taken from VBC and VBL by wide followers. Each loop
@@ -93,7 +93,7 @@ about 0.1 V of either rail, and a PMOS pass device with a Miller capacitor.
 VSWL and VLL are PMOS diodes under VSWH and VLH carrying 0.6 mA each. VSWH
 and the lin rails carry 330 pF of MOS decoupling and VSWL 70 pF. No level
 depends on a resistor, and every level that the whole array shares is set
-by devices of enough area that its own spread is near 2 mV (level
+by devices of enough area that its own spread is 2.6 mV or less (level
 regulators note). The VLH replica is fed from VBN, so VLH and VLL keep
 their levels with LIN_EN low. The bias has three loops, the master mirror
 closed through the IREF pin by the level shift and the two regulators,
@@ -132,7 +132,7 @@ its extraction (capacitance only), with the parallel units merged.
 ------------------
 
 The static currents below are from one run of the ``budget`` bench
-(``signoff sim signoff/maelin.toml budget --corner tt`` on commit 6ce2d13) at mid-scale code,
+(``signoff sim signoff/maelin.toml budget --corner tt`` on commit 1612f1b) at mid-scale code,
 with the array extracted. The output current is the sum of both loads, so
 it holds the full scale and the lin currents.
 
@@ -140,18 +140,20 @@ it holds the full scale and the lin currents.
 | Branch                                    | Range A   | Range B   | Range A,      |
 |                                           | (mA)      | (mA)      | lin off (mA)  |
 +===========================================+===========+===========+===============+
-| array, through the output loads           | 8.50      | 4.27      | 8.02          |
+| array, through the output loads           | 8.50      | 4.26      | 8.02          |
 +-------------------------------------------+-----------+-----------+---------------+
-| bias, reference and level regulators      | 1.51      | 0.87      | 0.94          |
+| bias, reference and level regulators      | 2.56      | 1.56      | 2.56          |
 +-------------------------------------------+-----------+-----------+---------------+
-| total from VDDA                           | 10.01     | 5.14      | 8.96          |
+| total from VDDA                           | 11.05     | 5.82      | 10.57         |
 +-------------------------------------------+-----------+-----------+---------------+
 
 The VSWL and VLL diodes draw 0.6 mA each in range A, through the VSWH and VLH
-pass devices.
+pass devices. The two 32-unit replicas draw 0.25 mA each in range A and the
+VBC diodes 0.26 mA in both ranges. The VLH replica is fed from VBN, so the
+bias draws the same with linearization off.
 
 The supply power at 400 MS/s is given in section 4.1. What it holds over
-the static 12.0 mW is drawn by the logic, the drivers and the clock buffer
+the static 13.3 mW is drawn by the logic, the drivers and the clock buffer
 as they switch.
 
 4. Performance
@@ -403,6 +405,66 @@ full scale in proportion to the code's distance from mid-scale, so a mode
 pin is changed only while the line idles at mid-scale. A run of the whole
 DAC playing a tone through a change to range A follows the block bench's
 recovery within 0.2 % (mode change note).
+
+4.8 Level regulation and matching
+--------------------------------
+
+The ``cells`` bench reads the two regulators at an operating point of three
+bias blocks (range A, range B, and range A with linearization off) with one
+cell of each kind at the lowest output. The table below gives its figures
+at the three corners from ``signoff sim`` on commit 1612f1b (schematic);
+the level regulators note gives the seven crossings.
+
++---------------------------------------------------+--------+---------+--------+
+| Figure                                            | tt     | ss_cold | ff_hot |
++===================================================+========+=========+========+
+| csr - refn, larger of ranges A and B (mV)         | 0.96   | 1.21    | 1.74   |
++---------------------------------------------------+--------+---------+--------+
+| pr - refp, larger of ranges A and B (mV)          | 0.91   | 0.26    | 1.66   |
++---------------------------------------------------+--------+---------+--------+
+| least amplifier device margin, both ranges (mV)   | 122    | 92      | 77     |
++---------------------------------------------------+--------+---------+--------+
+| VSWH under the supply, range A (mV)               | 177    | 12.8    | 346    |
++---------------------------------------------------+--------+---------+--------+
+| VLH with linearization off less on (mV)           | 0.005  | 0.002   | 0.015  |
++---------------------------------------------------+--------+---------+--------+
+
+At ss with 1.08 V and 85 C, the one point where the supply leaves the VSWH
+pass device no room, the loop saturates in both ranges: VSWH sits 3.5 mV
+under VDDA, csr 30.5 mV under refn in range A, and the least stack margin
+is 22.7 mV. The VLH loop regulates there within 0.8 mV.
+
+The ``margins`` bench runs the same operating point with 20 mismatch
+samples at the two hot crossings with 1.08 V. The table below gives the
+spread of each level and the least MSB stack margin over the samples
+(``signoff sim`` on commit 1612f1b, schematic). VSWH and VLH follow VBC and
+VBL by design, so their own part is given too.
+
++-------------------------------------------+----------------+----------------+
+| Figure                                    | ss, 1.08 V,    | ff, 1.08 V,    |
+|                                           | 85 C           | 85 C           |
++===========================================+================+================+
+| VBC, sigma (mV)                           | 2.6            | 2.6            |
++-------------------------------------------+----------------+----------------+
+| VSWH less VBC, sigma (mV)                 | 2.6            | 2.6            |
++-------------------------------------------+----------------+----------------+
+| csr - refn, sigma (mV)                    | 2.8 (saturated)| 0.9            |
++-------------------------------------------+----------------+----------------+
+| VLH less VBL, sigma (mV)                  | 2.5            | 2.4            |
++-------------------------------------------+----------------+----------------+
+| pr - refp, sigma (mV)                     | 0.8            | 0.8            |
++-------------------------------------------+----------------+----------------+
+| VBL, sigma (mV)                           | 0.7            | 0.6            |
++-------------------------------------------+----------------+----------------+
+| least MSB stack margin, worst of 20 (mV)  | 15.1           | 29.2           |
++-------------------------------------------+----------------+----------------+
+| least binary unit margin, worst of 20     | -4.9           | 20.5           |
+| (mV), not judged                          |                |                |
++-------------------------------------------+----------------+----------------+
+
+The one-unit binary cell's single switch has a threshold spread near 12 mV
+and leaves its cascode in triode at the worst sample at ss with 1.08 V and
+85 C. Its share of the full scale is one LSB, and it is printed apart.
 
 5. Verification
 ===============

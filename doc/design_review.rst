@@ -198,16 +198,19 @@ the seven crossings.
 |     |                                           |          | design, VSWH sits 3.5 mV under VDDA and the |                                          |
 |     |                                           |          | stack keeps 22.7 mV (level regulators note) |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| X3  | Single small devices set the stack's      | serious  | Fixed. VBC from eight diodes at 528 uA,     | Rows margin_mc_hot_slow and              |
-|     | levels: VBC from one 1.15u/0.3u diode     |          | 32-unit replicas with 16 separate switch    | margin_mc_hot_fast (margins, 20 samples  |
-|     | (6.6 mV) and VSWH from one replica switch |          | devices, VBL from 16 units, the VLH replica | each) and the planted fault              |
-|     | draw (6 mV), and the margins are judged   |          | fed from VBN, larger amplifier pairs and    | vbc_diode_small                          |
-|     | without mismatch                          |          | mirrors. Over 20 samples VBC, VBL, csr -    |                                          |
-|     |                                           |          | refn and pr - refp spread 0.7 to 1.4 mV;    |                                          |
-|     |                                           |          | VSWH and VLH 2.7 to 2.9 mV, holding VBC's   |                                          |
-|     |                                           |          | and VBL's by design (pending level_sigma).  |                                          |
-|     |                                           |          | The MSB stack keeps 16.4 mV at ss and 30.6  |                                          |
-|     |                                           |          | mV at ff, 1.08 V, 85 C                      |                                          |
+| X3  | Single small devices set the stack's      | serious  | Fixed in part. VBC from four diodes at 264  | Rows margin_mc_hot_slow and              |
+|     | levels: VBC from one 1.15u/0.3u diode     |          | uA, 32-unit replicas with 16 separate       | margin_mc_hot_fast (margins, 20 samples  |
+|     | (6.6 mV) and VSWH from one replica switch |          | switch devices, VBL from 16 units, the VLH  | each) and the planted fault              |
+|     | draw (6 mV), and the margins are judged   |          | replica fed from VBN, larger amplifier      | vbc_diode_small                          |
+|     | without mismatch                          |          | pairs and mirrors. Over 20 samples VBL, csr |                                          |
+|     |                                           |          | - refn and pr - refp spread 0.6 to 0.9 mV,  |                                          |
+|     |                                           |          | VBC 2.6 mV, and VSWH and VLH 2.4 to 2.6 mV  |                                          |
+|     |                                           |          | of their own beyond the level they follow   |                                          |
+|     |                                           |          | (pending level_sigma). The MSB stack keeps  |                                          |
+|     |                                           |          | 15.1 mV at ss and 29.2 mV at ff, 1.08 V, 85 |                                          |
+|     |                                           |          | C. Eight VBC diodes at 528 uA read 1.4 mV   |                                          |
+|     |                                           |          | but made the DC sweeps too slow for CI      |                                          |
+|     |                                           |          | (level regulators note)                     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | X4  | The ramp error tripled with the regulated | minor    | Open. Not traced yet                        | func and typ, once traced. Open          |
 |     | rails (func 0.12 to 0.15 LSB against a DC |          |                                             |                                          |

@@ -266,16 +266,16 @@ def margin_names():
             for stem, (_, _, devices) in STACKS.items() for name, device in devices]
 
 
-def margin_lets():
+def margin_lets(blocks=BIAS_BLOCKS):
     """(vector, expression) of every quantity that the margin deck writes.
 
     m_ are the stack devices' vds - vdss, r_ each regulator's replica node
     less its reference, a_ the amplifier devices' |vds| - |vdss|, and v_ the
-    bias levels, for each bias block of BIAS_BLOCKS.
+    bias levels, for each bias block of blocks.
     """
     lets = [(f"m_{name}", f"@n.{path}.nsg13_lv_nmos[vds] - @n.{path}.nsg13_lv_nmos[vdss]")
             for name, path in margin_names()]
-    for tag, _, _ in BIAS_BLOCKS:
+    for tag, _, _ in blocks:
         block = f"xbias_{tag}"
         for loop, (node, reference, devices) in REGULATORS.items():
             lets.append((f"r_{loop}_{tag}", f"v({block}.{node}) - v({block}.{reference})"))
@@ -286,8 +286,10 @@ def margin_lets():
     return lets
 
 
-def margin_deck(header, netlist, vdd):
+def margin_deck(header, netlist, vdd, blocks=BIAS_BLOCKS):
     """Bias blocks and the STACKS instances, OUTP at the lowest output and OUTN at the supply.
+
+    The cells hang on the first of blocks.
 
     The margin of a device is vds - vdss of the PSP model at the operating
     point. The kit's MOS are subcircuits around an N instance, so the deck
@@ -302,7 +304,7 @@ def margin_deck(header, netlist, vdd):
              "VLE1   le_on  0  {vddd}",
              f"VLOW   low    0  {low:.4f}", ""]
     rails = None
-    for tag, lin, range_a in BIAS_BLOCKS:
+    for tag, lin, range_a in blocks:
         bias_lines, block_rails = bias_block(netlist, lin, range_a, tag)
         lines += bias_lines
         rails = rails or block_rails
@@ -311,7 +313,7 @@ def margin_deck(header, netlist, vdd):
         extra = " units=1" if cell == "cell_bin" else ""
         lines.append(f"X{stem} {' '.join(nets)} {cell}{extra}")
 
-    lets = margin_lets()
+    lets = margin_lets(blocks)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "op",
               *(f"let {name} = {expression}" for name, expression in lets),
               "wrdata cells_margin.txt " + " ".join(name for name, _ in lets),
@@ -319,11 +321,11 @@ def margin_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def operating_point(folder, header, netlist, vdd):
+def operating_point(folder, header, netlist, vdd, blocks=BIAS_BLOCKS):
     """Every quantity of the margin deck in V, keyed by its vector name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    output = run(folder, "cells_margin", margin_deck(header, netlist, vdd), "cells_margin.txt")
+    output = run(folder, "cells_margin", margin_deck(header, netlist, vdd, blocks), "cells_margin.txt")
 
     # An operating point's wrdata leads with the plot's scale, whatever ngspice names it
     if not output.is_file():
@@ -331,7 +333,7 @@ def operating_point(folder, header, netlist, vdd):
     first = output.read_text().split(maxsplit=1)
     if not first:
         raise ValueError(f"{output}: empty wrdata file")
-    names = [name for name, _ in margin_lets()]
+    names = [name for name, _ in margin_lets(blocks)]
     data = read_wrdata(output, [first[0]] + names)
     found = {}
     for name in names:

@@ -37,7 +37,7 @@ def test_header_without_mismatch_is_unchanged():
 
 
 def point(shift=0.0, least=0.03):
-    values = {name: 0.1 for name, _ in cellchar.margin_lets()}
+    values = {name: 0.1 for name, _ in cellchar.margin_lets(cellchar.BIAS_BLOCKS[:1])}
     for name in ("v_vbc_a", "v_vswh_a", "v_vlh_a", "v_vbl_a", "r_vswh_a", "r_vlh_a"):
         values[name] += shift
     values["m_msb_cascode"] = least

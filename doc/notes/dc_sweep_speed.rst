@@ -113,3 +113,25 @@ comparable, and ``dc_sweep_shunt`` is open. The shunts on the devices'
 internal gate nodes also draw about 44 nA from VBN through XRF, which
 lowers the full scale by 0.26 %, so ``fullscale`` and ``budget`` run with
 ``rshunt=1e12``.
+
+A code that fails to converge
+=============================
+
+At every MSB step of the sweep order one MSB driver and its cell flip, and
+Newton falls back to gmin stepping there at every corner, 32 times a sweep
+at tt on the landed and on the regulated design. A scratch DC step of one
+MSB driver with its cell and the bias block alone converges without a
+fallback, so the array around them takes part, and a shunt of 10 nS in
+place of 1 nS left the fallback in place. With the eight-diode VBC of the
+level regulators note one ``mc`` sample stopped at code 320: dynamic and
+true gmin stepping, source stepping and the transient operating point all
+failed there, and again when the sweep started at that code. With
+``itl2=200`` it converges, but that setting costs 15 % of a sweep at tt and
+45 % of a piece at ff_hot, for the same fallbacks.
+
+Each piece of a sweep (``meas/dcsweep.py``) therefore keeps the codes it
+has solved when a code fails, and runs the rest of the piece again from
+that code with ``itl2=200``, at most twice, printing each restart. The
+``mc`` bench runs its sweep as one such piece. A converged code is the
+same solution within the solver's tolerance whichever setting found it,
+and a sweep without a failed code is run exactly as before.
