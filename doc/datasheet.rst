@@ -83,8 +83,8 @@ IREF feeds a cascode master of 12 source and 12 cascode units at the array's
 current density. Its gate is shifted one threshold below IREF, so the master's
 source drain sits where the array's do. Range B switches in a copy of the
 master with its own cascode, which halves every array and lin current and
-keeps the cascode density equal to the array's. VBC comes from four diodes
-at about 22 times the cascode unit's density, fed 264 uA, and carries 33 pF
+keeps the cascode density equal to the array's. VBC comes from eight diodes
+at about 22 times the cascode unit's density, fed 528 uA, and carries 33 pF
 of MOS capacitance. VSWH and VLH are regulated: a replica of 32 MSB units
 and a replica of 32 lin switches hold their common-source node and lin
 switch source at levels taken from VBC and VBL by wide followers. Each loop
@@ -93,7 +93,7 @@ about 0.1 V of either rail, and a PMOS pass device with a Miller capacitor.
 VSWL and VLL are PMOS diodes under VSWH and VLH carrying 0.6 mA each. VSWH
 and the lin rails carry 330 pF of MOS decoupling and VSWL 70 pF. No level
 depends on a resistor, and every level that the whole array shares is set
-by devices of enough area that its own spread is 2.6 mV or less (level
+by devices of enough area that its own spread is 2.5 mV or less (level
 regulators note). The VLH replica is fed from VBN, so VLH and VLL keep
 their levels with LIN_EN low. The bias has three loops, the master mirror
 closed through the IREF pin by the level shift and the two regulators,
@@ -132,7 +132,7 @@ its extraction (capacitance only), with the parallel units merged.
 ------------------
 
 The static currents below are from one run of the ``budget`` bench
-(``signoff sim signoff/maelin.toml budget --corner tt`` on commit 1612f1b) at mid-scale code,
+(``signoff sim signoff/maelin.toml budget --corner tt`` on commit 90cdde5) at mid-scale code,
 with the array extracted. The output current is the sum of both loads, so
 it holds the full scale and the lin currents.
 
@@ -142,18 +142,18 @@ it holds the full scale and the lin currents.
 +===========================================+===========+===========+===============+
 | array, through the output loads           | 8.50      | 4.26      | 8.02          |
 +-------------------------------------------+-----------+-----------+---------------+
-| bias, reference and level regulators      | 2.56      | 1.56      | 2.56          |
+| bias, reference and level regulators      | 2.83      | 1.84      | 2.83          |
 +-------------------------------------------+-----------+-----------+---------------+
-| total from VDDA                           | 11.05     | 5.82      | 10.57         |
+| total from VDDA                           | 11.33     | 6.10      | 10.85         |
 +-------------------------------------------+-----------+-----------+---------------+
 
 The VSWL and VLL diodes draw 0.6 mA each in range A, through the VSWH and VLH
 pass devices. The two 32-unit replicas draw 0.25 mA each in range A and the
-VBC diodes 0.26 mA in both ranges. The VLH replica is fed from VBN, so the
+VBC diodes 0.53 mA in both ranges. The VLH replica is fed from VBN, so the
 bias draws the same with linearization off.
 
 The supply power at 400 MS/s is given in section 4.1. What it holds over
-the static 13.3 mW is drawn by the logic, the drivers and the clock buffer
+the static 13.6 mW is drawn by the logic, the drivers and the clock buffer
 as they switch.
 
 4. Performance
@@ -163,97 +163,108 @@ as they switch.
 -----------
 
 The table below gives every row of the specification with its figure from
-a clean-clone run of ``.ci/run`` on this design (commit 6ce2d13), that is
-``signoff run signoff/maelin.toml``, and the array's row from
-``signoff run signoff/array.toml`` in the same run. The Source column says
-where each figure comes from: the transistor-level circuit with the array
-extracted from its layout (extracted), the node solve of the ``cells``
-bench's schematic cell tables (cells), the real-number model fed by cell
+a clean-clone run of ``.ci/run`` on this design (the tree of commit
+90cdde5), that is ``signoff run signoff/maelin.toml``, and the array's row
+from ``signoff run signoff/array.toml`` in the same run. The Source column
+says where each figure comes from: the transistor-level circuit with the
+array extracted from its layout (extracted), the node solve of the
+``cells`` bench's schematic cell tables (cells), the cells bench's
+schematic operating point (cells op), the real-number model fed by cell
 tables of the same corner (model), or the logic's own bench and flow
 (logic). All rows are for range A with linearization on and no mismatch,
 unless the row says otherwise.
 
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| Parameter                                 | Limit                  | tt     | ss_cold     | ff_hot      | Source    |
-+===========================================+========================+========+=============+=============+===========+
-| ramp error, whole DAC with decoder (LSB)  | 1.0 max                | 0.133  | 0.148       | 0.121       | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| 128-code ramp error (LSB)                 | 1.0 max                | 0.136  |             |             | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| single-ended INL, linearization on (LSB)  | 0.5 max                | 0.013  | 0.022       | 0.035       | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| single-ended INL, linearization off (LSB) |                        | 0.155  | 0.147       | 0.152       | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| linearization gain, off over on           | 4 min at ss_cold       | 12.4   | 6.84        | 4.34        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| differential INL (LSB)                    |                        | 0.003  | 0.006       | 0.009       | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| differential INL, worst of 20 seeds (LSB) | 1.0 max                | 0.555  |             |             | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| full-scale settling to 1 LSB (ns)         | 2.5 max                | 1.00   | 1.27        | 0.76        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| full scale, range A (mA)                  |                        | 8.00   | 7.96        | 8.02        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| range B against half of range A (%)       | 3 max                  | 0.04   | 0.10        | 0.33        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| supply power at 400 MS/s, sine (mW)       | 25 max                 | 13.06  |             |             | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| of which the logic (mW)                   |                        | 0.54   |             |             | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| SFDR near fs/17, worse range (dBc)        | 66 min                 | 78.9   | 78.3        | 78.8        | model     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| SFDR near fs/3, worse range (dBc)         | 60 min (stretch)       | 72.9   | 72.6        | 72.6        | model     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| model INL against transistors (LSB)       | 0.1 max                | 0.0004 | 0.0000      | 0.0001      | model     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| logic bench failures, reset test included | 0                      | 0      |             |             | logic     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| worst setup slack, slow and fast (ns)     | 0 min                  | 0.346  |             |             | logic     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| worst hold slack, slow and fast (ns)      | 0 min                  | 0.100  |             |             | logic     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| flow violations                           | 0                      | 0      |             |             | logic     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| bias master mirror, phase margin (deg)    | 45 min                 | 53.8   | 50.4        | 59.2        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VSWH regulator, phase margin (deg)        | 45 min (own)           | 62.5   | 74.5        | 64.7        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VLH regulator, phase margin (deg)         | 45 min (own)           | 60.0   | 63.1        | 80.0        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| least stack margin, lowest output (mV)    | 20 min, 50 at tt (own) | 57     | 51          | 60          | cells     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| gain at ss, 1.08 V, 85 C, node solve      | 4 min (own)            |        | 4.94        |             | cells     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| gain at ff, 1.08 V, 85 C, node solve      | 4 min (own)            |        |             | 5.04        | cells     |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VBN after power-up (us)                   | 20 max (own)           | 5.8    | 6.7         | 2.4         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VBL after power-up (us)                   | 20 max (own)           | 4.6    | 5.3         | 1.5         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VBC after power-up (us)                   | 20 max (own)           | 5.7    | 6.8         | 2.2         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VSWH after power-up (us)                  | 20 max (own)           | 5.4    | 7.6         | 2.2         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VSWL after power-up (us)                  | 20 max (own)           | 6.3    | 9.0         | 2.4         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VLH after power-up (us)                   | 20 max (own)           | 4.5    | 5.6         | 2.0         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| VLL after power-up (us)                   | 20 max (own)           | 4.9    | 6.4         | 2.5         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| full scale after power-up (us)            | 20 max (own)           | 12.5   | 14.2        | 8.4         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| full scale after RANGE_A changes (us)     | 20 max (own)           | 11.4   | 12.0        | 11.1        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| full scale after LIN_EN changes (us)      | 20 max (own)           | 7.8    | 8.7         | 6.6         | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
-| array output capacitance at 1 GHz (fF)    | 1200 max (own)         | 1080   | 1082        | 1075        | extracted |
-+-------------------------------------------+------------------------+--------+-------------+-------------+-----------+
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| Parameter                                                 | Limit                  | tt     | ss_cold | ff_hot | Source    |
++===========================================================+========================+========+=========+========+===========+
+| ramp error, whole DAC with decoder (LSB)                  | 1.0 max                | 0.082  | 0.086   | 0.078  | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| 128-code ramp error (LSB)                                 | 1.0 max                | 0.064  |         |        | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| single-ended INL, linearization on (LSB)                  | 0.5 max                | 0.013  | 0.019   | 0.029  | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| single-ended INL, linearization off (LSB)                 |                        | 0.155  | 0.147   | 0.154  | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| linearization gain, off over on                           | 4 min at ss_cold       | 12.0   | 7.58    | 5.33   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| differential INL (LSB)                                    |                        | 0.004  | 0.006   | 0.009  | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| differential INL, worst of 20 seeds (LSB)                 | 1.0 max                | 0.377  |         |        | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| full-scale settling to 1 LSB (ns)                         | 2.5 max                | 1.00   | 1.30    | 0.77   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| full scale, range A (mA)                                  |                        | 8.01   | 7.99    | 8.03   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| range B against half of range A (%)                       | 3 max                  | 0.04   | 0.10    | 0.34   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| supply power at 400 MS/s, sine (mW)                       | 25 max                 | 14.64  |         |        | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| of which the logic (mW)                                   |                        | 0.54   |         |        | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| SFDR near fs/17, worse range (dBc)                        | 66 min                 | 79.0   | 78.2    | 79.0   | model     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| SFDR near fs/3, worse range (dBc)                         | 60 min (stretch)       | 72.9   | 72.5    | 72.8   | model     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| model INL against transistors (LSB)                       | 0.1 max                | 0.0004 | 0.0003  | 0.0002 | model     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| logic bench failures, reset test included                 | 0                      | 0      |         |        | logic     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| worst setup slack, slow and fast (ns)                     | 0 min                  | 0.346  |         |        | logic     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| worst hold slack, slow and fast (ns)                      | 0 min                  | 0.100  |         |        | logic     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| flow violations                                           | 0                      | 0      |         |        | logic     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| bias master mirror, phase margin (deg)                    | 45 min                 | 53.8   | 50.3    | 59.2   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VSWH regulator, phase margin (deg)                        | 45 min (own)           | 51.6   | 68.6    | 49.3   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VLH regulator, phase margin (deg)                         | 45 min (own)           | 51.2   | 53.1    | 50.0   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VSWH regulation, csr - refn (mV)                          | 10 max (own)           | 0.96   | 1.21    | 1.73   | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VLH regulation, pr - refp (mV)                            | 10 max (own)           | 0.91   | 0.26    | 1.66   | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| least amplifier device margin (mV)                        | 20 min (own)           | 122    | 92      | 77     | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| least stack margin, lowest output (mV)                    | 20 min, 50 at tt (own) | 56     | 55      | 54     | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| least MSB stack margin, 20 samples, ss, 1.08 V, 85 C (mV) | 10 min (own)           |        | 18.7    |        | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| least MSB stack margin, 20 samples, ff, 1.08 V, 85 C (mV) | 10 min (own)           |        |         | 33.9   | cells op  |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| gain at ss, 1.08 V, 85 C, node solve                      | 4 min (own)            |        | 5.00    |        | cells     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| gain at ff, 1.08 V, 85 C, node solve                      | 4 min (own)            |        |         | 5.34   | cells     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VBN after power-up (us)                                   | 20 max (own)           | 6.7    | 6.7     | 7.2    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VBL after power-up (us)                                   | 20 max (own)           | 5.4    | 5.3     | 6.2    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VBC after power-up (us)                                   | 20 max (own)           | 6.3    | 6.5     | 6.6    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VSWH after power-up (us)                                  | 20 max (own)           | 6.1    | 6.5     | 6.2    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VSWL after power-up (us)                                  | 20 max (own)           | 6.9    | 7.8     | 6.8    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VLH after power-up (us)                                   | 20 max (own)           | 5.5    | 5.7     | 5.6    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| VLL after power-up (us)                                   | 20 max (own)           | 6.4    | 6.9     | 6.2    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| full scale after power-up (us)                            | 20 max (own)           | 13.8   | 14.7    | 13.4   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| full scale after RANGE_A changes (us)                     | 20 max (own)           | 12.2   | 12.8    | 11.8   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| full scale after LIN_EN changes (us)                      | 20 max (own)           | 3.4    | 4.3     | 2.3    | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| array output capacitance at 1 GHz (fF)                    | 1200 max (own)         | 1079   | 1084    | 1069   | extracted |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 
 The linearization gain is judged at ss_cold among the locked corners, and
 the project's own rows hold it at the two hot crossings with 1.08 V, where
-linearization off is worst of every point. It is least at ff_hot (4.34),
+linearization off is worst of every point. It is least at ff_hot (5.33),
 where the lin units give slightly too much conductance, while the INL with
-linearization on stays at 0.035 LSB.
+linearization on stays at 0.029 LSB.
 
 4.2 Cell characterization
 -------------------------
@@ -365,13 +376,12 @@ The master mirror is a loop through the IREF pin: the level shift XMD
 carries IREF onto the master's gate, and the master pulls IREF back. The
 ``bias_loop`` bench cuts the loop at XMD's source and measures its gain in
 both ranges with 0.1 to 2 pF and 1 MOhm on the pin (bias loop note). The
-table below gives its figures from one run of ``signoff sim
-signoff/maelin.toml bias_loop`` at each corner on commit 6ce2d13
+table below gives its figures from CI's run of the tree of commit 90cdde5
 (transistor level, extracted array). Range B, whose doubled master raises
 the unity gain, with 1 to 1.5 pF on the pin is the worst point, and its
 margin is the row of section 4.1. The same bench cuts the VSWH and VLH
-regulators at their replica switches, and the last two lines give their
-worst margins over both ranges.
+regulators at their amplifiers' input gates, and the last two lines give
+their worst margins over both ranges, each in range B.
 
 +-------------------------------------+--------+---------+--------+
 | Figure                              | tt     | ss_cold | ff_hot |
@@ -382,9 +392,9 @@ worst margins over both ranges.
 +-------------------------------------+--------+---------+--------+
 | closed-loop peaking (dB)            | 1.54   | 2.08    | 0.77   |
 +-------------------------------------+--------+---------+--------+
-| VSWH regulator, phase margin (deg)  | 62.5   | 74.5    | 64.7   |
+| VSWH regulator, phase margin (deg)  | 51.6   | 68.6    | 49.3   |
 +-------------------------------------+--------+---------+--------+
-| VLH regulator, phase margin (deg)   | 60.0   | 63.1    | 80.0   |
+| VLH regulator, phase margin (deg)   | 51.2   | 53.1    | 50.0   |
 +-------------------------------------+--------+---------+--------+
 
 The ``powerup`` bench holds the bias, the drivers at code 512 with their
@@ -397,12 +407,17 @@ off and on. The time of each rail, of the full scale and of each mode
 change is a row of section 4.1. Every time is limited by the 5 kOhm filter
 resistor XRF into the 300 pF of array gates, a time constant near 1.5 us.
 
-The full scale overshoots during power-up, by 30 %, 39 % and 3 % at tt,
-ss_cold and ff_hot, because VBC comes up late. A change to range B first
-moves the full scale the wrong way by 20 to 23 LSB for under 0.2 us, and
-LIN_EN falling overshoots by 26 to 41 LSB (mode change note). The differential output carries a change of the
-full scale in proportion to the code's distance from mid-scale, so a mode
-pin is changed only while the line idles at mid-scale. A run of the whole
+In CI's run of the tree of commit 90cdde5 the full scale no longer
+overshoots during power-up (30 %, 39 % and 3 % at tt, ss_cold and ff_hot
+before the level regulators were redone, when VBC came up late). A change
+to range B first moves the full scale the wrong way by 89 to 99 LSB for
+about 0.27 us, against 20 to 23 LSB before. This is not traced; the lead
+is the VBC diodes' 16-times mirror of VBP, whose current the range switch
+steps. The change back kicks by 11 to 14 LSB. LIN_EN changes overshoot by 3 to 8
+LSB, against 26 to 41 before, since VLH and VLL keep their levels (mode
+change note). The differential output carries a change of the full scale
+in proportion to the code's distance from mid-scale, so a mode pin is
+changed only while the line idles at mid-scale. A run of the whole
 DAC playing a tone through a change to range A follows the block bench's
 recovery within 0.2 % (mode change note).
 
@@ -412,8 +427,8 @@ recovery within 0.2 % (mode change note).
 The ``cells`` bench reads the two regulators at an operating point of three
 bias blocks (range A, range B, and range A with linearization off) with one
 cell of each kind at the lowest output. The table below gives its figures
-at the three corners from ``signoff sim`` on commit 1612f1b (schematic);
-the level regulators note gives the seven crossings.
+at the three corners from CI's run of the tree of commit 90cdde5
+(schematic); the level regulators note gives the crossings.
 
 +---------------------------------------------------+--------+---------+--------+
 | Figure                                            | tt     | ss_cold | ff_hot |
@@ -434,37 +449,36 @@ pass device no room, the loop saturates in both ranges: VSWH sits 3.5 mV
 under VDDA, csr 30.5 mV under refn in range A, and the least stack margin
 is 22.7 mV. The VLH loop regulates there within 0.8 mV.
 
-The ``margins`` bench runs the same operating point with 20 mismatch
-samples at the two hot crossings with 1.08 V. The table below gives the
-spread of each level and the least MSB stack margin over the samples
-(``signoff sim`` on commit 1612f1b, schematic). VSWH and VLH follow VBC and
-VBL by design, so their own part is given too.
+The ``margins`` bench runs the range A bias block with the same cells
+with 20 mismatch samples at the two hot crossings with 1.08 V. The table
+below gives the spread of each level and the least MSB stack margin over
+the samples (``signoff sim`` on commit 90cdde5, schematic). VSWH and VLH
+follow VBC and VBL by design, so their own part is given.
 
 +-------------------------------------------+----------------+----------------+
 | Figure                                    | ss, 1.08 V,    | ff, 1.08 V,    |
 |                                           | 85 C           | 85 C           |
 +===========================================+================+================+
-| VBC, sigma (mV)                           | 2.6            | 2.6            |
+| VBC, sigma (mV)                           | 1.4            | 1.4            |
 +-------------------------------------------+----------------+----------------+
-| VSWH less VBC, sigma (mV)                 | 2.6            | 2.6            |
+| VSWH less VBC, sigma (mV)                 | saturated      | 2.3            |
 +-------------------------------------------+----------------+----------------+
-| csr - refn, sigma (mV)                    | 2.8 (saturated)| 0.9            |
+| csr - refn, sigma (mV)                    | 2.4, saturated | 0.7            |
 +-------------------------------------------+----------------+----------------+
-| VLH less VBL, sigma (mV)                  | 2.5            | 2.4            |
+| VLH less VBL, sigma (mV)                  | 2.5            | 2.5            |
 +-------------------------------------------+----------------+----------------+
 | pr - refp, sigma (mV)                     | 0.8            | 0.8            |
 +-------------------------------------------+----------------+----------------+
-| VBL, sigma (mV)                           | 0.7            | 0.6            |
+| VBL, sigma (mV)                           | 0.8            | 0.8            |
 +-------------------------------------------+----------------+----------------+
-| least MSB stack margin, worst of 20 (mV)  | 15.1           | 29.2           |
+| least MSB stack margin, worst of 20 (mV)  | 18.7           | 33.9           |
 +-------------------------------------------+----------------+----------------+
-| least binary unit margin, worst of 20     | -4.9           | 20.5           |
+| least binary unit margin, worst of 20     | 6.6            | 23.6           |
 | (mV), not judged                          |                |                |
 +-------------------------------------------+----------------+----------------+
 
-The one-unit binary cell's single switch has a threshold spread near 12 mV
-and leaves its cascode in triode at the worst sample at ss with 1.08 V and
-85 C. Its share of the full scale is one LSB, and it is printed apart.
+The one-unit binary cell's single switch has a threshold spread near 12 mV.
+Its share of the full scale is one LSB, and it is printed apart.
 
 5. Verification
 ===============

@@ -180,11 +180,12 @@ the seven crossings.
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | No. | Failing case                              | Severity | Fix or reason for none                      | Covered by                               |
 +=====+===========================================+==========+=============================================+==========================================+
-| X1  | The off-level rails' sinks halve in range | serious  | Open. Not addressed by this change; VSWL    | Nothing yet. Open                        |
-|     | B while the switch gate charge does not,  |          | and VLL still hang under VSWH and VLH as    |                                          |
-|     | so VSWL and VLL rise under a full-scale   |          | diodes with sinks from VBN                  |                                          |
-|     | alternating pattern (VSWL 70 to 140 mV in |          |                                             |                                          |
-|     | 200 ns)                                   |          |                                             |                                          |
+| X1  | The off-level rails' sinks halve in range | serious  | Open. VSWL and VLL still hang under VSWH    | Nothing yet. Open                        |
+|     | B while the switch gate charge does not,  |          | and VLH as diodes with sinks from VBN. A    |                                          |
+|     | so VSWL and VLL rise under a full-scale   |          | scratch DC run of one MSB driver also       |                                          |
+|     | alternating pattern (VSWL 70 to 140 mV in |          | traced the whole-DAC DC sweeps' fallback at |                                          |
+|     | 200 ns)                                   |          | every MSB step to VLL's one-sided drive (DC |                                          |
+|     |                                           |          | sweep note)                                 |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | X2  | The regulators' amplifiers leave          | serious  | Fixed. Each amplifier is a PMOS pair in 10u | Rows vswh_regulation, vlh_regulation and |
 |     | regulation at ff_hot (csr 24 to 27 mV and |          | fingers mirrored to a push-pull output that | regulator_margin (cells, every corner),  |
@@ -198,26 +199,29 @@ the seven crossings.
 |     |                                           |          | design, VSWH sits 3.5 mV under VDDA and the |                                          |
 |     |                                           |          | stack keeps 22.7 mV (level regulators note) |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| X3  | Single small devices set the stack's      | serious  | Fixed in part. VBC from four diodes at 264  | Rows margin_mc_hot_slow and              |
+| X3  | Single small devices set the stack's      | serious  | Fixed in part. VBC from eight diodes at 528 | Rows margin_mc_hot_slow and              |
 |     | levels: VBC from one 1.15u/0.3u diode     |          | uA, 32-unit replicas with 16 separate       | margin_mc_hot_fast (margins, 20 samples  |
 |     | (6.6 mV) and VSWH from one replica switch |          | switch devices, VBL from 16 units, the VLH  | each) and the planted fault              |
 |     | draw (6 mV), and the margins are judged   |          | replica fed from VBN, larger amplifier      | vbc_diode_small                          |
-|     | without mismatch                          |          | pairs and mirrors. Over 20 samples VBL, csr |                                          |
-|     |                                           |          | - refn and pr - refp spread 0.6 to 0.9 mV,  |                                          |
-|     |                                           |          | VBC 2.6 mV, and VSWH and VLH 2.4 to 2.6 mV  |                                          |
-|     |                                           |          | of their own beyond the level they follow   |                                          |
+|     | without mismatch                          |          | pairs and mirrors. Over 20 samples VBC,     |                                          |
+|     |                                           |          | VBL, csr - refn and pr - refp spread 0.7 to |                                          |
+|     |                                           |          | 1.4 mV, and VSWH and VLH 2.3 and 2.5 mV of  |                                          |
+|     |                                           |          | their own beyond the level they follow      |                                          |
 |     |                                           |          | (pending level_sigma). The MSB stack keeps  |                                          |
-|     |                                           |          | 15.1 mV at ss and 29.2 mV at ff, 1.08 V, 85 |                                          |
-|     |                                           |          | C. Eight VBC diodes at 528 uA read 1.4 mV   |                                          |
-|     |                                           |          | but made the DC sweeps too slow for CI      |                                          |
-|     |                                           |          | (level regulators note)                     |                                          |
+|     |                                           |          | 18.7 mV at ss and 33.9 mV at ff, 1.08 V, 85 |                                          |
+|     |                                           |          | C (level regulators note)                   |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| X4  | The ramp error tripled with the regulated | minor    | Open. Not traced yet                        | func and typ, once traced. Open          |
-|     | rails (func 0.12 to 0.15 LSB against a DC |          |                                             |                                          |
-|     | INL of 0.01 to 0.04)                      |          |                                             |                                          |
+| X4  | The ramp error tripled with the regulated | minor    | Not traced. With the regulators redone CI   | func and typ. Open until traced          |
+|     | rails (func 0.12 to 0.15 LSB against a DC |          | reads func 0.078 to 0.086 LSB and typ 0.064 |                                          |
+|     | INL of 0.01 to 0.04)                      |          | (run of the tree of 90cdde5), about half    |                                          |
+|     |                                           |          | the figures above                           |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| X5  | The stretch mismatch row is missed at one | minor    | Open. A unit of twice the gate area is      | mc. Open (pending mc_stretch)            |
-|     | seed (0.555 LSB at seed 15)               |          | planned                                     |                                          |
+| X5  | The stretch mismatch row is missed at one | minor    | No design change. CI's run of the tree of   | mc (row inl_diff_mc_stretch)             |
+|     | seed (0.555 LSB at seed 15)               |          | 90cdde5 reads 0.377 LSB at worst (seed 16), |                                          |
+|     |                                           |          | within the stretch row, because the seeds   |                                          |
+|     |                                           |          | draw differently once the bias holds more   |                                          |
+|     |                                           |          | devices; the unit sources' spread is        |                                          |
+|     |                                           |          | unchanged                                   |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | X6  | Each output's capacitance follows the     | minor    | Open. Not measured by a bench yet           | Nothing yet. Open                        |
 |     | code and sets its single-ended spectrum   |          |                                             |                                          |

@@ -94,21 +94,22 @@ level, at ss with 1.08 V and 85 C, the amplifier saturates; at ss_cold the
 pass device nears triode and the loop gain falls to about 20 dB in range A.
 A loop whose gain stays under one at every frequency is reported as
 saturated, with its margin read as 180 degrees.
-The table below gives the figures of the same runs.
+The table below gives the regulators' figures from CI's run of the tree of
+commit 90cdde5, with the amplifiers of the level regulators note.
 
 +--------------------------------------+--------+---------+--------+
 | Figure                               | tt     | ss_cold | ff_hot |
 +======================================+========+=========+========+
-| VSWH loop, worst margin (deg)        | 62.5   | 74.5    | 64.7   |
+| VSWH loop, worst margin (deg)        | 51.6   | 68.6    | 49.3   |
 +--------------------------------------+--------+---------+--------+
-| VSWH loop, highest unity gain (MHz)  | 0.96   | 0.69    | 0.97   |
+| VSWH loop, highest unity gain (MHz)  | 1.44   | 0.96    | 1.43   |
 +--------------------------------------+--------+---------+--------+
-| VLH loop, worst margin (deg)         | 60.0   | 63.1    | 80.0   |
+| VLH loop, worst margin (deg)         | 51.2   | 53.1    | 50.0   |
 +--------------------------------------+--------+---------+--------+
-| VLH loop, highest unity gain (MHz)   | 0.77   | 0.73    | 0.66   |
+| VLH loop, highest unity gain (MHz)   | 1.17   | 1.18    | 1.13   |
 +--------------------------------------+--------+---------+--------+
 
 Range B is the worse in each, where the VBN-fed loads halve and the rail's
 pole moves in. The rows ``vswh_stability`` and ``vlh_stability`` hold 45
 degrees at every corner, and the planted fault ``vswh_miller_missing``
-leaves 18, 24 and 36 degrees at tt, ss_cold and ff_hot.
+leaves -21, -9 and -22 degrees at tt, ss_cold and ff_hot in the same run.

@@ -119,10 +119,21 @@ A code that fails to converge
 
 At every MSB step of the sweep order one MSB driver and its cell flip, and
 Newton falls back to gmin stepping there at every corner, 32 times a sweep
-at tt on the landed and on the regulated design. A scratch DC step of one
-MSB driver with its cell and the bias block alone converges without a
-fallback, so the array around them takes part, and a shunt of 10 nS in
-place of 1 nS left the fallback in place. With the eight-diode VBC of the
+at tt on the landed and on the regulated design, about 2 s each against 0.1
+s for a step that converges. A scratch DC run of the bias block, one MSB
+driver and one MSB cell reproduces it: the driver's input stepped from 0 to
+1.2 V in one step falls back, in two steps of 0.6 V it does not. A binary
+driver with a 16-unit cell flips without a fallback, and so does the MSB
+driver without its crossed lin stage, or with its lin stage on an ideal VLL
+(an ideal VLH, or ideal VSWH and VSWL, leave the fallback). VLL is a PMOS
+diode under VLH with a fixed sink from VBN, so it can only source: while
+Newton's iterate drives current into it, the diode turns off and the node is
+left to the sink's output conductance. This is the one-sided off rail of
+review X1, and a VLL that sinks as well as sources is the lead to removing
+these fallbacks. Driving the inputs through 10 ohm to 10 MOhm, a shunt of
+10 nS in place of 1 nS, and half steps that put the flipping input at
+mid-level (which added fallbacks at the inverters' trip point: 44 in a
+256-code piece at tt against 8) did not help. With the eight-diode VBC of the
 level regulators note one ``mc`` sample stopped at code 320: dynamic and
 true gmin stepping, source stepping and the transient operating point all
 failed there, and again when the sweep started at that code. With

@@ -25,14 +25,14 @@ switch's source pr at refp for VLH. Both amplifiers have the same form.
   10u, each with a 30 pF Miller capacitor to its rail.
 
 The levels that every cell shares come from devices of enough area that
-their own spread stays within about 2.6 mV.
+their own spread stays within about 2.5 mV.
 
 +--------------------------------+-------------------------------------------+-------------+
 | Level                          | Devices                                   | Current,    |
 |                                |                                           | range A     |
 +================================+===========================================+=============+
-| VBC                            | four diodes of two 1.2u/0.3u fingers,     | 264 uA      |
-|                                | fed by a 320u/1u PMOS mirror of VBP       |             |
+| VBC                            | eight diodes of two 1.2u/0.3u fingers,    | 528 uA      |
+|                                | fed by a 640u/1u PMOS mirror of VBP       |             |
 +--------------------------------+-------------------------------------------+-------------+
 | VSWH (replica)                 | 32 source and 32 cascode units, 16        | 250 uA      |
 |                                | separate switch devices of two units      |             |
@@ -110,59 +110,56 @@ and the four crossings run (``signoff sim``, schematic).
 Matching
 ========
 
-The ``margins`` bench runs the cells bench's ``.op`` with 20 mismatch
-samples at ss with 1.08 V and 85 C and at ff with 1.08 V and 85 C, and the
-same deck without mismatch for the offsets. The table below gives the
-spread of each level over the 20 samples (``signoff sim`` on commit 1612f1b,
-schematic) and, for comparison, that of the landed design in a scratch run
-of the same points with other seeds.
+The ``margins`` bench runs the cells bench's ``.op``, with the range A bias
+block alone, with 20 mismatch samples at ss with 1.08 V and 85 C and at ff
+with 1.08 V and 85 C, and the same deck without mismatch for the offsets.
+The table below gives the spread of each level over the 20 samples
+(``signoff sim`` on commit 90cdde5, schematic) and, for comparison, that of
+the landed design in a scratch run of the same points with other seeds.
 
 +-------------------------------+----------------------+----------------------+
 | Figure (sigma over 20, mV)    | Before, ff 1.08 V    | Now, ff 1.08 V 85 C  |
 |                               | 85 C                 | (ss 1.08 V 85 C)     |
 +===============================+======================+======================+
-| VBC                           | 6.1                  | 2.6 (2.6)            |
+| VBC                           | 6.1                  | 1.4 (1.4)            |
 +-------------------------------+----------------------+----------------------+
-| VSWH                          | 9.0                  | 3.2 (saturated)      |
+| VSWH                          | 9.0                  | 2.9 (saturated)      |
 +-------------------------------+----------------------+----------------------+
-| VSWH less VBC                 |                      | 2.6 (2.6)            |
+| VSWH less VBC                 |                      | 2.3 (saturated)      |
 +-------------------------------+----------------------+----------------------+
-| csr - refn                    | 1.6                  | 0.9 (2.8)            |
+| csr - refn                    | 1.6                  | 0.7 (2.4)            |
 +-------------------------------+----------------------+----------------------+
-| VLH                           | 8.4                  | 2.4 (2.5)            |
+| VLH                           | 8.4                  | 2.7 (2.8)            |
 +-------------------------------+----------------------+----------------------+
-| VLH less VBL                  |                      | 2.4 (2.5)            |
+| VLH less VBL                  |                      | 2.5 (2.5)            |
 +-------------------------------+----------------------+----------------------+
 | pr - refp                     | 1.9                  | 0.8 (0.8)            |
 +-------------------------------+----------------------+----------------------+
-| VBL                           | 2.1                  | 0.6 (0.7)            |
+| VBL                           | 2.1                  | 0.8 (0.8)            |
 +-------------------------------+----------------------+----------------------+
-| least MSB stack margin, worst | 15.0                 | 29.2 (15.1)          |
+| least MSB stack margin, worst | 15.0                 | 33.9 (18.7)          |
 | of 20 (mV)                    | (12.6)               |                      |
 +-------------------------------+----------------------+----------------------+
 
 VSWH follows VBC, and VLH follows VBL, by design, since the common-source
 node must follow the sources' drains and the lin source's drain its gate.
 Their own part (the replica switches, the amplifier and the follower) reads
-2.4 to 2.6 mV; the 16 replica switch devices hold 3.3 um2 of gate, 2.1 mV of
-threshold spread by hand. The VBC diodes hold 2.9 um2, 2.3 mV by hand. A
-spread of 2 mV in all would take about 1.6 times the replicas' area and
-current and twice VBC's, and VBC's current costs the DC sweeps' time (below),
-so the levels stay near 2.5 mV and the aim is listed as open
+2.3 and 2.5 mV; the 16 replica switch devices hold 3.3 um2 of gate, 2.1 mV
+of threshold spread by hand. A spread of 2 mV in all would take about 1.5
+times the replicas' area and current, so the aim is listed as open
 (``level_sigma``). What the stack sees is its margin, which the rows
 ``margin_mc_hot_slow`` and ``margin_mc_hot_fast`` hold at 10 mV over the 20
 samples. At ss with 1.08 V and 85 C the VSWH loop is saturated, so VBC's
 offset lands on the cascode there and that point is the tighter one. The
 one-unit binary cell, whose single switch has a threshold spread near 12
-mV, is printed apart (``margin_bin_min_mv``, -4.9 mV at worst at ss with
-1.08 V and 85 C, where that switch alone leaves the cascode in triode) and
-not judged.
+mV, is printed apart (``margin_bin_min_mv``, 6.6 mV at worst at ss with
+1.08 V and 85 C) and not judged.
 
 The planted fault ``vbc_diode_small`` puts back the one 1.15u/0.3u diode fed
 33 uA, at nearly the same level. Its threshold spread of 6.6 mV took the
 worst margin of a scratch run of the 20 seeds to 4.5 mV at ss with 1.08 V
-and 85 C, and CI's run of ``margin_mc_hot_slow`` with it (commit 0b8ffb4)
-failed the row.
+and 85 C, and in CI's run of the tree of commit 90cdde5 it reads -0.5 mV
+there, failing ``margin_mc_hot_slow``.
 
 Failures met
 ============
@@ -241,27 +238,24 @@ every frequency, read as a saturated loop). Each loop now names whether its
 cut terminal drives the node or is driven by it, and the bench orders the
 cut's ports to match.
 
-A strong VBC slowed the DC sweeps
----------------------------------
+VBC's current and the DC sweeps
+-------------------------------
 
-VBC first came from eight diodes fed 528 uA, a spread near 1.9 mV. In CI's
-run of that design (commit 0b8ffb4) every row but one was met, but the
-whole run used 214 core-minutes: the ``inl`` bench took 18.3 core-minutes
-at ff_hot against 6.3 on the landed design, with 168 of 1,024 codes of the
-sweep with linearization on falling back to gmin stepping against 58
+In CI's run of the design with eight VBC diodes (commit 0b8ffb4) every row
+but one was met, but the whole run used 214 core-minutes: the ``inl`` bench
+took 18.3 core-minutes at ff_hot against 6.3 on the landed design, with 168
+fallbacks to gmin stepping in the sweep with linearization on against 58
 (piece starts included), and one ``mc`` sample (5) stopped at code 320,
-where Newton and every fallback failed. Scratch runs of CI's slowest ff_hot piece (codes 768 to 1023) read
+where Newton and every fallback failed. Scratch runs of CI's slowest ff_hot
+piece (codes 768 to 1023), with the bias block edited in CI's netlist, read
 97 fallbacks in 232 s with the eight diodes, 29 in 79 s with four, 1 in 22
-s with two and 1 in 25 s with one, and the landed design 39. At ss_cold the
-same piece read 129 (CI) with eight, 112 or more with four, 80 with two
-and 34 with one. Two 0.6u-long diodes fed 132 uA read 92 at ff_hot, and
-feeding the eight from an ideal source, or from VBP's diode at the full
-current, read 24 and 32 or more. ``itl2=200``, ``nodedamping``,
-``gminfactor=100``, ``pivrel``, ``pivtol`` and the sparse solver in place
-of KLU each left the 97 fallbacks as they were, in 198 to 473 s. The count
-moves by tens with small changes of the VBC branch, as the DC sweep note
-found for other changes, and was highest with the eight diodes at both
-corners. VBC now comes from four diodes at 264 uA. The DC sweep also
-restarts a piece at a code that fails to converge, from that code with
-``itl2=200`` (DC sweep note); seed 5 then reads 0.309 LSB of differential
-INL in a scratch run.
+s with two and 1 in 25 s with one, and the landed design 39. ``itl2=200``,
+``nodedamping``, ``gminfactor=100``, ``pivrel``, ``pivtol`` and the sparse
+solver in place of KLU each left the 97 as they were, in 198 to 473 s. CI's
+run of the four-diode design (commit 1612f1b), whose netlist differs from
+the scratch one only in its text, read 96 in the same piece and used 218
+core-minutes. The count moves with the netlist's text as much as with the
+circuit, as the DC sweep note found for other small changes, so VBC stays
+at eight diodes. The DC sweep now restarts a piece at a code that fails to
+converge, from that code with ``itl2=200`` (DC sweep note), and seed 5 then
+reads 0.309 LSB of differential INL in a scratch run.

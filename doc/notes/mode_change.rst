@@ -122,3 +122,14 @@ still kicks the wrong way by 20 to 23 LSB for under 0.2 us. LIN_EN rising no
 longer kicks (2 LSB at most), and LIN_EN falling overshoots by 26 to 41 LSB.
 The rule of section 2 stands: a mode pin is changed only while the line
 idles at mid-scale.
+
+On the design with the level regulators redone (level regulators note),
+CI's run of the tree of commit 90cdde5 reads the slowest rail at 6.9, 7.8
+and 7.2 us, the full scale after power-up at 13.8, 14.7 and 13.4 us, a
+RANGE_A change at 12.2, 12.8 and 11.8 us and a LIN_EN change at 3.4, 4.3
+and 2.3 us at tt, ss_cold and ff_hot. The full scale no longer overshoots
+during power-up. A change to range B kicks the wrong way by 89 to 99 LSB
+for about 0.27 us, four times as far as before; this is not traced, and
+the lead is the VBC diodes' 16-times mirror of VBP, whose current the range
+switch steps. LIN_EN changes overshoot by 3 to 8 LSB, since VLH and VLL now
+keep their levels with linearization off.

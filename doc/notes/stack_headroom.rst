@@ -11,8 +11,8 @@ range A) the three devices share what is left over the ground. Two levels
 divide it.
 
 - VBC comes from diode-connected NMOS at about 22 times the cascode unit's
-  density (XNC, first one 1.15u/0.3u device at 33 uA, now four devices of
-  two 1.2u fingers at 264 uA, level regulators note). The sources' drains
+  density (XNC, first one 1.15u/0.3u device at 33 uA, now eight devices of
+  two 1.2u fingers at 528 uA, level regulators note). The sources' drains
   then sit a cascode overdrive over their own saturation voltage, and follow
   it when hot. No resistor sets the level, so the passives' corner does not
   move it.

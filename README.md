@@ -18,56 +18,65 @@ Technique for Current-Steering DACs", section III).
 ## 1. Results
 
 The table below gives each row of the specification with its figure from a
-clean-clone run of `.ci/run` on this design (commit 6ce2d13), that is
-`signoff run signoff/maelin.toml`. The Source column says where each figure
+clean-clone run of `.ci/run` on this design (the tree of commit 90cdde5),
+that is `signoff run signoff/maelin.toml`. The Source column says where each figure
 comes from: the transistor-level circuit with the array extracted from its
 drawn layout (extracted), the real-number model fed by cell tables of the
 same corner (model), the node solve of the cells bench's schematic cell
-tables (cells), or the logic's own Icarus bench and OpenROAD flow (logic).
-Rows are for range A with linearization on and no mismatch unless they say
-otherwise.
+tables (cells), the cells bench's schematic operating point (cells op), or
+the logic's own Icarus bench and OpenROAD flow (logic). Rows are for range
+A with linearization on and no mismatch unless they say otherwise.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.133 | 0.148 | 0.121 | `func` | extracted | met |
-| func_typ: 128-code ramp | at most 1.0 LSB | 0.136 | | | `typ` | extracted | met |
-| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.013 | 0.022 | 0.035 | `inl` | extracted | met |
-| inl_se_off_lsb: the same, linearization off | printed | 0.155 | 0.147 | 0.152 | `inl` | extracted | printed |
-| inl_lin_gain: off over on | at least 4 (ss_cold) | 12.4 | 6.84 | 4.34 | `inl` | extracted | met at ss_cold |
-| inl_diff_lsb: differential INL, no mismatch | printed | 0.003 | 0.006 | 0.009 | `inl` | extracted | printed |
-| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.555 | | | `mc` | extracted | met; the stretch row's 0.5 LSB missed at seed 15, listed |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.00 | 1.27 | 0.76 | `settle` | extracted | met |
-| range_b: range B against half of A | at most 3 % | 0.04 | 0.10 | 0.33 | `fullscale` | extracted | met |
-| power at 400 MS/s | at most 25 mW | 13.06 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
-| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 78.9 | 78.3 | 78.8 | `model` | model | met |
-| sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 72.9 | 72.6 | 72.6 | `model` | model | met |
-| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0000 | 0.0001 | `model_inl` | model and extracted | met |
+| func: ramp error, whole DAC with decoder | at most 1.0 LSB | 0.082 | 0.086 | 0.078 | `func` | extracted | met |
+| func_typ: 128-code ramp | at most 1.0 LSB | 0.064 | | | `typ` | extracted | met |
+| inl_se: single-ended INL, linearization on | at most 0.5 LSB | 0.013 | 0.019 | 0.029 | `inl` | extracted | met |
+| inl_se_off_lsb: the same, linearization off | printed | 0.155 | 0.147 | 0.154 | `inl` | extracted | printed |
+| inl_lin_gain: off over on | at least 4 (ss_cold) | 12.0 | 7.58 | 5.33 | `inl` | extracted | met at ss_cold |
+| inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.006 | 0.009 | `inl` | extracted | printed |
+| inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.377 | | | `mc` | extracted | met; the stretch row's 0.5 LSB met too |
+| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.00 | 1.30 | 0.77 | `settle` | extracted | met |
+| range_b: range B against half of A | at most 3 % | 0.04 | 0.10 | 0.34 | `fullscale` | extracted | met |
+| power at 400 MS/s | at most 25 mW | 14.64 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
+| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 79.0 | 78.2 | 79.0 | `model` | model | met |
+| sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 72.9 | 72.5 | 72.8 | `model` | model | met |
+| model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0003 | 0.0002 | `model_inl` | model and extracted | met |
 | logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
 | logic_setup: worst setup slack | at least 0 ns | 0.346 | | | `flow` | logic | met |
 | logic_hold: worst hold slack | at least 0 ns | 0.100 | | | `flow` | logic | met |
 | logic_violations | 0 | 0 | | | `flow` | logic | met |
-| bias_stability: master mirror's phase margin | at least 45 deg | 53.8 | 50.4 | 59.2 | `bias_loop` | extracted | met |
-| vswh_stability (own): VSWH regulator's phase margin | at least 45 deg | 62.5 | 74.5 | 64.7 | `bias_loop` | extracted | met |
-| vlh_stability (own): VLH regulator's phase margin | at least 45 deg | 60.0 | 63.1 | 80.0 | `bias_loop` | extracted | met |
-| stack_margin (own): least vds - vdss of the stacks at the lowest output | at least 20 mV (50 at tt) | 57 | 51 | 60 | `cells` | cells | met |
-| inl_lin_gain_hot_slow (own): ratio at ss, 1.08 V, 85 C | at least 4 | | 4.94 | | `cells` | cells | met |
-| inl_lin_gain_hot_fast (own): ratio at ff, 1.08 V, 85 C | at least 4 | | | 5.04 | `cells` | cells | met |
-| powerup_vbn to powerup_vll (own): each bias rail to 1 %, the slowest shown | at most 20 us | 6.3 | 9.0 | 2.5 | `powerup` | extracted | met |
-| powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 12.5 | 14.2 | 8.4 | `powerup` | extracted | met |
-| mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 11.4 | 12.0 | 11.1 | `powerup` | extracted | met |
-| mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 7.8 | 8.7 | 6.6 | `powerup` | extracted | met |
+| bias_stability: master mirror's phase margin | at least 45 deg | 53.8 | 50.3 | 59.2 | `bias_loop` | extracted | met |
+| vswh_stability (own): VSWH regulator's phase margin | at least 45 deg | 51.6 | 68.6 | 49.3 | `bias_loop` | extracted | met |
+| vlh_stability (own): VLH regulator's phase margin | at least 45 deg | 51.2 | 53.1 | 50.0 | `bias_loop` | extracted | met |
+| vswh_regulation (own): csr - refn, both ranges | at most 10 mV | 0.96 | 1.21 | 1.73 | `cells` | cells op | met |
+| vlh_regulation (own): pr - refp, both ranges | at most 10 mV | 0.91 | 0.26 | 1.66 | `cells` | cells op | met |
+| regulator_margin (own): least amplifier device margin, both ranges | at least 20 mV | 122 | 92 | 77 | `cells` | cells op | met |
+| stack_margin (own): least vds - vdss of the stacks at the lowest output | at least 20 mV (50 at tt) | 56 | 55 | 54 | `cells` | cells op | met |
+| margin_mc_hot_slow (own): least MSB stack margin, 20 samples, ss, 1.08 V, 85 C | at least 10 mV | | 18.7 | | `margins` | cells op | met |
+| margin_mc_hot_fast (own): the same, ff, 1.08 V, 85 C | at least 10 mV | | | 33.9 | `margins` | cells op | met |
+| inl_lin_gain_hot_slow (own): ratio at ss, 1.08 V, 85 C | at least 4 | | 5.00 | | `cells` | cells | met |
+| inl_lin_gain_hot_fast (own): ratio at ff, 1.08 V, 85 C | at least 4 | | | 5.34 | `cells` | cells | met |
+| powerup_vbn to powerup_vll (own): each bias rail to 1 %, the slowest shown | at most 20 us | 6.9 | 7.8 | 7.2 | `powerup` | extracted | met |
+| powerup_fullscale (own): full scale to 1 LSB | at most 20 us | 13.8 | 14.7 | 13.4 | `powerup` | extracted | met |
+| mode_range (own): RANGE_A change, to 1 LSB | at most 20 us | 12.2 | 12.8 | 11.8 | `powerup` | extracted | met |
+| mode_lin (own): LIN_EN change, to 1 LSB | at most 20 us | 3.4 | 4.3 | 2.3 | `powerup` | extracted | met |
 
 The datasheet (`doc/datasheet.rst`) gives the rest: the circuit, the
-current budget, the cell characterization, the bias loops, power-up and mode
-changes, the crossed corners and the planted faults. In the CI run above
-`signoff/maelin.toml` ended SIGNOFF PASS, with every row met and all five
-of its planted faults caught, and `signoff/array.toml` ended SIGNOFF PASS.
-`make check` took 25.5 minutes on 8 cores, and the whole of `.ci/run` used
-159.0 core-minutes (158.1 user, 1.0 system), benches, layout checks, flow
-and tests together. The project's own open items (the lin conductance's
-tracking at the lowest output, the DC sweep's time and shunt, the stretch
-mismatch row and the logic block's density markers) stand in
-`signoff/pending` with their figures and reasons.
+current budget, the cell characterization, the level regulators and their
+matching, the bias loops, power-up and mode changes, the crossed corners
+and the planted faults. In the CI run above `signoff/maelin.toml` ended
+SIGNOFF PASS, with every row met and all six of its planted faults caught,
+and `signoff/array.toml` ended SIGNOFF PASS. `make check` took 34.1
+minutes on 8 cores, and the whole of `.ci/run` used 227.6 core-minutes
+(226.0 user, 1.6 system), over the 200 that a 2-core machine can take: the
+whole-DAC DC sweeps fall back to gmin stepping at every MSB step and, at
+ss_cold and ff_hot, at many other codes (DC sweep note, pending
+`ci_core_time`). One mismatch sample's sweep restarted at a code that
+failed to converge and completed. The project's own open items (the lin
+conductance's tracking at the lowest output, the levels' spread, the CI
+core time, the DC sweep's time and shunt, and the logic block's density
+markers) stand in `signoff/pending` with their figures and reasons.
 
 ## 2. Use
 
