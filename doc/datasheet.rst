@@ -369,6 +369,14 @@ the lowest output falls to 0.74 to 0.83 of its tt value at ss_cold and the
 hot crossings with 1.08 V, which is listed as an open item (crossed corners
 note).
 
+The table of the crossings note is from ``make crossings`` on commit
+6ce2d13. On the redone regulators the ``cells`` bench (``signoff sim``,
+schematic) reads a predicted linearization gain of 5.00 or more, a stack
+margin of 22.7 mV or more, both regulators within 1.8 mV and every
+amplifier device 68 mV or more from its knee at every crossing where the
+supply allows (level regulators note); the other short benches were not run
+again at the crossings.
+
 4.7 Bias loop, power-up and mode changes
 ----------------------------------------
 

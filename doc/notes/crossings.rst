@@ -21,7 +21,11 @@ from its extracted layout, in one run of ``make crossings`` on commit
 corners for the conductance against tt's. The INL figures are the
 node solve's predictions from the cell tables, which agree with the
 whole-DAC ``inl`` bench within 0.0005 LSB at ss with 1.08 V and 85 C
-(section 2).
+(section 2). The table predates the regulators' rows that
+``scripts/crossings.py`` now adds (regulation errors, amplifier margin,
+VSWH's headroom) and was not generated again for the redone regulators; the
+``cells`` bench's figures at all ten points on that design, regulation
+included, are in the level regulators note.
 
 .. include:: crossings_table.rst
 
@@ -49,8 +53,8 @@ ss_cold and to 0.74 to 0.78 at the two hot crossings with 1.08 V, where the
 MSB switch nears its knee and the lin switch does not (linearization note).
 That shortfall is listed in ``signoff/pending``.
 
-A whole-DAC ``inl`` run at ss with 1.08 V and 85 C (``signoff sim
-signoff/maelin.toml inl --corner ss_cold --at temp=85``, extracted array,
+A whole-DAC ``inl`` run at ss with 1.08 V and 85 C on commit 6ce2d13
+(``signoff sim signoff/maelin.toml inl --corner ss_cold --at temp=85``, extracted array,
 17.1 core-minutes for both sweeps) reads 0.0413 LSB with linearization on,
 0.2058 LSB off and a ratio of 4.98, against the node solve's 0.0417, 0.2062
 and 4.94.
