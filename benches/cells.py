@@ -76,12 +76,12 @@ def regulator_figures(point, vdd):
     hold. The headroom is how far VSWH sits under the supply in range A, and
     tells a loop saturated at the supply from one in regulation.
     """
+    ranges = [tag for tag, lin, _ in cellchar.BIAS_BLOCKS if lin == "on"]
     figures = []
     for loop, (_, _, devices) in cellchar.REGULATORS.items():
-        errors = [point[f"r_{loop}_{tag}"] for tag, _, _ in cellchar.BIAS_BLOCKS]
         figures += [(f"reg_{loop}_{tag}_mv", point[f"r_{loop}_{tag}"] * 1e3) for tag, _, _ in cellchar.BIAS_BLOCKS]
-        figures.append((f"reg_{loop}_mv", max(abs(error) for error in errors[:2]) * 1e3))
-        margins = {device: min(point[f"a_{loop}_{tag}_{device.lower()}"] for tag in ("a", "b"))
+        figures.append((f"reg_{loop}_mv", max(abs(point[f"r_{loop}_{tag}"]) for tag in ranges) * 1e3))
+        margins = {device: min(point[f"a_{loop}_{tag}_{device.lower()}"] for tag in ranges)
                    for device, _ in devices}
         weakest = min(margins, key=margins.get)
         print(f"{loop} amplifier: least margin {margins[weakest] * 1e3:.1f} mV at {weakest}, both ranges")

@@ -22,7 +22,6 @@ OFFSETS = (("vbc", "v_vbc_a"), ("vswh", "v_vswh_a"), ("csr_refn", "r_vswh_a"),
            ("vlh", "v_vlh_a"), ("pr_refp", "r_vlh_a"), ("vbl", "v_vbl_a"))
 # a regulated level less the level that it follows by design
 OWN_OFFSETS = (("vswh_own", "v_vswh_a", "v_vbc_a"), ("vlh_own", "v_vlh_a", "v_vbl_a"))
-BIN_MARGINS = ("bin_source", "bin_cascode", "bin_switch")
 
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -39,7 +38,7 @@ def figures(sample, nominal):
               for level, name, follows in OWN_OFFSETS]
     margins = cellchar.stack_margins(sample)
     found.append(("margin_msb_min_mv", min(margins[name] for name in cellchar.MSB_MARGINS) * 1e3))
-    found.append(("margin_bin_min_mv", min(margins[name] for name in BIN_MARGINS) * 1e3))
+    found.append(("margin_bin_min_mv", min(margins[name] for name in cellchar.BIN_MARGINS) * 1e3))
     return found
 
 

@@ -241,8 +241,9 @@ STACKS = {
     "lin": ("cell_msb", "OUTN", (("lin_switch", "XLP"), ("lin_source", "XSP"))),
     "bin": ("cell_bin", "OUTP", (("bin_source", "XMS"), ("bin_cascode", "XMC"), ("bin_switch", "XMP"))),
 }
-STACK_MARGINS = ("msb_source", "msb_cascode", "msb_switch", "bin_source", "bin_cascode", "bin_switch")
 MSB_MARGINS   = ("msb_source", "msb_cascode", "msb_switch")
+BIN_MARGINS   = ("bin_source", "bin_cascode", "bin_switch")
+STACK_MARGINS = MSB_MARGINS + BIN_MARGINS
 
 # Bias blocks of the margin deck: tag, LIN_EN state, range A. The cells hang
 # on the first.

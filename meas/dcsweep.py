@@ -99,11 +99,13 @@ def last_step(path):
 
 
 def run_piece(folder, header, netlist, name, start, stop, lin_on=True, range_sel=None):
-    """One piece of a sweep into folder/name.txt, restarted where a step fails.
+    """One piece of a sweep, restarted where a step fails; returns its wrdata file.
 
-    A run that stops short keeps the steps it wrote, and the rest of the
-    piece runs again from the failed step with RESTART_SETTING. Each restart
-    is printed. A piece that still fails after RESTARTS restarts raises.
+    The piece is written to folder/name.txt. A run that stops short keeps the
+    steps it wrote, and the rest of the piece runs again from the failed step
+    with RESTART_SETTING; the runs are then joined into folder/name_joined.txt.
+    Each restart is printed. A piece that still fails after RESTARTS restarts
+    raises.
     """
     folder = Path(folder)
     outputs, first, setting = [], start, SETTING
