@@ -29,7 +29,7 @@ The macro has the following pins. Digital inputs are 1.2 V CMOS.
 | RST_N      | input     | logic reset, active low, clears the code to 0               |
 +------------+-----------+-------------------------------------------------------------+
 | RANGE_A    | input     | 1 selects 8 mA full scale, 0 selects 4 mA; changed only     |
-|            |           | with the line idle at mid-scale, then 11 us to 1 LSB        |
+|            |           | with the line idle at mid-scale, then 12.8 us to 1 LSB      |
 +------------+-----------+-------------------------------------------------------------+
 | LIN_EN     | input     | 1 enables the linearization DAC; changed only with the line |
 |            |           | idle at mid-scale, then 9 us to 1 LSB                       |
@@ -171,8 +171,9 @@ array extracted from its layout (extracted), the node solve of the
 ``cells`` bench's schematic cell tables (cells), the cells bench's
 schematic operating point (cells op), the real-number model fed by cell
 tables of the same corner (model), or the logic's own bench and flow
-(logic). All rows are for range A with linearization on and no mismatch,
-unless the row says otherwise.
+(logic). The circuit's own SFDR near fs/17 is given in words, since no
+bench of the project measures it yet (none). All rows are for range A with
+linearization on and no mismatch, unless the row says otherwise.
 
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | Parameter                                                 | Limit                  | tt     | ss_cold | ff_hot | Source    |
@@ -191,7 +192,8 @@ unless the row says otherwise.
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | differential INL, worst of 20 seeds (LSB)                 | 1.0 max                | 0.377  |         |        | extracted |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
-| full-scale settling to 1 LSB (ns)                         | 2.5 max                | 1.00   | 1.30    | 0.77   | extracted |
+| full-scale settling of the differential output to 1 LSB   | 2.5 max                | 1.00   | 1.30    | 0.77   | extracted |
+| (ns)                                                      |                        |        |         |        |           |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | full scale, range A (mA)                                  |                        | 8.01   | 7.99    | 8.03   | extracted |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
@@ -202,6 +204,9 @@ unless the row says otherwise.
 | of which the logic (mW)                                   |                        | 0.54   |         |        | extracted |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | SFDR near fs/17, worse range (dBc)                        | 66 min                 | 79.0   | 78.2    | 79.0   | model     |
++-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+| SFDR near fs/17, circuit on transistors, both ranges      | 66 min                 | fails  |         |        | none      |
+| (dBc), not measured by a bench (section 4.4)              |                        |        |         |        |           |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | SFDR near fs/3, worse range (dBc)                         | 60 min (stretch)       | 72.9   | 72.5    | 72.8   | model     |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
@@ -257,8 +262,16 @@ unless the row says otherwise.
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | full scale after LIN_EN changes (us)                      | 20 max (own)           | 3.4    | 4.3     | 2.3    | extracted |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
-| array output capacitance at 1 GHz (fF)                    | 1200 max (own)         | 1079   | 1084    | 1069   | extracted |
+| array output capacitance at 1 GHz, mid-scale code (fF)    | 1200 max (own)         | 1079   | 1084    | 1069   | extracted |
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
+
+Settling is read on the differential output V(OUTN) - V(OUTP), within 1
+differential LSB. Each output alone does not settle to 1 LSB within 2.5 ns
+at tt and ss_cold, because a common tail that cancels in the difference
+remains.
+
+The capacitance at an output rises with the number of MSB cells steered to
+it and is above 1200 fF toward full scale.
 
 The linearization gain is judged at ss_cold among the locked corners, and
 the project's own rows hold it at the two hot crossings with 1.08 V, where
@@ -336,7 +349,11 @@ fs/3, from one run of ``signoff sim signoff/maelin.toml model --corner tt``
 on commit 6ce2d13. Near fs/17 the SFDR is 78.9 dBc, 1.3 dB under the
 80.2 dBc floor that a 10-bit tone's quantization sets. The model leaves out charge injection, clock
 feedthrough, skew between drivers and the bias rails' response, so its SFDR
-bounds the circuit's from above.
+bounds the circuit's from above. The circuit on transistors, with the array
+extracted, fails 66 dBc near fs/17 at tt in both ranges, limited by the
+second harmonic of the switching transients that the model leaves out. No
+bench of the project measures the circuit's SFDR yet (pending
+``sfdr_circuit``).
 
 .. image:: plots/model_spectrum_fs17_tt.png
 

@@ -165,9 +165,13 @@ to W5), made on the design that met every locked row at the three corners.
 |     |                                           |          | variance in a 60-seed Monte Carlo of one    |                                          |
 |     |                                           |          | MSB cell at tt (scratch run, schematic)     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| W5  | The circuit's own dynamic linearity is    | minor    | Open. The sine bench prints power only; the | ``sine`` and ``model``, once they        |
-|     | never measured, and the drivers steer one |          | driver timing bench and the circuit's SFDR  | measure it                               |
-|     | direction a stage earlier than the other  |          | are not built yet                           |                                          |
+| W5  | The circuit's own dynamic linearity is    | minor    | Open, failing on transistors: the circuit   | Nothing yet. Open (pending               |
+|     | never measured, and the drivers steer one |          | fails 66 dBc near fs/17 at tt in both       | sfdr_circuit)                            |
+|     | direction a stage earlier than the other  |          | ranges, limited by the second harmonic of   |                                          |
+|     |                                           |          | its switching transients, which the model   |                                          |
+|     |                                           |          | leaves out. The sine bench prints power     |                                          |
+|     |                                           |          | only; the driver timing bench and a bench   |                                          |
+|     |                                           |          | of the circuit's SFDR are not built yet     |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 
 4. Review of the regulated design
@@ -223,6 +227,9 @@ the seven crossings.
 |     |                                           |          | devices; the unit sources' spread is        |                                          |
 |     |                                           |          | unchanged                                   |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
-| X6  | Each output's capacitance follows the     | minor    | Open. Not measured by a bench yet           | Nothing yet. Open                        |
-|     | code and sets its single-ended spectrum   |          |                                             |                                          |
+| X6  | Each output's capacitance follows the     | minor    | Open. The capacitance at an output rises    | Nothing yet. Open                        |
+|     | code and sets its single-ended spectrum   |          | with the number of MSB cells steered to it  |                                          |
+|     |                                           |          | and is above 1200 fF toward full scale; row |                                          |
+|     |                                           |          | array_cout reads the mid-scale code only,   |                                          |
+|     |                                           |          | and no bench measures the code dependence   |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+

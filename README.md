@@ -36,10 +36,10 @@ A with linearization on and no mismatch unless they say otherwise.
 | inl_lin_gain: off over on | at least 4 (ss_cold) | 12.0 | 7.58 | 5.33 | `inl` | extracted | met at ss_cold |
 | inl_diff_lsb: differential INL, no mismatch | printed | 0.004 | 0.006 | 0.009 | `inl` | extracted | printed |
 | inl_diff_mc: worst of 20 seeds | at most 1.0 LSB | 0.377 | | | `mc` | extracted | met; the stretch row's 0.5 LSB met too |
-| settle_fs: full-scale step to 1 LSB | at most 2.5 ns | 1.00 | 1.30 | 0.77 | `settle` | extracted | met |
+| settle_fs: full-scale step of the differential output to 1 LSB | at most 2.5 ns | 1.00 | 1.30 | 0.77 | `settle` | extracted | met |
 | range_b: range B against half of A | at most 3 % | 0.04 | 0.10 | 0.34 | `fullscale` | extracted | met |
 | power at 400 MS/s | at most 25 mW | 14.64 | | | `sine` | extracted, logic at transistors | met (logic 0.54 mW) |
-| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 79.0 | 78.2 | 79.0 | `model` | model | met |
+| sfdr_fs17: SFDR near fs/17, worse range | at least 66 dBc | 79.0 | 78.2 | 79.0 | `model` | model | met by the model, which bounds the circuit from above; the circuit on transistors fails 66 dBc at tt in both ranges (pending `sfdr_circuit`) |
 | sfdr_fs3 (stretch): SFDR near fs/3 | at least 60 dBc | 72.9 | 72.5 | 72.8 | `model` | model | met |
 | model_inl_agree: model against transistors | at most 0.1 LSB | 0.0004 | 0.0003 | 0.0002 | `model_inl` | model and extracted | met |
 | logic_bench: failures, reset test included | 0 | 0 | | | `logic` | logic | met |
@@ -75,8 +75,8 @@ ss_cold and ff_hot, at many other codes (DC sweep note, pending
 `ci_core_time`). One mismatch sample's sweep restarted at a code that
 failed to converge and completed. The project's own open items (the lin
 conductance's tracking at the lowest output, the levels' spread, the CI
-core time, the DC sweep's time and shunt, and the logic block's density
-markers) stand in `signoff/pending` with their figures and reasons.
+core time, the DC sweep's time and shunt, the logic block's density
+markers, and the circuit's own SFDR near fs/17) stand in `signoff/pending` with their figures and reasons.
 
 ## 2. Use
 
