@@ -171,9 +171,10 @@ array extracted from its layout (extracted), the node solve of the
 ``cells`` bench's schematic cell tables (cells), the cells bench's
 schematic operating point (cells op), the real-number model fed by cell
 tables of the same corner (model), or the logic's own bench and flow
-(logic). The circuit's own SFDR near fs/17 is given in words, since no
-bench of the project measures it yet (none). All rows are for range A with
-linearization on and no mismatch, unless the row says otherwise.
+(logic). The row of the circuit's own SFDR near fs/17 is in words, with
+the Source none, since no bench of the project measures it yet. All rows
+are for range A with linearization on and no mismatch, unless the row says
+otherwise.
 
 +-----------------------------------------------------------+------------------------+--------+---------+--------+-----------+
 | Parameter                                                 | Limit                  | tt     | ss_cold | ff_hot | Source    |

@@ -167,11 +167,10 @@ to W5), made on the design that met every locked row at the three corners.
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 | W5  | The circuit's own dynamic linearity is    | minor    | Open, failing on transistors: the circuit   | Nothing yet. Open (pending               |
 |     | never measured, and the drivers steer one |          | fails 66 dBc near fs/17 at tt in both       | sfdr_circuit)                            |
-|     | direction a stage earlier than the other  |          | ranges, limited by the second harmonic of   |                                          |
-|     |                                           |          | its switching transients, which the model   |                                          |
-|     |                                           |          | leaves out. The sine bench prints power     |                                          |
-|     |                                           |          | only; the driver timing bench and a bench   |                                          |
-|     |                                           |          | of the circuit's SFDR are not built yet     |                                          |
+|     | direction a stage earlier than the other  |          | ranges (datasheet section 4.4). The sine    |                                          |
+|     |                                           |          | bench prints power only; the driver timing  |                                          |
+|     |                                           |          | bench and a bench of the circuit's SFDR are |                                          |
+|     |                                           |          | not built yet                               |                                          |
 +-----+-------------------------------------------+----------+---------------------------------------------+------------------------------------------+
 
 4. Review of the regulated design

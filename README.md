@@ -76,7 +76,8 @@ ss_cold and ff_hot, at many other codes (DC sweep note, pending
 failed to converge and completed. The project's own open items (the lin
 conductance's tracking at the lowest output, the levels' spread, the CI
 core time, the DC sweep's time and shunt, the logic block's density
-markers, and the circuit's own SFDR near fs/17) stand in `signoff/pending` with their figures and reasons.
+markers, and the circuit's own SFDR near fs/17) stand in `signoff/pending`
+with their reasons and, where a run gives them, their figures.
 
 ## 2. Use
 
